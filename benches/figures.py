@@ -1,0 +1,217 @@
+"""Figures of the Gartick decks, read from the waveforms a deck wrote into $SIGNOFF_DIR.
+
+Usage: python3 benches/figures.py BENCH   (run by signoff as the bench's post script)
+
+Prints `name = number` lines. Any figure that cannot be measured makes the script exit non-zero
+with the reason on stderr, so that the run fails instead of printing a number.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from gartick import measure as m  # noqa: E402
+
+SETTLE_S = 120e-6     # periods are timed after this (pd release at 2 us, start-up within 100 us)
+
+
+def _dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise m.MeasureError("SIGNOFF_DIR is not set")
+    return d
+
+
+def _read(name, ncols):
+    return m.read_wrdata(os.path.join(_dir(), name), ncols=ncols)
+
+
+def supply_level(t, vdd, after):
+    """The supply's settled level: the mean of v(vdd) after `after`."""
+    return m.average(t, vdd, after, t[-1])
+
+
+def clock_figures(t, clk, vdd, after=SETTLE_S):
+    v = supply_level(t, vdd, after)
+    f = m.frequency(t, clk, v, after=after)
+    return f, m.count_error(f), m.duty(t, clk, v, after=after)
+
+
+def whole_period_window(t, clk, v, after):
+    r = [x for x in m.edges(t, clk, v, True) if x >= after]
+    if len(r) < 3:
+        raise m.MeasureError(f"{max(len(r) - 1, 0)} whole periods after {after:g} s, need 2")
+    return r[0], r[-1]
+
+
+def top():
+    t, (clk, vdd) = _read("clk.txt", 2)
+    f, err, duty = clock_figures(t, clk, vdd)
+    return {"f_khz": f / 1e3, "count_err": err, "duty_pct": duty}
+
+
+def power():
+    """Average power over whole periods: the macro's supply current times its supply voltage."""
+    t, (clk, vdd, imac, irest) = _read("power.txt", 4)
+    v = supply_level(t, vdd, SETTLE_S)
+    t1, t2 = whole_period_window(t, clk, v, SETTLE_S)
+    p_mac = m.average(t, [a * b for a, b in zip(vdd, imac)], t1, t2)
+    p_rest = m.average(t, [a * b for a, b in zip(vdd, irest)], t1, t2)
+    f = m.frequency(t, clk, v, after=SETTLE_S)
+    return {"analog_nw": p_mac * 1e9, "restore_nw": p_rest * 1e9, "f_khz": f / 1e3}
+
+
+def event_times(t, sig, level, rising):
+    """Times where a stimulus waveform crosses `level` (linear interpolation)."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = sig[i - 1], sig[i]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            out.append(t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a))
+    return out
+
+
+def startup():
+    """pd_us: later of the first and second pd release to the end of the first whole period;
+    ramp_us: later of a fresh supply ramp and a ramp after a supply loss (pd low);
+    pd_na: supply current in pd, averaged over the last 5 us of the pd pulse;
+    short_periods: periods of clk under 3/4 of the median (chatter, runts) in either macro, from the
+    first event on."""
+    ta, (clk_a, vdd_a, pd_a, imac_a) = _read("startup_pd.txt", 4)
+    tb, (clk_b, vdd_b) = _read("startup_ramp.txt", 2)
+    v = max(vdd_a)
+    releases = event_times(ta, pd_a, 0.5 * v, rising=False)
+    asserts = event_times(ta, pd_a, 0.5 * v, rising=True)
+    if len(releases) != 2 or len(asserts) != 1:
+        raise m.MeasureError(f"expected 2 pd releases and 1 pd pulse, saw {len(releases)} and {len(asserts)}")
+    pd_times = [m.first_period_end(ta, clk_a, v, t0) for t0 in releases]
+    i_pd = m.average(ta, imac_a, releases[1] - 5e-6, releases[1] - 0.1e-6)
+    vb = max(vdd_b)
+    ramps = event_times(tb, vdd_b, 0.02 * vb, rising=True)
+    if len(ramps) != 2:
+        raise m.MeasureError(f"expected 2 supply ramps, saw {len(ramps)}")
+    ramp_times = [m.first_period_end(tb, clk_b, vb, t0) for t0 in ramps]
+    # chatter or runts on clk from the first event on: periods under 3/4 of the median, both macros
+    runts = (m.short_periods(ta, clk_a, v, after=releases[0])
+             + m.short_periods(tb, clk_b, vb, after=ramps[0]))
+    return {"short_periods": runts, "pd1_us": pd_times[0] * 1e6, "pd2_us": pd_times[1] * 1e6,
+            "pd_us": max(pd_times) * 1e6, "ramp1_us": ramp_times[0] * 1e6,
+            "ramp2_us": ramp_times[1] * 1e6, "ramp_us": max(ramp_times) * 1e6, "pd_na": i_pd * 1e9}
+
+
+def sensitivity(freqs_by_v):
+    """Largest frequency change per volt between adjacent supplies, in %/V of the middle one's f."""
+    vs = sorted(freqs_by_v)
+    if len(vs) < 2:
+        raise m.MeasureError("need at least two supplies")
+    fmid = freqs_by_v[vs[len(vs) // 2]]
+    slopes = [(freqs_by_v[b] - freqs_by_v[a]) / fmid / (b - a) * 100 for a, b in zip(vs, vs[1:])]
+    return abs(m.worst(slopes))
+
+
+def supply():
+    t, (c1, v1, c2, v2, c3, v3) = _read("supply.txt", 6)
+    fs = {}
+    for clk, vdd in ((c1, v1), (c2, v2), (c3, v3)):
+        v = supply_level(t, vdd, SETTLE_S)
+        fs[round(v, 3)] = m.frequency(t, clk, v, after=SETTLE_S)
+    out = {"sens_pct_per_v": sensitivity(fs)}
+    for v, f in sorted(fs.items()):
+        out[f"f_{int(round(v * 10)):02d}v_khz"] = f / 1e3
+    return out
+
+
+def drift_pct(f_by_temp, ref=27):
+    if ref not in f_by_temp:
+        raise m.MeasureError(f"no run at {ref} C")
+    f0 = f_by_temp[ref]
+    return abs(m.worst([(f - f0) / f0 * 100 for tc, f in f_by_temp.items() if tc != ref]))
+
+
+def drift():
+    fs = {}
+    for tc in (0, 27, 70):
+        t, (clk, vdd) = _read(f"drift{tc}.txt", 2)
+        v = supply_level(t, vdd, SETTLE_S)
+        fs[tc] = m.frequency(t, clk, v, after=SETTLE_S)
+    out = {"max_pct": drift_pct(fs)}
+    for tc, f in fs.items():
+        out[f"f_{tc}c_khz"] = f / 1e3
+    return out
+
+
+def step_errors(t, clk, v, t_step, n_settled=3):
+    """Count errors of the first and second periods after a code step, against the mean of the last
+    n_settled periods (the settled period at the new code); signed, in counts (positive: long).
+
+    As in the calibration, the code changes just after a rising edge of clk: the first period after the
+    step is the one that starts at the last rising edge before the step, which must lie within a tenth
+    of a period before it."""
+    r = m.edges(t, clk, v, True)
+    before = [k for k, x in enumerate(r) if x <= t_step]
+    if not before:
+        raise m.MeasureError("no rising edge before the step")
+    k0 = before[-1]
+    if len(r) - k0 < n_settled + 4:
+        raise m.MeasureError(f"only {len(r) - k0 - 1} rising edges after the step")
+    settled = (r[-1] - r[-1 - n_settled]) / n_settled
+    if t_step - r[k0] > 0.1 * settled:
+        raise m.MeasureError(f"the step came {(t_step - r[k0]) * 1e6:.3g} us after a rising edge, not just after it")
+    return [(r[k0 + i + 1] - r[k0 + i] - settled) * m.F_REF_HZ for i in (0, 1)]
+
+
+def step():
+    out = {}
+    errs1, errs2 = [], []
+    for name in ("coarse", "fine"):
+        t, (clk, vdd, pin) = _read(f"step_{name}.txt", 3)
+        v = max(vdd)
+        steps = event_times(t, pin, 0.5 * v, True) + event_times(t, pin, 0.5 * v, False)
+        if len(steps) != 1:
+            raise m.MeasureError(f"step_{name}: expected one edge of the stepped pin, saw {len(steps)}")
+        e1, e2 = step_errors(t, clk, v, steps[0])
+        out[f"{name}_err1_counts"] = e1
+        out[f"{name}_err2_counts"] = e2
+        errs1.append(e1)
+        errs2.append(e2)
+    out["err1_counts"] = abs(m.worst(errs1))
+    out["err2_counts"] = abs(m.worst(errs2))
+    return out
+
+
+def mc():
+    """One sample: started (1/0), and the frequencies at code (0,0) and (15,127) after each step."""
+    t, (clk, vdd, pin) = _read("mc.txt", 3)
+    v = max(vdd)
+    if not m.edges(t, clk, v, True):
+        return {"started": 0}     # no clock: the reach figures stay unprinted, so their rows fail
+    steps = event_times(t, pin, 0.5 * v, True)
+    if len(steps) != 1:
+        raise m.MeasureError(f"expected one step to the high code, saw {len(steps)}")
+    lo = m.frequency([x for x in t if x < steps[0]], clk[:sum(1 for x in t if x < steps[0])], v,
+                     after=SETTLE_S)
+    hi = m.frequency(t, clk, v, after=steps[0] + 60e-6)
+    return {"started": 1, "f_lo_khz": lo / 1e3, "f_hi_khz": hi / 1e3}
+
+
+BENCHES = {"top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
+           "step": step, "mc": mc}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[argv[1]]()
+    except m.MeasureError as exc:
+        print(f"figures.py {argv[1]}: cannot measure: {exc}", file=sys.stderr)
+        return 1
+    for k, val in figs.items():
+        print(f"{k} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
