@@ -1,0 +1,144 @@
+# Design notes
+
+Each design failure met on the way: what was seen, its cause and its fix. Changes to the plan's cells,
+ports, code senses or budgets are recorded here too, with their reason. Figures are schematic runs of
+`signoff sim signoff/gartick.toml BENCH --corner C` unless a line says otherwise.
+
+## Changes to the plan
+
+- **Timing capacitors: about 1.0 pF, not 1.3 pF.** The plan sized C for Vgs1 near 0.5 V. The trio at
+  w = 2, l = 2 and 22.5 nA runs in weak inversion with Vgs1 = 0.41 V (tt), so R = Vgs1 / I_R is 18 MOhm
+  at fine 64, and 1024 counts at coarse 4 need C' = 1.0 pF a capacitor (cap_mim_m3_1 w = l = 22.35 um).
+- **gt_restore has an extra internal net `nb`** in its wire-load cell (the footer bias of the delayed
+  enables, below). Ports of the block itself are those of the plan.
+- **gt_core has an internal node `pre`** that keeps the latch preset after pd release until the bias
+  has started (below). Ports unchanged.
+
+## Bias and fine trim (gt_bias, gt_fine)
+
+- **Ringing in the current-sense transient.** The bias loop's sense current rang at the latch kicks in
+  a trapezoidal run; the ringing was numerical (it changed with the time step). Cause: trapezoidal
+  integration on the stiff rtop node. Fix: `method=gear` for every simulation (`[spice] options`).
+- **Fast corner fell back after the kick.** At ff the loop crawled up for 50 us after the kick. Cause:
+  NM11, which ends the kick, was gated by nref and turned on at nref = Vth, before the loop held itself.
+  Fix: NM11 gated by rtop (ends the kick as rtop reaches Vgs1), NM12 at l = 8 to limit the kick current,
+  C3 = 0.1 pF.
+- **Start time overshoot.** The start measure took the first 90% crossing, but the current overshoots
+  and comes back. Fix: the start is the last rising crossing of 90% in the window, or the last falling
+  crossing of 110% after it when the current overshoots.
+- **Compensation oversized.** The first MC estimate from design-review R7's pole position gave a far
+  larger capacitor than the measured loop needs. Fix: MC = 0.35 pF at nref, sized from the loop bench
+  (phase margin above 100 degrees at all three corners).
+
+## Core and timing capacitors (gt_core, gt_tcap)
+
+- **Cross pair too large, then too weak.** The first cross-coupled pair made the comparator delay
+  1.2 us; a minimum pair did not hold the latch against the reference current. Fix: sized between,
+  delay 0.29 to 0.42 us (core bench over corners, 0 and 70 C).
+- **C1 left charged in sleep.** After pd the timing capacitor kept its charge, and the first half
+  period after release was short. Fix: MRC1/MRC2 empty both capacitors in pd.
+- **Runt clock pulse at pd release (0.9 us).** MRC1/MRC2 were gated by pd only; at release the bias
+  kick overshoot charged C1 before the latch held, and the latch flipped once early. Fix: MRC1/MRC2 gated
+  by node `pre`, which stays high until rtop is up, so both capacitors stay empty until the bias runs.
+- **Bench stand-in too fast.** The core bench first drove the capacitor node from an ideal ramp; the
+  comparator looked faster than in the macro. Fix: the kit capacitor charged by a PMOS mirror branch.
+- **Steering PMOS body at vdd.** With the steering switches' body at vdd, body effect raised their
+  threshold and V(ichg) sat at 1.0 V at slow, eating the branch bank's headroom. Fix: the steering pair
+  in its own n-well tied to ichg (source and body on ichg).
+- **Timing capacitor did not fit the plan's 1.3 pF** (see Changes to the plan).
+- **Frequency 12.6 counts fast at the default code.** After the core and bias came together the top
+  ran fast at tt. Cause: C sized from the block estimate of t_d. Fix: MIM w = l = 22.35 um; top at tt:
+  31.268 kHz, 0.61 counts.
+
+## Coarse trim and restorer (gt_coarse, gt_restore)
+
+- **Slow first-stage edges.** The first restorer idea amplified the latch's 0.5 V swing with a single
+  current-starved stage; its edge took microseconds. Fix: a regenerative latch stage with a starved
+  bias, full-swing edges <= 5 ns.
+- **Leakage at fast, 70 C.** At ff, 70 C, 2.0 V a pfet_01v8 of l = 0.15 leaks 2 nA (w = 0.42) to
+  30 nA (w = 0.84), a tenth of the restorer's budget. Fix: every restorer PMOS at l >= 0.35 (under
+  10 pA off), its lvt input NMOS at l = 0.5 (20 pA off).
+- **Edge turned back at tt, 70 C.** The restorer's output went high and fell back once. Cause: its
+  enables arrived before the latch stage had decided. Fix: delayed enables.
+- **False latch flip in a hand run.** A block bench run by hand with ngspice's default settings showed
+  a latch flip that the same deck under `signoff sim` (the project's simulator settings and the kit's
+  spiceinit) did not. Fix: block benches run through `signoff sim` only.
+- **Ringing supply current** in the power figure: averaged over whole periods only.
+- **Measure lines read as figures.** signoff reads every `name = value` line of a run; a bench's
+  intermediate `meas` lines that failed were read as broken figures. Fix: intermediate measures that
+  may fail are kept out of the printed output.
+- **Coarse bench settling.** The first bench timed the branch current before the mirror settled. Fix:
+  longer steps.
+- **Bounce of q after an edge (3 ns and 34 ns runts, one edge in nine).** Cause: the restorer's enables
+  qbd/qd followed q through plain inverters, faster than the latch stage settled. Fix: enables from two
+  current-starved inverters (header of 4 vbp units, footer of 4 x nb from one vbp unit; pd overrides
+  them); no runt in the top, step and supply runs.
+
+## Noise bench
+
+- **Comparator noise dominates the jitter estimate** (25 to 29 of 29 to 33 ns; noise bench, three
+  corners), where the plan expected the charge current's shot noise to. The vclk node's pole near 1 MHz
+  passes 0.35 to 0.4 uV/rtHz at the sense gate (MN4, its clamp and reference at about 20 nA). Kept: the
+  estimate is within the 40 ns budget, and the static bandwidth it uses overstates the noise that the
+  latch integrates while it decides.
+- **The review's shot-noise figure is sqrt(2) high.** 28 nA over 16 us gives 9.6 ns a half period and
+  13.5 ns a period (one-sided S T/2, not S T). The kit's charge-current noise is 1.2 to 1.8 times full shot
+  noise (the bias loop adds to it): ramp_ns 14 to 16 ns.
+- **First operating point in the wrong state.** With the restorer driving q, the .op fell back to a
+  transient op and came up with q = 1, 31 uA running from the c1 hold into the discharge switch. Fix: q and
+  qb held by pins, nodesets.
+- **First deck took 9 minutes.** Newton failed at every point of a DC sweep (nodes between two off
+  devices in the restorer's stacks and the coarse bank's off branches) and fell into gmin stepping. Fix:
+  rshunt 1 TOhm, itl1 = 300, a nodeset for vbp relative to vdd, and a search over single .op runs: 3 s a
+  corner.
+
+## Benches
+
+- **Step figure skipped the period holding the step.** The first step measure started at the first
+  edge after the step; the calibration times the period that starts at the edge just before it. Fix:
+  `step_errors` takes the period that starts at the last rising edge before the step, and fails if the
+  step is not within a tenth of a period after it.
+- **Trim bench missed cells.** Its `cell` named the top only; signoff hands a command bench only the
+  cells it names. Fix: the list of all twelve leaf cells.
+- **Supply and drift benches at slow: two whole periods only.** 260 us of transient leave 140 us after
+  settling, 3.5 periods at 25 kHz. Fix: 320 us.
+- **Restorer bench reported a bounce that was not there (slow).** `clean_edges` counted the crossings
+  of q as mean(crossing) x count, which is not an exact integer in floating point; at slow it came out
+  below 4 and the clean waveform (eight crossings, read from the run's data) was reported as bouncing.
+  Fix: the count is rounded.
+- **Restorer edge figure took in the delayed enables.** After the enables were made current-starved, the
+  edge figure (10-90% of every net driving a CMOS gate) read 1.16 us at tt: that of qbd/qd, slow by
+  design. They drive only enable gates in series with a boost whose gate is at a rail, and the next
+  starved stage, so no crowbar path opens; they are printed apart (`edge_en_ns`), and their charge stays
+  in the short-circuit bound `qsc_pc`.
+
+## Whole macro
+
+- **False latch flip at fast, 27 C (drift bench).** The frequency at 27 C read 45.6 kHz against 40.4 and
+  38.0 kHz at 0 and 70 C. The run's data showed one clk runt in 320 us: in one 8 ns time step the
+  restorer's m/mb latch and q jumped to the other state while its set device was still on, and jumped
+  back a step later; the wrong qb meanwhile dumped half of C2. Cause: a Newton solution on the other
+  state of a bistable stage at ngspice's default reltol (1e-3); the same deck at reltol 1e-4 is clean
+  and costs 10% more time. Fix: `reltol=1e-4` for every run (`[spice] options`, and the trim decks).
+- **clk chattered during a supply ramp with pd low (slow).** About ten full-swing pulses of 0.3 to
+  0.7 us, 10 to 15 us into the ramp; the start-up figure read 9.9 us because the measure took the
+  chatter for the first period. Cause: only pd charged the preset node `pre`, so on a ramp nothing held
+  the latch or emptied the timing capacitors while the bias kicked (several times I_R). Fix: CPO, a
+  25 fF MIM from vdd to pre, couples pre up with the ramp, and MCLP empties it on a supply collapse (as
+  MCL does for the kick); MNR doubled (w = 1) so that pre's larger charge still falls within the
+  start-up budget (a 60 fF CPO with the old MNR held pd release to 99 us at slow). New figure and row:
+  `startup.short_periods`, periods under 3/4 of the median from the first event on, at most 0. Slow:
+  pd_us 61.4, ramp_us 65.3 us, no short period (startup bench, slow).
+- **mc at slow: 12 of 20 samples unmeasured.** The high code (about 42 to 46 kHz at slow, 1.6 V, 70 C)
+  had 80 us after its settling time, two whole periods in most samples. Fix: 510 us of transient.
+- **Bias bench: a loop that never started voided the run.** With the planted fault (kick not re-armed)
+  the second release left the loop at zero current, the bench printed an error and no figure, and the
+  row read "no value" rather than a miss. Fix: an event whose final current stays under 5 nA reports its
+  window's length as its start time (a lower bound, so the 30 us row fails: 59 us with the fault at tt),
+  and is not timed by measures that would find nothing; a current that is up but not settled still
+  voids the figures.
+- **Trim search did not settle at slow.** Moving the window one fine code a run, then scaling the
+  prediction by the median of measured over predicted, wandered between coarse codes 7 and 8 for five
+  runs (slow, 0 C): the fit's error differs from one coarse code to the next, and its fine step was 30 %
+  off. Fix: after the first run the search stays in the measured best code's coarse range and takes the
+  next code from a straight line through the measured periods against the fine code.

@@ -1,0 +1,23 @@
+# Design review: the project's table
+
+Each finding of the design review of the plan (R1 to R11), what in the project shows it handled, its
+figure and the run that made it. Figures are schematic runs of `signoff sim signoff/gartick.toml BENCH
+--corner C` (one thread a run, fixed seeds), on 2026-12-22, unless a line says otherwise, made again
+by the `signoff run` of `.ci/run` in a clean clone (SIGNOFF OPEN, 913 s) with the same figures; "tt / slow / fast" give the three corners of the locked table (tt 1.8 V 27 C; slow ss 1.6 V
+0 C, R and C high; fast ff 2.0 V 70 C, R and C low). The whole `signoff run` of CI makes them again.
+
+| id | finding | shown handled by | figure (tt / slow / fast) | status |
+|---|---|---|---|---|
+| R1 | A power-down does not re-arm the start-up | gt_bias: MRST re-arms the kick capacitor in pd, NMS opens the kick path so nothing flows in sleep. Bias bench: release, pd pulse, second release (start2_us); startup bench: macro A released twice (pd_us is the later). The planted fault `kick_not_rearmed` (MRST left out) fails `bias_startup` (bias bench at tt on a patched copy: event 2 has no start in its window, bias_startup reads 59 us against 30; the faults check of the CI run passes) | bias start_us 12.7 / 14.4 / 11.0 us (limit 30); startup pd_us 33.9 / 61.4 / 23.6 us (limit 100); supply current in pd (pd_na) 0.22 / 0.18 / 0.34 nA | handled |
+| R2 | The trim reach misses 31.25 kHz at fast and cold | trim bench at 0 C and 70 C at every corner (locked `at`): a search on transistors finds the nearest code; mc bench reach at 1.6 V, 70 C | trim nearest_pct 0.060 / 0.045 / 0.013 % worst of 0 and 70 C (limit 0.25), function count_err 0.49 / 0.46 / 0.24 counts (limit 5); mc f_lo 22.3 (tt) / 18.1 (slow) kHz at most, f_hi 51.3 / 42.0 kHz at least | handled |
+| R3 | Code changes while running were never simulated | step bench: coarse 0 to 8 and fine 63 to 64 stepped on the pins just after a rising edge, the period holding the step timed against the settled one (err1), and the next (err2); own stretch rows | err1 4.41 / 2.70 / 5.89 counts (coarse step: the largest), err2 0.51 / 0.36 / 0.83 counts | measured; the model and the cal bench that must carry it are not built (pending `model`, `gt_cal`) |
+| R4 | The start-up budget overran at the slow corner | bias start <= 30 us (locked row) at every corner; pd_us and ramp_us to the end of the first whole full-swing period at every corner; own row `startup_clean` (no period under 3/4 of the median) | pd_us 33.9 / 61.4 / 23.6 us, ramp_us 47.1 / 65.3 / 35.4 us (limit 100); short_periods 0 / 0 / 0 | handled |
+| R6 | A slow restorer edge crowbars CMOS gates and lengthens t_d | gt_restore: regenerative input stage with tail-limited hold, set/reset latch, NOR outputs; restorer bench (own rows `restore_edges`, `restore_short_circuit`, `restore_clean`); power bench puts the restorer on its own ammeter; supply bench | edge_ns 3.6 / 5.1 / 2.5 ns (limit 20), qsc_pc 0.12 / 0.10 / 0.16 pC (limit 0.2), restore_nw 18.0 nW at tt (of analog_nw 232.1 nW), delay td 184 / 504 / 107 ns | handled; the delayed enables' edges (edge_en_ns, about 1 us) are slow by design, see the design notes |
+| R7 | The bias loop's stability was not shown | loop bench: the loop broken at rtop with a Tian probe, return ratio from .ac; MC = 0.35 pF at nref | pm_deg 111.3 / 113.6 / 110.3 degrees (limit 45), unity gain 102 / 112 / 81 kHz | handled |
+| R8 | The fine-trim sense contradicted itself | gt_fine: a 1 bit shorts its segment (R = R_fix + sum((1 - b_i) 2^i R_u) + switch), so f rises with the code; the trim bench measures R at the carry codes | R(0 / 64 / 127) = 19.6 / 18.4 / 17.3 MOhm, read by the trim bench's bias run at tt, 70 C (an earlier run of this stage; the R figures are printed by every trim run) | shown on transistors; the model test and the model agreement are not built (pending `model`) |
+| R9 | The jitter estimate left out the ramp noise | noise bench: comparator term (.noise at the static trip over the ramp slope), charge-current term integrated over the period, kT/C reset term, in power; an estimate, labelled so | jitter_ns 29.2 / 29.5 / 33.4 ns rms (budget 40, stretch row 64); ramp_ns 14.4 / 15.2 / 15.6 ns | handled; the model's jitter in the cal bench is not built (pending `model`) |
+| R10 | The mismatch bench cost three start-ups a sample and CI time was unplanned | mc bench: one transient a sample, codes stepped by the pin drivers; `docs/ci-time.md` | 20 samples a corner at tt and slow, 1.6 V 70 C: all start | handled |
+| R11 | t_d of 2% is not reachable | t_d carried: C sized with the measured delay (top bench at the default code); supply and drift benches bound its change | top count_err 0.37 counts at tt; supply 1.94 / 2.26 / 1.43 %/V (limit 3); drift 2.72 / 2.26 / 4.63 % (limit 8; stretch 2 missed); trim td_us 0.70 (0 C) / 0.91 (70 C) us at tt | handled for the locked rows; the budget's <= 1 %/V and <= 2 % over temperature are not met (supply 1.4 to 2.3 %/V, drift 2.3 to 4.6 %), listed in pending |
+
+R5 (the logic hangs on a stopped oscillator, reset needs the reference) concerns gt_cal, which is not built;
+its rules stand in the pending list under `gt_cal`.
