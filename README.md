@@ -44,7 +44,7 @@ Ports of the macro (`spice/gartick.spice`): `vdd vss pd coarse0..3 fine0..6 clk`
 
 Every figure is from the schematic (estimated wire loads, kit devices, no layout yet), made by
 `signoff sim signoff/gartick.toml BENCH --corner C` on 2026-12-22, one ngspice thread a run, and made again
-by the whole `signoff run` of `.ci/run` in a clean clone of the commit before this table's (2026-12-22,
+by the whole `signoff run` of `.ci/run` in a clean clone of the same sources (2026-12-22,
 SIGNOFF OPEN, 913 s), which gave the same figures. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high),
 fast (ff, 2.0 V, 70 C, R and C low). `signoff run` in CI makes them all again.
 
