@@ -6,6 +6,7 @@ Prints `name = number` lines. Any figure that cannot be measured makes the scrip
 with the reason on stderr, so that the run fails instead of printing a number.
 """
 
+import bisect
 import os
 import sys
 
@@ -39,7 +40,7 @@ def clock_figures(t, clk, vdd, after=SETTLE_S):
 
 
 def whole_period_window(t, clk, v, after):
-    r = [x for x in m.edges(t, clk, v, True) if x >= after]
+    r = m.rising_edges(t, clk, v, after)
     if len(r) < 3:
         raise m.MeasureError(f"{max(len(r) - 1, 0)} whole periods after {after:g} s, need 2")
     return r[0], r[-1]
@@ -189,8 +190,8 @@ def mc():
     steps = event_times(t, pin, 0.5 * v, True)
     if len(steps) != 1:
         raise m.MeasureError(f"expected one step to the high code, saw {len(steps)}")
-    lo = m.frequency([x for x in t if x < steps[0]], clk[:sum(1 for x in t if x < steps[0])], v,
-                     after=SETTLE_S)
+    n = bisect.bisect_left(t, steps[0])      # the waveform before the step (t is sorted)
+    lo = m.frequency(t[:n], clk[:n], v, after=SETTLE_S)
     hi = m.frequency(t, clk, v, after=steps[0] + 60e-6)
     return {"started": 1, "f_lo_khz": lo / 1e3, "f_hi_khz": hi / 1e3}
 

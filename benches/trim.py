@@ -177,14 +177,13 @@ def segment_frequencies(t, clk, vdd, schedule, tstop):
     """f of each code segment of a schedule [(start, coarse, fine)]: the mean over the whole periods from
     SETTLE (T_FIRST for the first segment, run from pd release) after its start to the next start."""
     ends = [t0 for t0, _, _ in schedule[1:]] + [tstop]
-    rises = m.edges(t, clk, vdd, True)
     fs = []
     for k, (t0, _, _) in enumerate(schedule):
         a = t0 + (T_FIRST if k == 0 else SETTLE)
-        r = [x for x in rises if a <= x <= ends[k]]
-        if len(r) < 3:
-            raise TrimError(f"segment {k} has {max(len(r) - 1, 0)} whole periods, need 2")
-        fs.append((len(r) - 1) / (r[-1] - r[0]))
+        try:
+            fs.append(m.frequency(t, clk, vdd, after=a, before=ends[k], min_periods=2))
+        except m.MeasureError as exc:
+            raise TrimError(f"segment {k}: {exc}") from None
     return fs
 
 

@@ -81,23 +81,30 @@ def edges(t, v, vdd, rising=True, lo=0.1, hi=0.9):
     return out
 
 
+def rising_edges(t, v, vdd, after=0.0, before=math.inf):
+    """Full-swing rising edges whose times lie in [after, before]."""
+    return [x for x in edges(t, v, vdd, True) if after <= x <= before]
+
+
 def periods(t, v, vdd, after=0.0):
     """Periods between successive full-swing rising edges that come after time `after`."""
-    r = [x for x in edges(t, v, vdd, True) if x >= after]
+    r = rising_edges(t, v, vdd, after)
     return [b - a for a, b in zip(r, r[1:])]
 
 
-def frequency(t, v, vdd, after=0.0, min_periods=3):
-    """Mean frequency over all whole periods after `after` (at least min_periods of them)."""
-    r = [x for x in edges(t, v, vdd, True) if x >= after]
+def frequency(t, v, vdd, after=0.0, min_periods=3, before=math.inf):
+    """Mean frequency over the whole periods whose rising edges lie in [after, before] (at least
+    min_periods of them)."""
+    r = rising_edges(t, v, vdd, after, before)
     if len(r) < min_periods + 1:
-        raise MeasureError(f"{max(len(r) - 1, 0)} whole periods after {after:g} s, need {min_periods}")
+        raise MeasureError(f"{max(len(r) - 1, 0)} whole periods between {after:g} s and {before:g} s, "
+                           f"need {min_periods}")
     return (len(r) - 1) / (r[-1] - r[0])
 
 
 def duty(t, v, vdd, after=0.0, min_periods=3):
     """High time over period, in percent, averaged over whole periods after `after`."""
-    r = [x for x in edges(t, v, vdd, True) if x >= after]
+    r = rising_edges(t, v, vdd, after)
     f = [x for x in edges(t, v, vdd, False) if x >= after]
     if len(r) < min_periods + 1:
         raise MeasureError(f"too few periods for duty ({max(len(r) - 1, 0)})")

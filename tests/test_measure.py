@@ -95,22 +95,34 @@ def test_read_wrdata_roundtrip(tmp_path):
     assert t == [0.0, 1e-6] and a == [0.0, 1.8] and b == [1.0, 2.0]
 
 
-def test_read_wrdata_missing_and_garbled(tmp_path):
+def test_read_wrdata_missing_fails(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    " 0.0 0.0\n 1e-6 oops\n",     # not a number
+    "",                              # empty
+    " 0.0 0.0 0.0\n",               # odd column count
+    " 0.0 0.0\n 1.0 nan\n",         # NaN in the waveform
+])
+def test_read_wrdata_garbled_fails(tmp_path, text):
     p = tmp_path / "g.txt"
-    p.write_text(" 0.0 0.0\n 1e-6 oops\n")
+    p.write_text(text)
     with pytest.raises(m.MeasureError):
         m.read_wrdata(p)
-    p.write_text("")
+
+
+def test_frequency_within_a_window():
+    # 10 periods of 10 us, then 10 of 5 us: each window sees only its own clock
+    t1, v1 = square(10e-6, n=10, start_low=1e-6)
+    t2, v2 = square(5e-6, n=10, start_low=0.0, t0=t1[-1])
+    t, v = t1 + t2[1:], v1 + v2[1:]
+    split = t1[-1]
+    assert m.frequency(t, v, VDD, before=split) == pytest.approx(100e3, rel=1e-6)
+    assert m.frequency(t, v, VDD, after=split) == pytest.approx(200e3, rel=1e-6)
     with pytest.raises(m.MeasureError):
-        m.read_wrdata(p)
-    p.write_text(" 0.0 0.0 0.0\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(p)
-    p.write_text(" 0.0 0.0\n 1.0 nan\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(p)
+        m.frequency(t, v, VDD, after=split - 12e-6, before=split, min_periods=2)
 
 
 def test_short_periods_clean_clock_has_none():
