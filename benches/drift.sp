@@ -1,6 +1,7 @@
 Gartick drift: the macro at 0, 27 and 70 C, default code, the corner's process and supply
 * Three transients, one a temperature. Figure (benches/figures.py drift): max_pct = the largest change of
-* frequency from 27 C to 0 C or 70 C, in percent; f after 120 us, mean of the whole periods.
+* frequency from 27 C to 0 C or 70 C, in percent; f from the end of the first whole period to the end
+* (three periods at 24 kHz).
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
@@ -14,13 +15,13 @@ Xload clk vdd 0 gt_clkload
 .control
 save v(clk) v(vdd)
 option temp=0
-tran 20n 320u
+tran 20n 210u
 wrdata drift0.txt v(clk) v(vdd)
 option temp=27
-tran 20n 320u
+tran 20n 210u
 wrdata drift27.txt v(clk) v(vdd)
 option temp=70
-tran 20n 320u
+tran 20n 210u
 wrdata drift70.txt v(clk) v(vdd)
 .endc
 .end

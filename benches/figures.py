@@ -14,7 +14,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from gartick import measure as m  # noqa: E402
 
-SETTLE_S = 120e-6     # periods are timed after this (pd release at 2 us, start-up within 100 us)
 
 
 def _dir():
@@ -33,8 +32,19 @@ def supply_level(t, vdd, after):
     return m.average(t, vdd, after, t[-1])
 
 
-def clock_figures(t, clk, vdd, after=SETTLE_S):
-    v = supply_level(t, vdd, after)
+def settled(t, clk, vdd):
+    """(start, supply level) of the settled clock after pd release: periods are timed from the end of the
+    first whole period (the second full-swing rising edge; the bias has settled by then, and the periods
+    after it agree within the 20 ns time step: top bench at tt), the level is the supply's mean from there."""
+    r = m.rising_edges(t, clk, max(vdd))
+    if len(r) < 2:
+        raise m.MeasureError(f"{len(r)} full-swing rising edges: the clock did not start")
+    after = r[1] - 1e-9
+    return after, supply_level(t, vdd, after)
+
+
+def clock_figures(t, clk, vdd):
+    after, v = settled(t, clk, vdd)
     f = m.frequency(t, clk, v, after=after)
     return f, m.count_error(f), m.duty(t, clk, v, after=after)
 
@@ -55,11 +65,11 @@ def top():
 def power():
     """Average power over whole periods: the macro's supply current times its supply voltage."""
     t, (clk, vdd, imac, irest) = _read("power.txt", 4)
-    v = supply_level(t, vdd, SETTLE_S)
-    t1, t2 = whole_period_window(t, clk, v, SETTLE_S)
+    after, v = settled(t, clk, vdd)
+    t1, t2 = whole_period_window(t, clk, v, after)
     p_mac = m.average(t, [a * b for a, b in zip(vdd, imac)], t1, t2)
     p_rest = m.average(t, [a * b for a, b in zip(vdd, irest)], t1, t2)
-    f = m.frequency(t, clk, v, after=SETTLE_S)
+    f = m.frequency(t, clk, v, after=after)
     return {"analog_nw": p_mac * 1e9, "restore_nw": p_rest * 1e9, "f_khz": f / 1e3}
 
 
@@ -77,8 +87,8 @@ def startup():
     """pd_us: later of the first and second pd release to the end of the first whole period;
     ramp_us: later of a fresh supply ramp and a ramp after a supply loss (pd low);
     pd_na: supply current in pd, averaged over the last 5 us of the pd pulse;
-    short_periods: periods of clk under 3/4 of the median (chatter, runts) in either macro, from the
-    first event on."""
+    short_periods: periods of clk under 3/4 of the median, and runts, while the macro runs (each pd
+    release to the next assertion; each time the supply is up, 90 % of its level, to its next fall)."""
     ta, (clk_a, vdd_a, pd_a, imac_a) = _read("startup_pd.txt", 4)
     tb, (clk_b, vdd_b) = _read("startup_ramp.txt", 2)
     v = max(vdd_a)
@@ -93,9 +103,16 @@ def startup():
     if len(ramps) != 2:
         raise m.MeasureError(f"expected 2 supply ramps, saw {len(ramps)}")
     ramp_times = [m.first_period_end(tb, clk_b, vb, t0) for t0 in ramps]
-    # chatter or runts on clk from the first event on: periods under 3/4 of the median, both macros
-    runts = (m.short_periods(ta, clk_a, v, after=releases[0])
-             + m.short_periods(tb, clk_b, vb, after=ramps[0]))
+    # chatter or runts on clk while the macro runs: from each pd release to the next assertion (or the
+    # end), and from each time the supply is up (90 % of its level) to its next fall (or the end)
+    ups = event_times(tb, vdd_b, 0.9 * vb, rising=True)
+    downs = event_times(tb, vdd_b, 0.9 * vb, rising=False)
+    if len(ups) != 2 or len(downs) != 1:
+        raise m.MeasureError(f"expected the supply up twice and down once, saw {len(ups)} and {len(downs)}")
+    runts = (m.short_periods(ta, clk_a, v, after=releases[0], before=asserts[0], min_periods=2)
+             + m.short_periods(ta, clk_a, v, after=releases[1])
+             + m.short_periods(tb, clk_b, vb, after=ups[0], before=downs[0], min_periods=2)
+             + m.short_periods(tb, clk_b, vb, after=ups[1]))
     return {"short_periods": runts, "pd1_us": pd_times[0] * 1e6, "pd2_us": pd_times[1] * 1e6,
             "pd_us": max(pd_times) * 1e6, "ramp1_us": ramp_times[0] * 1e6,
             "ramp2_us": ramp_times[1] * 1e6, "ramp_us": max(ramp_times) * 1e6, "pd_na": i_pd * 1e9}
@@ -112,11 +129,11 @@ def sensitivity(freqs_by_v):
 
 
 def supply():
-    t, (c1, v1, c2, v2, c3, v3) = _read("supply.txt", 6)
     fs = {}
-    for clk, vdd in ((c1, v1), (c2, v2), (c3, v3)):
-        v = supply_level(t, vdd, SETTLE_S)
-        fs[round(v, 3)] = m.frequency(t, clk, v, after=SETTLE_S)
+    for name in ("16", "18", "20"):
+        t, (clk, vdd) = _read(f"supply{name}.txt", 2)
+        after, v = settled(t, clk, vdd)
+        fs[round(v, 3)] = m.frequency(t, clk, v, after=after)
     out = {"sens_pct_per_v": sensitivity(fs)}
     for v, f in sorted(fs.items()):
         out[f"f_{int(round(v * 10)):02d}v_khz"] = f / 1e3
@@ -134,8 +151,8 @@ def drift():
     fs = {}
     for tc in (0, 27, 70):
         t, (clk, vdd) = _read(f"drift{tc}.txt", 2)
-        v = supply_level(t, vdd, SETTLE_S)
-        fs[tc] = m.frequency(t, clk, v, after=SETTLE_S)
+        after, v = settled(t, clk, vdd)
+        fs[tc] = m.frequency(t, clk, v, after=after)
     out = {"max_pct": drift_pct(fs)}
     for tc, f in fs.items():
         out[f"f_{tc}c_khz"] = f / 1e3
@@ -182,18 +199,25 @@ def step():
 
 
 def mc():
-    """One sample: started (1/0), and the frequencies at code (0,0) and (15,127) after each step."""
+    """One sample: started (1/0), glitches, and the frequencies at code (0,0) and (15,127) after each
+    step. The low code's window opens at the end of the first whole period (its second full-swing rising
+    edge); the high code's 20 us after the step (the second period after a step is settled: step bench)."""
     t, (clk, vdd, pin) = _read("mc.txt", 3)
     v = max(vdd)
     if not m.edges(t, clk, v, True):
         return {"started": 0}     # no clock: the reach figures stay unprinted, so their rows fail
+    out = {"started": 1, "glitches": m.glitches(t, clk, v)}
     steps = event_times(t, pin, 0.5 * v, True)
     if len(steps) != 1:
         raise m.MeasureError(f"expected one step to the high code, saw {len(steps)}")
+    r = m.rising_edges(t, clk, v, before=steps[0])
+    if len(r) < 2:
+        raise m.MeasureError("no whole period at the low code before the step")
     n = bisect.bisect_left(t, steps[0])      # the waveform before the step (t is sorted)
-    lo = m.frequency(t[:n], clk[:n], v, after=SETTLE_S)
-    hi = m.frequency(t, clk, v, after=steps[0] + 60e-6)
-    return {"started": 1, "f_lo_khz": lo / 1e3, "f_hi_khz": hi / 1e3}
+    lo = m.frequency(t[:n], clk[:n], v, after=r[1] - 1e-9)
+    hi = m.frequency(t, clk, v, after=steps[0] + 20e-6)
+    out.update({"f_lo_khz": lo / 1e3, "f_hi_khz": hi / 1e3})
+    return out
 
 
 BENCHES = {"top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,

@@ -1,6 +1,7 @@
 Gartick top: the whole macro from power-down release at its default code
 * Figures (benches/figures.py top): f_khz, count_err = abs(32 MHz / f - 1024), duty_pct; f is the mean over
-* the whole periods of clk after 120 us (pd released at 2 us: bias and first period are done by then).
+* the whole periods of clk from the end of the first one (pd released at 2 us; the bias has settled by then)
+* to the end: five of them at 31 kHz.
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
@@ -16,7 +17,7 @@ Xload clk vdd 0 gt_clkload
 
 .control
 save v(clk) v(vddm)
-tran 20n 280u
+tran 20n 205u
 wrdata clk.txt v(clk) v(vddm)
 .endc
 .end

@@ -81,6 +81,48 @@ def edges(t, v, vdd, rising=True, lo=0.1, hi=0.9):
     return out
 
 
+def mid_crossings(t, v, vdd):
+    """Every crossing of vdd/2, as (time, rising, full): time linearly interpolated; full is True when the
+    signal goes on to the far rail (0.9 vdd rising, 0.1 vdd falling) before it crosses vdd/2 again, False
+    for a runt, which turns back first. A synchroniser that samples near mid-supply sees every one of
+    them, runts included."""
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("waveform too short")
+    vlo, vmid, vhi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1], v[i]
+        if (a < vmid <= b) or (a >= vmid > b):
+            out.append([t[i - 1] + (vmid - a) * (t[i] - t[i - 1]) / (b - a), b > a, False])
+        if out and not out[-1][2]:
+            if (out[-1][1] and b >= vhi) or (not out[-1][1] and b <= vlo):
+                out[-1][2] = True
+    return [tuple(x) for x in out]
+
+
+def runts(t, v, vdd, after=0.0, before=math.inf):
+    """Times of the runts (mid-supply crossings that turn back before the far rail), either direction,
+    in [after, before]."""
+    c = mid_crossings(t, v, vdd)
+    # the last crossing has not turned back (the waveform ends): not a runt
+    return [x for x, _, full in c[:-1] if not full and after <= x <= before]
+
+
+def glitches(t, v, vdd, after=0.0, before=math.inf, frac=0.75):
+    """Runts plus glitch periods in [after, before]. The periods run between successive rising crossings
+    of vdd/2, runts included (what a synchroniser counts); a period is a glitch when it is shorter than
+    frac times each of its neighbours (the first and last have one). A code step that shortens the
+    period is no glitch: the new period is not short against the next one."""
+    rise = [x for x, up, _ in mid_crossings(t, v, vdd) if up and after <= x <= before]
+    p = [b - a for a, b in zip(rise, rise[1:])]
+    short = 0
+    for k, x in enumerate(p):
+        nb = [p[j] for j in (k - 1, k + 1) if 0 <= j < len(p)]
+        if nb and all(x < frac * y for y in nb):
+            short += 1
+    return short + len(runts(t, v, vdd, after, before))
+
+
 def rising_edges(t, v, vdd, after=0.0, before=math.inf):
     """Full-swing rising edges whose times lie in [after, before]."""
     return [x for x in edges(t, v, vdd, True) if after <= x <= before]
@@ -94,11 +136,16 @@ def periods(t, v, vdd, after=0.0):
 
 def frequency(t, v, vdd, after=0.0, min_periods=3, before=math.inf):
     """Mean frequency over the whole periods whose rising edges lie in [after, before] (at least
-    min_periods of them)."""
+    min_periods of them). Raises when the window holds a runt or a glitch period (glitches()): such a
+    sample fails, it never reads as a higher frequency."""
     r = rising_edges(t, v, vdd, after, before)
     if len(r) < min_periods + 1:
         raise MeasureError(f"{max(len(r) - 1, 0)} whole periods between {after:g} s and {before:g} s, "
                            f"need {min_periods}")
+    g = glitches(t, v, vdd, after, before)
+    if g:
+        raise MeasureError(f"{g} runt(s) or glitch period(s) between {after:g} s and {before:g} s: "
+                           "a clock that a synchroniser would miscount has no frequency")
     return (len(r) - 1) / (r[-1] - r[0])
 
 
@@ -142,15 +189,17 @@ def first_period_end(t, v, vdd, t0):
     return r[1] - t0
 
 
-def short_periods(t, v, vdd, after=0.0, frac=0.75, min_periods=3):
+def short_periods(t, v, vdd, after=0.0, frac=0.75, min_periods=3, before=math.inf):
     """Number of periods (full-swing rising edge to the next) after `after` that are shorter than frac
-    times the median period: runts and chatter, which a healthy clock never shows. Raises when fewer
+    times the median period, plus the runts (runts()), both in [after, before]: chatter, which a healthy
+    clock never shows. Raises when fewer
     than min_periods whole periods are seen (a dead clock is not a clean one)."""
-    p = periods(t, v, vdd, after)
+    r = rising_edges(t, v, vdd, after, before)
+    p = [b - a for a, b in zip(r, r[1:])]
     if len(p) < min_periods:
-        raise MeasureError(f"{len(p)} whole periods after t = {after:g} s, need {min_periods}")
+        raise MeasureError(f"{len(p)} whole periods between t = {after:g} s and {before:g} s, need {min_periods}")
     med = sorted(p)[len(p) // 2]
-    return sum(1 for x in p if x < frac * med)
+    return sum(1 for x in p if x < frac * med) + len(runts(t, v, vdd, after, before))
 
 
 def worst(values, key=abs):

@@ -54,14 +54,17 @@ XMN2 vbp nref rtop vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * margin above 100 degrees at tt, slow and fast (loop bench); a larger MC only slows the start.
 XMC vss nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down
-XMPD vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: vbp to vdd, every vbp mirror off
-XMND nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: nref to vss, MN2 off
+* l=1 on the pd and kick switches of vbp, nref and kick (l=0.15 in the first cut): off in operation, a
+* minimum-length device leaks into the bias nodes at ff, 70 C; their speed is not critical (pd edges,
+* a kick of microseconds)
+XMPD vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: vbp to vdd, every vbp mirror off
+XMND nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: nref to vss, MN2 off
 * start-up
 XC3 kick vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ C3 about 0.1 pF: keeps kick coupled to vdd on a ramp against NM12's gate
 XNM12 vbp kick ks vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ kick: pulls vbp down while kick is high; l=8 limits its current
-XNMS ks pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ series device: off in pd, so the re-armed kick draws nothing
+XNMS ks pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ series device: off in pd, so the re-armed kick draws nothing
 XNM11 kick rtop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ends the kick as rtop reaches Vgs1 (W/L = 8, twice MN1's: sinks 2 I_R there)
-XMRST kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: shorts C3, re-arms the kick
-XMCL vdd vss kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ supply collapse: discharges C3 from vdd to kick
+XMRST kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: shorts C3, re-arms the kick
+XMCL vdd vss kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ supply collapse: discharges C3 from vdd to kick
 Xw vss vbp nref rtop kick gt_bias_wires
 .ends gt_bias

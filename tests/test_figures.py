@@ -86,3 +86,31 @@ def test_main_top_known_answer(tmp_path, monkeypatch, capsys):
     assert float(out["f_khz"]) == pytest.approx(31.25, rel=1e-6)
     assert float(out["count_err"]) == pytest.approx(0.0, abs=1e-3)
     assert float(out["duty_pct"]) == pytest.approx(50.0, abs=0.1)
+
+
+def write_mc(tmp_path, t, v, t_step):
+    pin = [0.0 if a < t_step else VDD for a in t]
+    rows = [f"{a:.12e} {b:.6e} {a:.12e} {VDD:.6e} {a:.12e} {p:.6e}" for a, b, p in zip(t, v, pin)]
+    (tmp_path / "mc.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_mc_known_answer_and_glitch(tmp_path, monkeypatch, capsys):
+    # 50 us at the low code (from the second rising edge on), 25 us after the step
+    lo = [50e-6] * 5
+    t_step = 1e-6 + sum(lo) + 0.2e-6
+    t, v = clock(lo + [25e-6] * 6)
+    write_mc(tmp_path, t, v, t_step)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert F.main(["figures.py", "mc"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["f_lo_khz"]) == pytest.approx(20.0, rel=1e-6)
+    assert float(out["f_hi_khz"]) == pytest.approx(40.0, rel=1e-6)
+    assert float(out["glitches"]) == 0
+    # a 1.5 ns full-swing pulse 20 ns before a rising edge at the high code: the sample fails, it never
+    # reads as a higher frequency
+    x = 1e-6 + sum(lo) + 3 * 25e-6 - 21.5e-9
+    pts = sorted([(a, b) for a, b in zip(t, v) if not x <= a <= x + 2e-9]
+                 + [(x, 0.0), (x + 0.1e-9, VDD), (x + 1.6e-9, VDD), (x + 1.7e-9, 0.0)])
+    write_mc(tmp_path, [a for a, _ in pts], [b for _, b in pts], t_step)
+    assert F.main(["figures.py", "mc"]) == 1
+    assert "glitch" in capsys.readouterr().err

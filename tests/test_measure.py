@@ -152,3 +152,64 @@ def test_short_periods_fail_on_a_dead_clock():
     t, v = square(32e-6, n=1)
     with pytest.raises(m.MeasureError):
         m.short_periods(t, v, VDD)
+
+
+def with_pulse(t, v, at, width, height, edge=0.5e-9):
+    """The clock (t, v) with a pulse from 0 to `height` inserted at time `at` (while the clock is low)."""
+    pts = [(a, b) for a, b in zip(t, v) if not at <= a <= at + width + 2 * edge]
+    pts += [(at, 0.0), (at + edge, height), (at + edge + width, height), (at + 2 * edge + width, 0.0)]
+    pts.sort()
+    return [a for a, _ in pts], [b for _, b in pts]
+
+
+def test_runt_at_60_percent_is_counted():
+    # a pulse to 60% of vdd crosses mid-supply and turns back before the far rail: one runt
+    T = 32e-6
+    t, v = square(T, n=6)
+    t, v = with_pulse(t, v, 1e-6 + 3 * T + 0.75 * T, 1e-6, 0.6 * VDD)
+    # one runt: its rise turns back; its fall reaches the low rail, a full falling crossing
+    assert m.runts(t, v, VDD) == [pytest.approx(1e-6 + 3.75 * T + 0.5e-9 * 0.5 / 0.6, abs=1e-12)]
+    # the runt also splits a period: a glitch period too
+    assert m.glitches(t, v, VDD) == 2
+    assert m.short_periods(t, v, VDD) == 1
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, v, VDD)
+    # the same pulse to 40% of vdd never crosses mid-supply: nothing to count
+    t, v = square(T, n=6)
+    t, v = with_pulse(t, v, 1e-6 + 3 * T + 0.75 * T, 1e-6, 0.4 * VDD)
+    assert m.runts(t, v, VDD) == []
+    assert m.glitches(t, v, VDD) == 0
+    assert m.frequency(t, v, VDD) == pytest.approx(31.25e3, rel=1e-9)
+
+
+def test_full_swing_glitch_of_1p5_ns_fails_the_frequency():
+    # 1.5 ns full-swing pulse 20 ns before a real rising edge: a period of 21.5 ns between two of 32 us
+    T = 32e-6
+    t, v = square(T, n=6)
+    t, v = with_pulse(t, v, 1e-6 + 3 * T - 21.5e-9, 1.5e-9, VDD, edge=0.1e-9)
+    assert m.runts(t, v, VDD) == []
+    assert m.glitches(t, v, VDD) == 1
+    with pytest.raises(m.MeasureError, match="glitch"):
+        m.frequency(t, v, VDD)
+    # the window that ends before the glitch is clean and reads the clock's own frequency
+    assert m.frequency(t, v, VDD, before=1e-6 + 3 * T - 100e-9, min_periods=2) == pytest.approx(31.25e3, rel=1e-9)
+
+
+def test_code_step_is_no_glitch_either_way():
+    # a clock that halves its period (a code step up) or doubles it (down) has no glitch period
+    a_t, a_v = square(40e-6, n=4)
+    b_t, b_v = square(20e-6, n=5, t0=a_t[-1], start_low=0.0)
+    t, v = a_t + b_t[2:], a_v + b_v[2:]
+    assert m.glitches(t, v, VDD) == 0
+    b_t, b_v = square(40e-6, n=4, t0=a_t[-1], start_low=0.0)
+    a_t, a_v = square(20e-6, n=5)
+    c_t, c_v = square(40e-6, n=4, t0=a_t[-1], start_low=0.0)
+    t, v = a_t + c_t[2:], a_v + c_v[2:]
+    assert m.glitches(t, v, VDD) == 0
+
+
+def test_unfinished_last_crossing_is_not_a_runt():
+    T = 32e-6
+    t, v = square(T, n=3)
+    t, v = t + [t[-1] + 10e-9], v + [0.6 * VDD]      # the waveform ends mid-edge
+    assert m.runts(t, v, VDD) == []

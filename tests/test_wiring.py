@@ -50,7 +50,8 @@ def top_as_power(top):
 
 def blocks(text):
     """The power bench's instances of the macro's blocks (its drivers and load are left out)."""
-    return {k: v for k, v in instances(text).items() if v[-1].startswith("gt_") and v[-1] not in
+    return {k: v for k, v in instances(text).items()
+            if (v[-1].startswith("gt_") or v[-1] == "gartick_wires") and v[-1] not in
             ("gt_pin", "gt_code", "gt_clkload")}
 
 
@@ -61,7 +62,7 @@ def read(path):
 
 def test_power_bench_wires_the_macro_as_the_top():
     top = instances(read("spice/gartick.spice"), "gartick")
-    assert len(top) == 6
+    assert len(top) == 7          # six blocks and the routes between them (gartick_wires)
     assert blocks(read("benches/power.sp")) == top_as_power(top)
 
 
