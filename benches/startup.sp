@@ -34,11 +34,11 @@ Xload clk vdd 0 gt_clkload
 save v(clk) v(vddm) v(pd) i(vimac)
 alterparam case = 0
 reset
-tran 20n 240u
+tran 20n 250u
 wrdata startup_pd.txt v(clk) v(vddm) v(pd) i(vimac)
 alterparam case = 1
 reset
-tran 20n 240u
+tran 20n 250u
 wrdata startup_ramp.txt v(clk) v(vddm)
 .endc
 .end

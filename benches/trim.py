@@ -7,7 +7,7 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
 1. bias: gt_bias + gt_fine + gt_core + gt_coarse, no oscillation; the fine code is stepped through 0, 1
    and both sides of every binary carry, and the bias loop's resistance R_eff = V(rtop)/I(rtop) is read at
    the end of each step (steps of 40 us, several time constants of the loop). This ranks the transitions.
-2. span: the whole macro from pd release at code (0, 64), then (15, 64) stepped on the pins: fits
+2. span: the whole macro from pd release at code (15, 64), then (0, 64) stepped on the pins: fits
    1/f = 2 C' R / (11 + c) + 2 t_d, which, with R_eff(fine) from run 1 (binary superposition between the
    measured codes), predicts f(c, fine) at every code.
 3. verify: the whole macro at the predicted nearest code (from pd release) and its fine neighbours stepped
@@ -17,14 +17,21 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
    best has both neighbours measured (at most MAX_VERIFY runs). If the winner was not the code run from
    pd release, it is run again alone from pd release: `count_err` is that run's error, as the `function`
    row asks.
-4. steps: the fine steps at the two transitions with the largest R_eff step (among 0->1 and the binary
-   carries: the switch resistance and the segment mismatch meet there), at the coarse codes whose fine
-   range holds 25 kHz and 40 kHz (the ends of the band the row names): four runs, each stepping the code on
-   the pins mid-run, the step being the change of the settled frequency.
+4. steps: the fine steps at the transitions with the largest and the smallest R_eff step (among 0->1
+   and the binary carries: the switch resistance and the segment mismatch meet there), at the coarse
+   codes whose fine range holds 25 kHz and 40 kHz (the ends of the band the row names): one run a band
+   end, stepping the code on the pins mid-run through both transitions, each step being the change of
+   the settled frequency. A fine step's share of f is largest at the slow end (t_d is a smaller part of
+   the period there) and smallest at the fast end, so both ends are timed.
 
-Prints: fine_step_pct (largest of the measured fine steps, in % of f), nearest_pct (error of the nearest
-code, in %), count_err, code (coarse * 128 + fine), and supporting figures. Exits non-zero when a
-simulation fails or a figure cannot be measured.
+Every segment is timed over N_PERIODS whole periods: the first segment from the end of its first whole
+period after pd release, the others SETTLE after their code step (the second period after a step is
+settled within a count: step bench). Several codes go into one transient to save the start-ups.
+
+Prints: fine_step_pct (largest of the measured fine steps, in % of f), fine_step_min_pct (smallest, signed:
+above zero when every measured fine step raises f), nearest_pct (error of the nearest code, in %),
+count_err, code (coarse * 128 + fine), and supporting figures. Exits non-zero when a simulation fails or a
+figure cannot be measured.
 """
 
 import os
@@ -38,9 +45,9 @@ from gartick import measure as m  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 31.25e3
 T_RELEASE = 2e-6            # pd released at 2 us
-T_FIRST = 110e-6            # start-up is done and the first code is settled by then
-SETTLE = 60e-6              # after a code step, before periods are timed
-N_PERIODS = 4               # whole periods timed per code
+FIRST_LEAD = 8e-6           # pd release (2 us) and the latch's first edge (a few us after it)
+SETTLE = 30e-6              # after a code step, before periods are timed
+N_PERIODS = 3               # whole periods timed per code
 MAX_VERIFY = 5              # verification runs at most
 CARRY_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
 TRANSITIONS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]
@@ -175,11 +182,18 @@ def r_of_code(r_meas, fine):
 
 def segment_frequencies(t, clk, vdd, schedule, tstop):
     """f of each code segment of a schedule [(start, coarse, fine)]: the mean over the whole periods from
-    SETTLE (T_FIRST for the first segment, run from pd release) after its start to the next start."""
+    SETTLE after its start (for the first segment, run from pd release: from the end of its first whole
+    period) to the next start."""
     ends = [t0 for t0, _, _ in schedule[1:]] + [tstop]
     fs = []
     for k, (t0, _, _) in enumerate(schedule):
-        a = t0 + (T_FIRST if k == 0 else SETTLE)
+        if k == 0:
+            r = m.rising_edges(t, clk, vdd, 0.0, ends[0])
+            if len(r) < 2:
+                raise TrimError(f"segment 0: {len(r)} full-swing rising edges after pd release")
+            a = r[1] - 1e-9
+        else:
+            a = t0 + SETTLE
         try:
             fs.append(m.frequency(t, clk, vdd, after=a, before=ends[k], min_periods=2))
         except m.MeasureError as exc:
@@ -206,7 +220,7 @@ def predict(a, b, r_eff, coarse):
 def macro_segments(name, vdd, schedule, f_hint):
     """Whole macro from pd release through a code schedule; f of each segment (segment_frequencies).
     f_hint: the expected frequency of each segment, which sets the length of the last one."""
-    tstop = schedule[-1][0] + (T_FIRST if len(schedule) == 1 else SETTLE) + (N_PERIODS + 1.2) / f_hint[-1]
+    tstop = schedule[-1][0] + lead(len(schedule) - 1, f_hint[-1])
     body = "\n".join([
         drive_lines(vdd, schedule),
         "Xdut vdd 0 pd c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 clk gartick",
@@ -220,12 +234,19 @@ def macro_segments(name, vdd, schedule, f_hint):
         raise TrimError(f"{name}: {exc}") from None
 
 
+def lead(k, f):
+    """Length of segment k at frequency f: N_PERIODS whole periods and a fifth of one to spare, after the
+    settling (SETTLE after a step; for the first segment the lead to the first edge and the first whole
+    period)."""
+    return (FIRST_LEAD + 1 / f if k == 0 else SETTLE) + (N_PERIODS + 1.2) / f
+
+
 def seg_schedule(codes, f_pred):
     """Code schedule: the first from t = 0 (pd release), each next one after its predecessor's periods."""
     sched, t = [], 0.0
     for k, (c, f) in enumerate(codes):
         sched.append((t, c, f))
-        t += (T_FIRST if k == 0 else SETTLE) + (N_PERIODS + 1.2) / f_pred[k]
+        t += lead(k, f_pred[k])
     return sched
 
 
@@ -237,9 +258,9 @@ def main():
     steps = sorted(TRANSITIONS, key=lambda ab: abs(r[ab[1]] / r[ab[0]] - 1), reverse=True)
     figs["dc_step_pct"] = 100 * abs(r[steps[0][1]] / r[steps[0][0]] - 1)
 
-    # span: (0, 64) then (15, 64)
-    guess = [F_TARGET * 11 / 15, F_TARGET * 26 / 15]
-    (f0, f15), _ = macro_segments("span", vdd, seg_schedule([(0, 64), (15, 64)], guess), guess)
+    # span: (15, 64) from pd release (the fast code: its first whole period ends sooner), then (0, 64)
+    guess = [F_TARGET * 26 / 15, F_TARGET * 11 / 15]
+    (f15, f0), _ = macro_segments("span", vdd, seg_schedule([(15, 64), (0, 64)], guess), guess)
     a, b = fit_span(f0, f15, r_of_code(r, 64))
     figs["td_us"] = b / 2 * 1e6
 
@@ -294,15 +315,14 @@ def main():
     figs["code"] = found[0] * 128 + found[1]
     figs["pred_err_pct"] = abs(pred(*found) / tried[found] - 1) * 100
 
-    # fine steps at the band's ends, at the two largest R_eff transitions
+    # fine steps at the band's ends, at the largest and the smallest R_eff transitions, one run an end
     measured = []
     for f_edge in (25e3, 40e3):
         c_edge = min(range(16), key=lambda c: abs(pred(c, 64) - f_edge))
-        for (fa, fb) in steps[:2]:
-            sched = seg_schedule([(c_edge, fa), (c_edge, fb)], [pred(c_edge, fa), pred(c_edge, fb)])
-            (fa_hz, fb_hz), _ = macro_segments(f"step_{int(f_edge / 1e3)}k_{fa}_{fb}", vdd, sched,
-                                               [pred(c_edge, fa), pred(c_edge, fb)])
-            measured.append(100 * (fb_hz / fa_hz - 1))
+        codes = [(c_edge, x) for ab in (steps[0], steps[-1]) for x in ab]
+        hint = [pred(*cf) for cf in codes]
+        fs, _ = macro_segments(f"steps_{int(f_edge / 1e3)}k", vdd, seg_schedule(codes, hint), hint)
+        measured += [100 * (fs[1] / fs[0] - 1), 100 * (fs[3] / fs[2] - 1)]
     figs["fine_step_pct"] = abs(m.worst(measured))
     figs["fine_step_min_pct"] = min(measured)
     for k, val in figs.items():

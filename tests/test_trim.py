@@ -64,9 +64,9 @@ def test_segment_frequencies_time_each_code_apart():
 
 def test_segment_frequencies_fail_when_a_segment_is_too_short():
     sched = [(0.0, 0, 64), (300e-6, 15, 64)]
-    t, v = square([(25e3, 300e-6), (40e3, 380e-6)])      # 20 us after settling: under 2 periods
+    t, v = square([(25e3, 300e-6), (40e3, 350e-6)])      # 20 us after settling: under 2 periods
     with pytest.raises(trim.TrimError):
-        trim.segment_frequencies(t, v, 1.8, sched, 380e-6)
+        trim.segment_frequencies(t, v, 1.8, sched, 350e-6)
 
 
 def test_segment_frequencies_fail_on_a_dead_clock():
@@ -78,7 +78,8 @@ def test_segment_frequencies_fail_on_a_dead_clock():
 def test_schedule_gives_each_segment_its_settling_and_periods():
     sched = trim.seg_schedule([(0, 64), (15, 64)], [20e3, 40e3])
     assert sched[0] == (0.0, 0, 64)
-    assert sched[1][0] == pytest.approx(trim.T_FIRST + (trim.N_PERIODS + 1.2) / 20e3)
+    # the first segment: the lead to the first edge, the first whole period, N_PERIODS and a fifth more
+    assert sched[1][0] == pytest.approx(trim.FIRST_LEAD + (trim.N_PERIODS + 2.2) / 20e3)
     assert sched[1][1:] == (15, 64)
 
 
