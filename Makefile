@@ -34,3 +34,16 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# Outside CI, recorded in docs/crossings.md with the command and date (failures too):
+#   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges
+#   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
+#                   at the slow corner, on a seed other than CI's
+.PHONY: crossings mc-long
+crossings: layout
+	-$(SIGNOFF) run crossings/gartick.crossings.toml
+	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
+
+mc-long: layout
+	-$(SIGNOFF) run crossings/mc-long.toml --seed 7
+	@echo "table: build/signoff/mc-long/spec/table.md, every sample's figures: spec/values.csv"

@@ -6,7 +6,7 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
 
 1. bias: gt_bias + gt_fine + gt_core + gt_coarse, no oscillation; the fine code is stepped through 0, 1
    and both sides of every binary carry, and the bias loop's resistance R_eff = V(rtop)/I(rtop) is read at
-   the end of each step (steps of 40 us, several time constants of the loop). This ranks the transitions.
+   the end of each step (steps of 20 us, about ten time constants of the loop). This ranks the transitions.
 2. span: the whole macro from pd release at code (15, 64), then (0, 64) stepped on the pins: fits
    1/f = 2 C' R / (11 + c) + 2 t_d, which, with R_eff(fine) from run 1 (binary superposition between the
    measured codes), predicts f(c, fine) at every code.
@@ -142,8 +142,8 @@ def drive_lines(vdd, schedule):
 
 def bias_resistance(vdd):
     """R_eff = V(rtop)/I(rtop) at the codes of CARRY_CODES, coarse 4, by one stepped transient."""
-    step = 40e-6
-    t0 = 20e-6
+    step = 20e-6      # the loop settles in a few us (unity gain near 100 kHz, margin over 100 degrees)
+    t0 = 30e-6        # the bias has started (bias_startup under 15 us) and settled
     sched = [(0.0, 4, CARRY_CODES[0])] + [(t0 + k * step, 4, c) for k, c in enumerate(CARRY_CODES[1:])]
     tstop = t0 + len(CARRY_CODES[1:]) * step
     body = "\n".join([
