@@ -1,12 +1,16 @@
 # Gartick wake-up timer: build, main job and tests.
 #   make demo   the main job: the whole macro at the typical corner (frequency, count error, power)
 #   make test   the tests: unit tests, then `signoff run` on each configuration in signoff/, then the pending list
+#   make layout the drawn cells: each layout/CELL.tcl run in batch Magic writes build/layout/CELL.gds
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all deps demo test unit signoff pending clean
+.PHONY: all deps demo test unit signoff pending clean layout
 
 all: test
 
@@ -21,9 +25,18 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# each drawn cell's Magic script, run from the root; a script that fails or writes no GDS stops the build
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
 # signoff's verdict decides: FAIL or ERROR stops the build, OPEN and PASS go on. The pending list is
 # printed whatever the verdict.
-signoff:
+signoff: layout
 	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=$$?; done; \
 	echo "--- signoff/pending: rows and parts not met or not built yet ---"; cat signoff/pending; exit $$rc
 

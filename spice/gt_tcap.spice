@@ -30,11 +30,20 @@
 *   tau = R*C is tens of ns, far under 1 % of a half period (the bench prints the time to 5 mV);
 *   l=1 keeps the off-state leakage of the charging side (Vgs = 0, Vds up to 0.5 V) at pA against
 *   tens of nA of charge current.
-* Power-down: q = 0, so C1 hangs on ichg with the mirror off and nothing pulls it to vss; after a long
-*   sleep leakage leaves it above its trip voltage (the bench's operating point in pd has it near
-*   vdd), so the first half period after release is cut short: gt_core's latch flips as soon as its
-*   preset lets go and the restorer then discharges C1 (bench: first_us). The vdd port is kept for
-*   the interface (and the drawn cell's guard ring); no device here uses it.
+* Power-down: the restorer forces q = 0 (qb = 1) and gt_core's preset (MRC1/MRC2, gated by its node
+*   pre) holds both timing nodes at vss, in pd and after release until the bias has started; MD2 holds
+*   C2 as well. The coarse bank is off, so ichg is driven by nothing: it is left floating, and is safe
+*   so (from this netlist and gt_core's and gt_coarse's; no bench prints V(ichg) in pd): MS1 is on
+*   (gate at vss) into C1 at vss, so ichg sinks through MS1 and MRC1 whatever leaks into it from the
+*   off mirror and settles between vss and about |Vtp|, where MS1's subthreshold current equals that
+*   leakage; no junction can be forward biased, since the n-well, the sources (ichg) and the drains
+*   (c1, c2 at vss) leave every p+/n-well and n-well/substrate junction at zero or reverse bias; no
+*   current flows but the mirror's own leakage. At release the mirror charges ichg's 15 fF or so to its
+*   operating voltage through the same path into the held C1 well before pre lets go (about 0.5 us
+*   against the several us after rtop is up), so the first ramp starts like every other one.
+*   Holding ichg instead would need pd here, and a switch whose junction and leakage load ichg in
+*   operation. The vdd port is kept for the interface: no device here uses it; the drawn cell carries
+*   it on a met1 rail past the switch row.
 * Junctions: ad/as = w*0.29, pd/ps = 2*(w+0.29) (um).
 
 .subckt gt_tcap vdd vss ichg q qb c1 c2
@@ -48,6 +57,5 @@ xms2 c2 qb ichg ichg sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * discharge of the idle capacitor
 xmd1 c1 q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmd2 c2 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* estimated wire loads of this block (removed when the block is drawn and extracted)
-xwires vss ichg q qb c1 c2 gt_tcap_wires
+* drawn (layout/gt_tcap.tcl): its own wire loads come from the extracted layout, so none are estimated here
 .ends gt_tcap

@@ -142,3 +142,40 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   runs (slow, 0 C): the fit's error differs from one coarse code to the next, and its fine step was 30 %
   off. Fix: after the first run the search stays in the measured best code's coarse range and takes the
   next code from a straight line through the measured periods against the fine code.
+
+## Drawn timing capacitors (gt_tcap layout)
+
+Figures: `signoff extract signoff/gt_tcap.toml gt_tcap`, `signoff sim signoff/gt_tcap.toml tcap --corner C
+[--schematic]` and `signoff sim signoff/gartick.toml top --corner tt`, 2026-12-23.
+
+- **The kit's `_draw` procedures paint at the origin, not at the box.** `sky130::..._draw` resets the box
+  to 0 0 0 0 before it paints, so two devices drawn flat land on each other. Fix: each device is a
+  `magic::gencell` subcell, which lands with its lower left corner at the box, moved to its centre and
+  flipped (`sideways`) by the script.
+- **Magic counts the MIM's own plates twice.** With the generator's default contact (mimcc and met4 over
+  the whole top plate), the extracted timing node carried 47.5 fF to vss beside the MIM device (4.7 % of
+  C; 44.5 fF on a bare MIM alone): Magic's sky130A extraction takes met4 over met3 (84 aF/um2, and
+  71 aF/um along met4's edges) as wiring capacitance, although the capm between them is the top plate,
+  whose capacitance the kit's model already holds. Fix: the top plate is contacted by a strip along its
+  edge (`ccov -2`, 0.44 um wide), which leaves about 4 fF of the double count; the timing node then
+  carries 5.8 fF to vss. At 31 kHz the strip's series resistance does not matter. The rest (about 0.4 %
+  of C on each node) stays in every extracted figure.
+- **DRC in Magic's full rules.** via2 and via3 may not overlap (stacks placed side by side); met3 not on
+  the MIM keeps 1.34 um from the capm (capm.11), and 0.4 um from the wide bottom plate (met3.3d); a
+  0.065 um notch between a gate contact and a route on met1 (met1.2).
+- **Block bench: C2's charge 1 % short at fast.** The first bench started from the operating point with
+  C2 on ichg at vdd; the first ramp then ended at 0.87 V, and in the next both-low interval (both
+  steering switches on) the charged capacitor shared charge with the new one through the two switches.
+  Fix: the bench starts as the macro does (pre holds both capacitors at vss while the charge current
+  already flows), and each measured ramp follows a ramp of the other capacitor of the same 19.5 us
+  from vss: C1 and C2 then agree within 0.001 % at every corner.
+- **Drawn gt_tcap moves the macro's frequency.** The extracted block adds 0.72 / 0.63 / 0.98 % of the
+  MIM to each timing node over the schematic's devices at tt / slow / fast (tcap bench: 1.09 / 0.92 /
+  1.27 % extracted against 0.37 / 0.29 / 0.28 %), where the schematic had carried an estimated 2 fF
+  (0.2 %). Whole macro at tt with the drawn gt_tcap and every other block schematic: 31.114 kHz,
+  count_err 4.47 counts (31.261 kHz, 0.37 counts before): function_tt still met, with 0.5 count left
+  for the drawn gt_core. The default code (or the MIM) is to be re-centred on the extracted macro once
+  gt_core is drawn (design review S4).
+- **gt_tcap_wires removed.** Its estimates (ichg's leg to gt_coarse, q/qb's legs to gt_restore, c1/c2's
+  via stacks and the n-well) are replaced by the extraction inside the cell; the legs between blocks
+  (about 4 fF on ichg, 3 fF on q and qb) now stand nowhere until the top's own wire loads exist (S4).
