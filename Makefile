@@ -14,7 +14,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 all: test
 
-demo:
+demo: layout
 	$(SIGNOFF) sim signoff/gartick.toml top --corner tt
 	$(SIGNOFF) sim signoff/gartick.toml power --corner tt
 

@@ -32,18 +32,20 @@
 *   tens of nA of charge current.
 * Power-down: the restorer forces q = 0 (qb = 1) and gt_core's preset (MRC1/MRC2, gated by its node
 *   pre) holds both timing nodes at vss, in pd and after release until the bias has started; MD2 holds
-*   C2 as well. The coarse bank is off, so ichg is driven by nothing: it is left floating, and is safe
-*   so (from this netlist and gt_core's and gt_coarse's; no bench prints V(ichg) in pd): MS1 is on
-*   (gate at vss) into C1 at vss, so ichg sinks through MS1 and MRC1 whatever leaks into it from the
-*   off mirror and settles between vss and about |Vtp|, where MS1's subthreshold current equals that
-*   leakage; no junction can be forward biased, since the n-well, the sources (ichg) and the drains
-*   (c1, c2 at vss) leave every p+/n-well and n-well/substrate junction at zero or reverse bias; no
-*   current flows but the mirror's own leakage. At release the mirror charges ichg's 15 fF or so to its
-*   operating voltage through the same path into the held C1 well before pre lets go (about 0.5 us
-*   against the several us after rtop is up), so the first ramp starts like every other one.
-*   Holding ichg instead would need pd here, and a switch whose junction and leakage load ichg in
-*   operation. The vdd port is kept for the interface: no device here uses it; the drawn cell carries
-*   it on a met1 rail past the switch row.
+*   C2 as well. The coarse bank is off, so nothing drives ichg: it is left floating, and that is safe.
+*   MS1 is on (gate at vss) into C1 at vss, so ichg sinks through MS1 and MRC1 whatever leaks into it
+*   from the off mirror, and rests between vss and about |Vtp|, where MS1's subthreshold current equals
+*   that leakage. No junction is forward biased: the n-well and the sources sit at V(ichg) >= 0, the
+*   drains (c1, c2) at vss, so every p+/n-well and n-well/substrate junction is at zero or reverse bias,
+*   and no current flows but the mirror's own leakage. At release ichg has only to come up from there
+*   to its working voltage, which the bias's start-up kick does while pre still holds C1; that first
+*   ramp is the start-up's, timed by the startup rows. A scratch run of the macro held in pd for 200 us
+*   and released (not kept as a bench; extracted gt_tcap, 2026-12-23): V(ichg) stayed at 0.37 V (fast) /
+*   0.48 V (tt) all through pd, C1 under 1 uV; after release the kick took ichg to about 1.1 V as pre
+*   let go, and it settled at 0.67 / 0.79 V within 10 us. Holding ichg at vss instead would need pd
+*   here and a switch whose junction and leakage load ichg in operation, and would only start it
+*   further from its working voltage. The vdd port is kept for the interface: no device here uses it;
+*   the drawn cell carries it on a met1 rail past the switch row.
 * Junctions: ad/as = w*0.29, pd/ps = 2*(w+0.29) (um).
 
 .subckt gt_tcap vdd vss ichg q qb c1 c2

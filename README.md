@@ -48,6 +48,11 @@ by the whole `signoff run` of `.ci/run` in a clean clone of the same sources (20
 SIGNOFF OPEN, 913 s), which gave the same figures. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high),
 fast (ff, 2.0 V, 70 C, R and C low). `signoff run` in CI makes them all again.
 
+Since then gt_tcap is drawn (`layout/gt_tcap.tcl`, picture `docs/gt_tcap.png`), and every bench of
+`signoff/gartick.toml` simulates its extracted layout. Only the top bench has been run again with it:
+`signoff sim signoff/gartick.toml top --corner tt` (2026-12-23) gives 31.114 kHz, count_err 4.47 counts
+(function_tt met; 0.37 counts on the schematic). The other figures below are the schematic's.
+
 | row (bench.figure) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_tt (top.count_err), default code from pd release | <= 5 counts | 0.37 (31.261 kHz, duty 50.0 %) | - | - | met |
@@ -87,6 +92,7 @@ Two commands do everything on a fresh machine with the sky130A kit under `$PDK_R
 
 ```
 make demo      # the main job: the whole macro at the typical corner (frequency, count error, power)
+make layout    # the drawn cells: batch Magic runs each layout/CELL.tcl into build/layout/CELL.gds
 bash .ci/run   # the tests: installs what is missing, runs the unit tests, signoff run, the pending list
 ```
 
@@ -103,7 +109,10 @@ prints: the rows not met yet, with their best figures, and the parts not built y
 ## Layout of the repository
 
 - `spice/`: one block a file (`gt_bias`, `gt_fine`, `gt_core`, `gt_tcap`, `gt_coarse`, `gt_restore`), each
-  with its estimated wire loads in `gt_X_wires.spice`; `gartick.spice` is the top, wiring only.
+  not yet drawn with its estimated wire loads in `gt_X_wires.spice`; `gartick.spice` is the top, wiring only.
+- `layout/`: a Magic Tcl script for each drawn cell (`gt_tcap.tcl`), placing the kit's device generators
+  and wiring them by hand; `png.py` renders a built GDS to the PNG in `docs/`. `signoff/gt_tcap.toml`
+  holds the drawn cell's DRC, LVS and its block bench (`benches/tcap_tb.sp`).
 - `benches/`: ngspice decks (`top`, `power`, `startup`, `supply`, `drift`, `step`, `mc`, `bias`, `loop`,
   `noise`, block benches), the trim search (`trim.py`, a command bench) and `figures.py` (figures from
   the decks' waveforms); `benches/lib/drive.spice`: pin drivers and loads.
