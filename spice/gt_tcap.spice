@@ -30,11 +30,22 @@
 *   tau = R*C is tens of ns, far under 1 % of a half period (the bench prints the time to 5 mV);
 *   l=1 keeps the off-state leakage of the charging side (Vgs = 0, Vds up to 0.5 V) at pA against
 *   tens of nA of charge current.
-* Power-down: q = 0, so C1 hangs on ichg with the mirror off and nothing pulls it to vss; after a long
-*   sleep leakage leaves it above its trip voltage (the bench's operating point in pd has it near
-*   vdd), so the first half period after release is cut short: gt_core's latch flips as soon as its
-*   preset lets go and the restorer then discharges C1 (bench: first_us). The vdd port is kept for
-*   the interface (and the drawn cell's guard ring); no device here uses it.
+* Power-down: the restorer forces q = 0 (qb = 1) and gt_core's preset (MRC1/MRC2, gated by its node
+*   pre) holds both timing nodes at vss, in pd and after release until the bias has started; MD2 holds
+*   C2 as well. The coarse bank is off, so nothing drives ichg: it is left floating, and that is safe.
+*   MS1 is on (gate at vss) into C1 at vss, so ichg sinks through MS1 and MRC1 whatever leaks into it
+*   from the off mirror, and rests between vss and about |Vtp|, where MS1's subthreshold current equals
+*   that leakage. No junction is forward biased: the n-well and the sources sit at V(ichg) >= 0, the
+*   drains (c1, c2) at vss, so every p+/n-well and n-well/substrate junction is at zero or reverse bias,
+*   and no current flows but the mirror's own leakage. At release ichg has only to come up from there
+*   to its working voltage, which the bias's start-up kick does while pre still holds C1; that first
+*   ramp is the start-up's, timed by the startup rows. A scratch run of the macro held in pd for 200 us
+*   and released (not kept as a bench; extracted gt_tcap, 2026-12-23): V(ichg) stayed at 0.37 V (fast) /
+*   0.48 V (tt) all through pd, C1 under 1 uV; after release the kick took ichg to about 1.1 V as pre
+*   let go, and it settled at 0.67 / 0.79 V within 10 us. Holding ichg at vss instead would need pd
+*   here and a switch whose junction and leakage load ichg in operation, and would only start it
+*   further from its working voltage. The vdd port is kept for the interface: no device here uses it;
+*   the drawn cell carries it on a met1 rail past the switch row.
 * Junctions: ad/as = w*0.29, pd/ps = 2*(w+0.29) (um).
 
 .subckt gt_tcap vdd vss ichg q qb c1 c2
@@ -48,6 +59,5 @@ xms2 c2 qb ichg ichg sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * discharge of the idle capacitor
 xmd1 c1 q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmd2 c2 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* estimated wire loads of this block (removed when the block is drawn and extracted)
-xwires vss ichg q qb c1 c2 gt_tcap_wires
+* drawn (layout/gt_tcap.tcl): its own wire loads come from the extracted layout, so none are estimated here
 .ends gt_tcap
