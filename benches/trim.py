@@ -6,7 +6,7 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
 
 1. bias: gt_bias + gt_fine + gt_core + gt_coarse, no oscillation; the fine code is stepped through 0, 1
    and both sides of every binary carry, and the bias loop's resistance R_eff = V(rtop)/I(rtop) is read at
-   the end of each step (steps of 20 us, about ten time constants of the loop). This ranks the transitions.
+   the end of each step (steps of 12 us, several time constants of the loop). This ranks the transitions.
 2. span: the whole macro from pd release at code (15, 64), then (0, 64) stepped on the pins: fits
    1/f = 2 C' R / (11 + c) + 2 t_d, which, with R_eff(fine) from run 1 (binary superposition between the
    measured codes), predicts f(c, fine) at every code.
@@ -17,16 +17,17 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
    best has both neighbours measured (at most MAX_VERIFY runs). If the winner was not the code run from
    pd release, it is run again alone from pd release: `count_err` is that run's error, as the `function`
    row asks.
-4. steps: the fine steps at the transitions with the largest and the smallest R_eff step (among 0->1
-   and the binary carries: the switch resistance and the segment mismatch meet there), at the coarse
-   codes whose fine range holds 25 kHz and 40 kHz (the ends of the band the row names): one run a band
-   end, stepping the code on the pins mid-run through both transitions, each step being the change of
-   the settled frequency. A fine step's share of f is largest at the slow end (t_d is a smaller part of
-   the period there) and smallest at the fast end, so both ends are timed.
+4. steps: the fine step at the transition with the largest R_eff step (among 0->1 and the binary
+   carries: the switch resistance and the segment mismatch meet there) at the coarse code whose fine
+   range holds 25 kHz, and at the one with the smallest at the coarse code of 40 kHz (the ends of the
+   band the row names), each step being the change of the settled frequency. A fine step's share of f
+   is (dR/R) (1 - 2 k t_d f): largest at the slow end, smallest at the fast end. These four codes follow
+   the first verification run's codes in the same transient.
 
 Every segment is timed over N_PERIODS whole periods: the first segment from the end of its first whole
-period after pd release, the others SETTLE after their code step (the second period after a step is
+period after pd release, the others from SETTLE after their code step (the second period after a step is
 settled within a count: step bench). Several codes go into one transient to save the start-ups.
+count_err is the found code's own segment: the macro running at that code.
 
 Prints: fine_step_pct (largest of the measured fine steps, in % of f), fine_step_min_pct (smallest, signed:
 above zero when every measured fine step raises f), nearest_pct (error of the nearest code, in %),
@@ -46,8 +47,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 31.25e3
 T_RELEASE = 2e-6            # pd released at 2 us
 FIRST_LEAD = 8e-6           # pd release (2 us) and the latch's first edge (a few us after it)
-SETTLE = 30e-6              # after a code step, before periods are timed
-N_PERIODS = 3               # whole periods timed per code
+SETTLE = 20e-6              # after a code step: timing starts at the next rising edge, which ends the
+                            # period holding the step (periods are 18 to 60 us), so the second period
+                            # after the step is the first timed
+N_PERIODS = 2               # whole periods timed per code: the period varies by about 0.5 count (16 ns)
+                            # from one to the next at the 20 ns step, so two give f within about 0.02 %
 MAX_VERIFY = 5              # verification runs at most
 CARRY_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
 TRANSITIONS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]
@@ -142,7 +146,7 @@ def drive_lines(vdd, schedule):
 
 def bias_resistance(vdd):
     """R_eff = V(rtop)/I(rtop) at the codes of CARRY_CODES, coarse 4, by one stepped transient."""
-    step = 20e-6      # the loop settles in a few us (unity gain near 100 kHz, margin over 100 degrees)
+    step = 12e-6      # the loop settles in a few us (unity gain near 100 kHz, margin over 100 degrees)
     t0 = 30e-6        # the bias has started (bias_startup under 15 us) and settled
     sched = [(0.0, 4, CARRY_CODES[0])] + [(t0 + k * step, 4, c) for k, c in enumerate(CARRY_CODES[1:])]
     tstop = t0 + len(CARRY_CODES[1:]) * step
@@ -267,13 +271,19 @@ def main():
     def pred(c, fine):
         return predict(a, b, r_of_code(r, fine), c)
 
+    # the fine steps: the largest R_eff transition at the coarse code nearest 25 kHz, the smallest at the
+    # one nearest 40 kHz. A fine step's share of f is (dR/R) (1 - 2 k t_d f): the largest step of the band
+    # is the largest transition at its slow end, the smallest the smallest transition at its fast end.
+    c25 = min(range(16), key=lambda c: abs(pred(c, 64) - 25e3))
+    c40 = min(range(16), key=lambda c: abs(pred(c, 64) - 40e3))
+    step_codes = [(c25, steps[0][0]), (c25, steps[0][1]), (c40, steps[-1][0]), (c40, steps[-1][1])]
+
     # verify around the prediction: the first run times the predicted nearest code and its fine
-    # neighbours; from then on the prediction is scaled to the measured best code (the fit's error is
-    # nearly constant over a few fine codes, not over the coarse codes) and the search stays in that
-    # code's coarse range, taking the new predicted code and the best code's untried neighbours, until
-    # the measured best has both neighbours measured
+    # neighbours, then the step codes; from then on the prediction is scaled to the measured best code
+    # (the fit's error is nearly constant over a few fine codes, not over the coarse codes) and the search
+    # stays in that code's coarse range, taking the new predicted code and the best code's untried
+    # neighbours, until the measured best has both neighbours measured
     tried = {}
-    first_from_pd = None
     for attempt in range(MAX_VERIFY):
         if tried:
             top = min(tried, key=lambda cf: abs(tried[cf] - F_TARGET))
@@ -292,11 +302,13 @@ def main():
         todo = list(dict.fromkeys(cf for cf in window if cf is not None and cf not in tried))
         if not todo:
             break
-        f_hint = [corr * pred(*cf) for cf in todo]
-        fs, _ = macro_segments(f"verify{attempt}", vdd, seg_schedule(todo, f_hint), f_hint)
+        extra = step_codes if attempt == 0 else []
+        f_hint = [corr * pred(*cf) for cf in todo + extra]
+        fs, _ = macro_segments(f"verify{attempt}", vdd, seg_schedule(todo + extra, f_hint), f_hint)
         tried.update(zip(todo, fs))
-        if first_from_pd is None:
-            first_from_pd = todo[0]
+        if extra:
+            fx = fs[len(todo):]
+            measured = [100 * (fx[1] / fx[0] - 1), 100 * (fx[3] / fx[2] - 1)]
         top = min(tried, key=lambda cf: abs(tried[cf] - F_TARGET))
         if all(x is None or x in tried for x in (neighbour(top, -1), neighbour(top, +1))):
             break
@@ -305,26 +317,16 @@ def main():
                         + ", ".join(f"({c},{fi}) {f / 1e3:.4f} kHz" for (c, fi), f in sorted(tried.items())))
     figs["verify_runs"] = attempt + 1
     found = min(tried, key=lambda cf: abs(tried[cf] - F_TARGET))
-    if found == first_from_pd:
-        f_found = tried[found]
-    else:
-        (f_found,), _ = macro_segments("found", vdd, seg_schedule([found], [tried[found]]), [tried[found]])
+    # the found code's own segment: the macro running at that code, timed from its second period
     figs["nearest_pct"] = abs(tried[found] / F_TARGET - 1) * 100
-    figs["count_err"] = m.count_error(f_found)
-    figs["f_khz"] = f_found / 1e3
+    figs["count_err"] = m.count_error(tried[found])
+    figs["f_khz"] = tried[found] / 1e3
     figs["code"] = found[0] * 128 + found[1]
     figs["pred_err_pct"] = abs(pred(*found) / tried[found] - 1) * 100
-
-    # fine steps at the band's ends, at the largest and the smallest R_eff transitions, one run an end
-    measured = []
-    for f_edge in (25e3, 40e3):
-        c_edge = min(range(16), key=lambda c: abs(pred(c, 64) - f_edge))
-        codes = [(c_edge, x) for ab in (steps[0], steps[-1]) for x in ab]
-        hint = [pred(*cf) for cf in codes]
-        fs, _ = macro_segments(f"steps_{int(f_edge / 1e3)}k", vdd, seg_schedule(codes, hint), hint)
-        measured += [100 * (fs[1] / fs[0] - 1), 100 * (fs[3] / fs[2] - 1)]
     figs["fine_step_pct"] = abs(m.worst(measured))
     figs["fine_step_min_pct"] = min(measured)
+    figs["step_code_25k"] = c25
+    figs["step_code_40k"] = c40
     for k, val in figs.items():
         print(f"{k} = {val:.6g}")
 
