@@ -261,6 +261,7 @@ def main():
     # rank the transitions by their R_eff step
     steps = sorted(TRANSITIONS, key=lambda ab: abs(r[ab[1]] / r[ab[0]] - 1), reverse=True)
     figs["dc_step_pct"] = 100 * abs(r[steps[0][1]] / r[steps[0][0]] - 1)
+    figs["dc_step_min_pct"] = 100 * (1 - r[steps[-1][1]] / r[steps[-1][0]])
 
     # span: (15, 64) from pd release (the fast code: its first whole period ends sooner), then (0, 64)
     guess = [F_TARGET * 26 / 15, F_TARGET * 11 / 15]
