@@ -18,19 +18,22 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
    pd release, it is run again alone from pd release: `count_err` is that run's error, as the `function`
    row asks.
 4. steps: the fine step at the transition with the largest R_eff step (among 0->1 and the binary
-   carries: the switch resistance and the segment mismatch meet there) at the coarse code whose fine
-   range holds 25 kHz, and at the one with the smallest at the coarse code of 40 kHz (the ends of the
-   band the row names), each step being the change of the settled frequency. A fine step's share of f
-   is (dR/R) (1 - 2 k t_d f): largest at the slow end, smallest at the fast end. These four codes follow
-   the first verification run's codes in the same transient.
+   carries: the switch resistance and the segment mismatch meet there) at the coarse codes whose fine
+   range holds 25 kHz and 40 kHz (the ends of the band the row names), each step being the change of the
+   settled frequency. A fine step's share of f is (dR/R) (1 - 2 k t_d f): largest at the slow end. These
+   four codes follow the first verification run's codes in the same transient. That every fine step
+   raises f is shown by run 1: R_eff falls at 0->1 and at every binary carry (dc_step_min_pct above zero;
+   any other step of a binary code repeats one of these), and f rises as R falls. A frequency step of an
+   LSB (about 0.1 %) is near the timing's resolution: the period varies by about one count (30 ns) from
+   one to the next at the 20 ns time step, so two periods resolve f to about 0.05 %.
 
 Every segment is timed over N_PERIODS whole periods: the first segment from the end of its first whole
 period after pd release, the others from SETTLE after their code step (the second period after a step is
 settled within a count: step bench). Several codes go into one transient to save the start-ups.
 count_err is the found code's own segment: the macro running at that code.
 
-Prints: fine_step_pct (largest of the measured fine steps, in % of f), fine_step_min_pct (smallest, signed:
-above zero when every measured fine step raises f), nearest_pct (error of the nearest code, in %),
+Prints: fine_step_pct (largest of the measured fine steps, in % of f), fine_step_min_pct (the smaller of the
+two, signed), dc_step_min_pct (the smallest fall of R_eff over 0->1 and the binary carries, in %), nearest_pct (error of the nearest code, in %),
 count_err, code (coarse * 128 + fine), and supporting figures. Exits non-zero when a simulation fails or a
 figure cannot be measured.
 """
@@ -50,8 +53,8 @@ FIRST_LEAD = 8e-6           # pd release (2 us) and the latch's first edge (a fe
 SETTLE = 20e-6              # after a code step: timing starts at the next rising edge, which ends the
                             # period holding the step (periods are 18 to 60 us), so the second period
                             # after the step is the first timed
-N_PERIODS = 2               # whole periods timed per code: the period varies by about 0.5 count (16 ns)
-                            # from one to the next at the 20 ns step, so two give f within about 0.02 %
+N_PERIODS = 2               # whole periods timed per code: the period varies by about one count (30 ns)
+                            # from one to the next at the 20 ns step, so two give f within about 0.05 %
 MAX_VERIFY = 5              # verification runs at most
 CARRY_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
 TRANSITIONS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]
@@ -272,12 +275,11 @@ def main():
     def pred(c, fine):
         return predict(a, b, r_of_code(r, fine), c)
 
-    # the fine steps: the largest R_eff transition at the coarse code nearest 25 kHz, the smallest at the
-    # one nearest 40 kHz. A fine step's share of f is (dR/R) (1 - 2 k t_d f): the largest step of the band
-    # is the largest transition at its slow end, the smallest the smallest transition at its fast end.
+    # the fine steps: the largest R_eff transition at the coarse codes nearest 25 kHz and 40 kHz. A fine
+    # step's share of f is (dR/R) (1 - 2 k t_d f): the largest step of the band is at its slow end.
     c25 = min(range(16), key=lambda c: abs(pred(c, 64) - 25e3))
     c40 = min(range(16), key=lambda c: abs(pred(c, 64) - 40e3))
-    step_codes = [(c25, steps[0][0]), (c25, steps[0][1]), (c40, steps[-1][0]), (c40, steps[-1][1])]
+    step_codes = [(c, x) for c in (c25, c40) for x in steps[0]]
 
     # verify around the prediction: the first run times the predicted nearest code and its fine
     # neighbours, then the step codes; from then on the prediction is scaled to the measured best code
