@@ -180,3 +180,33 @@ Figures: `signoff extract signoff/gt_tcap.toml gt_tcap`, `signoff sim signoff/gt
   via stacks and the n-well) are replaced by the extraction inside the cell; the legs between blocks
   (about 3 fF on ichg, 3 fF on q and qb, 2 fF on c1 and c2) stand in the top's own wire loads,
   `gartick_wires` (design review S4).
+
+## The first cut's review repaired (whole macro, measurements, CI time)
+
+Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless a line says otherwise.
+
+- **A clk pulse while the supply ramps, found once runts were counted (design review S3).** With every
+  mid-supply crossing of clk counted (a runt is one that turns back before the far rail), the start-up
+  bench's second case (pd low, a fresh 10 us ramp) showed one runt at tt: clk follows the rising supply
+  up to about 0.9 V, 7.1 us into the run (5 us into the ramp, vdd about 0.9 V), and falls 0.6 us later,
+  when the power-on preset (CPO, pre) takes hold. The full-swing edge count of the first cut never saw
+  it. Cause: below about 1 V the restorer's output simply follows vdd until the preset has charge to act.
+  It is no clock edge for the logic: the chip's power-on reset holds that logic until the supply is up.
+  Fix: the bench's clean-run figure (`startup.short_periods`) counts runts and short periods while the
+  macro runs, from each time the supply is up (90 % of its level) and from each pd release; the pulse
+  is stated in the datasheet's start-up conditions (clk is valid once vdd is up).
+- **A pd pulse cut a period short.** With the pd pulse moved to 110 us, the period in which pd was
+  asserted counted as a short period (clk forced low 0.3 us after a rising edge). Fix: the windows of
+  `short_periods` end at the pd assertion and start at each release.
+- **Decks with two or three macros in one transient cost more than their parts.** The supply deck (three
+  macros) took about 1,780 CPU seconds over the three corners, against about 0.13 CPU s a simulated
+  microsecond for one macro alone; every macro's edges set the time step of all. Fix: one macro a
+  transient: supply by `alterparam vdd` (three transients), start-up by `alterparam case` (two).
+- **The trim search took 16 minutes for one corner and temperature (tt, 70 C, loaded machine).** Cause:
+  every fine step had its own run from pd release, each code four periods after 60 us of settling, a
+  span run, a repeated run of the found code. Fix: the step codes follow the first verification run in
+  the same transient, two periods a code timed from the second period after each step, the found code's
+  own segment gives count_err: 4 min 48 s for the same case (same machine, similar load). The timing's
+  resolution sets the floor: at the 20 ns step a period varies by about one count (30 ns) from the
+  next, so a one-LSB frequency step (0.1 %) read from two periods is uncertain by about 0.05 %; the
+  monotonic fine code is shown by the bias loop's R_eff at every carry instead (`fine_step_rises`).
