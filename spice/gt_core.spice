@@ -147,6 +147,5 @@ xmpr vclkb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 xmrc1 c1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrc2 c2 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wire loads of this block (removed when the block is drawn and extracted)
-xwires vss c1 c2 rtop nref vbp vclk vclkb pre pdb gt_core_wires
+* no wire-load cell: the block is drawn (layout/gt_core.tcl), and its extracted netlist carries the wiring
 .ends gt_core
