@@ -20,9 +20,10 @@
 #          row end each), each drain riser clear of the trio's drain risers
 #   row L  MIP MPC (in the n-well) MIN MCLP MNR right of row P, gates up into S1
 #   S2     vdd vbp vss pre pdb vdd                  CPO (MIM) right of row L, over its pre and vdd straps
-# The latch outputs carry little wiring (the comparator delay is their charge moved by I_R): the latch
+# The latch outputs' wiring is kept short (the comparator delay is their charge moved by I_R): the latch
 # devices sit in the trio row and the references right under it, so vclk and vclkb are one strap each.
-# vclk and vclkb cross the rtop and nref straps four times each, in opposite phase, so their kicks cancel.
+# vclk and vclkb risers cross the rtop and nref straps about equally often (8 and 9 times), in opposite
+# phase, so their kicks on the bias reference mostly cancel.
 
 # --- device sizes (um): one edit each, as in spice/gt_core.spice
 set T   {2 2}        ;# trio unit MN1/MN4/MN9 and dummies (w l)

@@ -142,3 +142,38 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   runs (slow, 0 C): the fit's error differs from one coarse code to the next, and its fine step was 30 %
   off. Fix: after the first run the search stays in the measured best code's coarse range and takes the
   next code from a straight line through the measured periods against the fine code.
+
+## Layout (gt_core)
+
+- **The kit's flat device generators draw at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` and
+  the MIM generator set the box to the origin before they paint, whatever box was set, so every device
+  landed on the same spot. Fix: layout/gt_core.tcl keeps the cell right of x = 20 um, draws each device
+  at the origin and moves it to its place (`select area`, `move`); the MIM's FIXED_BBOX property is
+  removed.
+- **The latch outputs carried 60 fF of drawn wiring.** First cut: the 24 reference units in two rows
+  of 12 (5 um pitch) with their own strap stacks, the clamps and cross pair in a row of their own under
+  the trio, every signal strap shielded at 0.3 um. Extracted (`signoff extract signoff/gt_core.toml
+  gt_core`, 2026-12-23): 63 fF on vclk, 61 fF on vclkb, against 7.5 fF in the wire-load estimate; the
+  comparator delay is that charge moved by I_R, so the core bench read about 1 us. Fix: the clamps,
+  cross pair and MPR as fingers of the trio row; the reference units turned upright (l vertical) in one
+  row of 24 at 1.45 um pitch right under the trio's drain straps, so vclk and vclkb are one strap each;
+  straps only as long as their risers; 0.2 um latch-output straps with wider gaps: 26 fF on vclk and
+  27 fF on vclkb (same command). Not enough: t_d is 0.69 to 0.84 us against the 0.5 us row (below).
+- **Core delay on the extracted core over the row.** `signoff run signoff/gt_core.toml` (2026-12-23):
+  td_us 0.75 (tt), 0.84 (slow), 0.69 (fast) us against 0.5 us; the schematic without wire loads gives
+  0.21 us at tt (`signoff sim signoff/gt_core.toml core --corner tt --schematic`). Its trip error is
+  19 mV (4 mV on the schematic): the sense current must exceed I_R by a factor of about 1.7 before the
+  latch output has moved its 26 fF plus device charge. The whole macro runs 30.105 kHz, 38.9 counts
+  from 1024, at the default code (`signoff sim signoff/gartick.toml top --corner tt`), against
+  31.261 kHz on the schematic. Open: the extracted m1 risers (about 110 um a net: the trio's drain
+  risers cross rtop, nref, the presets' and the shields' straps) dominate; the next cut moves the
+  presets' gate straps out of S1 and the clamps and cross pair under S1 next to the references, or the
+  latch is resized for a larger load; then the default code is re-centred (design review S4).
+- **Core bench predated the preset.** The core bench assumed C1 left charged in pd; MRC1 now empties it,
+  so the first release never flipped the latch and every measure found nothing, on the schematic too.
+  Fix: the bench waits for the preset to let go (ramp 1 within 88 us), toggles q at 90 and 120 us, pulses
+  pd at 150 us, and runs gt_core alone with gt_tcap's kit devices as a stand-in.
+- **Start-up with the drawn preset node.** The drawn pre carries 26 fF of wiring (1 fF estimated), so MNR
+  empties it later: pd_us 75.8 us, ramp_us 65.9 us, ramp2_us 49.8 us, no short period
+  (`signoff sim signoff/gartick.toml startup --corner slow`, extracted gt_core, 2026-12-23), within the
+  100 us rows; 61.4 us for pd_us on the schematic.
