@@ -219,6 +219,21 @@ def fit_span(f0, f15, r64):
     return a, b
 
 
+C_ROUGH = 1.05e-12          # timing capacitance at tt (MIM, sense gate, wiring) for segment lengths only
+TD_ROUGH = 1.0e-6           # a generous delay a half period, for segment lengths only
+CAP_FACTOR = {"high": 1.11, "low": 0.89}    # the kit's MIM at its cap corners
+
+
+def rough_f(coarse, r_eff, cap=None):
+    """A low estimate of f at a coarse code with the bias resistance r_eff, before any macro run: the
+    plan's f = k / (2 R C + 2 k t_d) with C at the corner's cap setting and a generous t_d, less 15 %.
+    It only sets how long a segment runs (a low estimate runs longer)."""
+    cap = os.environ.get("SIGNOFF_CAP", "") if cap is None else cap
+    k = (11 + coarse) / 12
+    c = C_ROUGH * CAP_FACTOR.get(cap, 1.0)
+    return 0.85 * k / (2 * r_eff * c + 2 * k * TD_ROUGH)
+
+
 def predict(a, b, r_eff, coarse):
     """f at a coarse code with the bias resistance r_eff, from the span fit."""
     return 1 / (a * r_eff / (11 + coarse) + b)
@@ -266,8 +281,9 @@ def main():
     figs["dc_step_pct"] = 100 * abs(r[steps[0][1]] / r[steps[0][0]] - 1)
     figs["dc_step_min_pct"] = 100 * (1 - r[steps[-1][1]] / r[steps[-1][0]])
 
-    # span: (15, 64) from pd release (the fast code: its first whole period ends sooner), then (0, 64)
-    guess = [F_TARGET * 26 / 15, F_TARGET * 11 / 15]
+    # span: (15, 64) from pd release (the fast code: its first whole period ends sooner), then (0, 64);
+    # the segments' lengths from a rough f (rough_f), never from the typical corner's
+    guess = [rough_f(15, r_of_code(r, 64)), rough_f(0, r_of_code(r, 64))]
     (f15, f0), _ = macro_segments("span", vdd, seg_schedule([(15, 64), (0, 64)], guess), guess)
     a, b = fit_span(f0, f15, r_of_code(r, 64))
     figs["td_us"] = b / 2 * 1e6

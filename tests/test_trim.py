@@ -129,3 +129,13 @@ def test_secant_fine_refuses_too_few_codes_or_a_wrong_sense():
     assert trim.secant_fine({25: 31e3}) is None
     assert trim.secant_fine({25: 31.2e3, 26: 31.1e3}) is None      # f falling with the code
     assert trim.secant_fine({0: 20e3, 1: 20.01e3}) == 127          # target beyond the range: clipped
+
+
+def test_rough_f_is_low_and_follows_the_corner():
+    # tt: R about 18.4 MOhm at fine 64; the macro runs at about 31.25 kHz at (4, 64), 54 kHz at (15, 64)
+    f4 = trim.rough_f(4, 18.4e6, cap="")
+    assert 25e3 < f4 < 31.25e3
+    assert trim.rough_f(15, 18.4e6, cap="") > 1.6 * f4
+    # the slow corner (R and C high) is slower, the fast faster; a factor of 2 in R halves it about
+    assert trim.rough_f(4, 18.4e6, cap="high") < f4 < trim.rough_f(4, 18.4e6, cap="low")
+    assert trim.rough_f(4, 36.8e6, cap="") == pytest.approx(f4 / 2, rel=0.1)
