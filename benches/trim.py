@@ -115,7 +115,7 @@ def run(name, body, tstop, save, outputs):
         f".include {env('SIGNOFF_NETLIST')}",
         f".include {os.path.join(ROOT, 'spice', 'gartick.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'lib', 'drive.spice')}",
-        ".options method=gear reltol=1e-4",
+        ".options klu method=gear reltol=1e-4",
         body,
         ".control",
         f"save {' '.join(save)}",
