@@ -29,7 +29,7 @@
 # --- device sizes (um): one edit each, as in spice/gt_core.spice
 set T   {2 2}        ;# trio unit MN1/MN4/MN9 and dummies (w l)
 set PR  {0.5 4}      ;# comparator reference unit, 12 per comparator
-set MC  {0.5 2}      ;# clamps MC1, MC2
+set MC  {1 2}        ;# clamps MC1, MC2
 set MX  {1.5 0.5}    ;# cross pair MX1, MX2
 set MIN {0.42 0.5}   ;# pd inverter, nmos
 set MIP {0.42 0.5}   ;# pd inverter, pmos
