@@ -6,10 +6,10 @@
 # terminal to horizontal straps (met2; vclkb on met3), met3 trunks join the straps of a net, met2/met3
 # port labels.
 #
-# Floorplan, top to bottom (each strap stack listed top to bottom; +d = a gap of d um):
+# Floorplan, top to bottom (each strap stack listed top to bottom; _ and + = wider gaps):
 #   Ttop   vss pre                                  gates of MRC1, MRC2
 #   row T  MRC1 MRC2 above the trio's left end
-#   T0     vss c2 vss c1 vss                        sense gates only: c1/c2 never run beside rtop or nref
+#   T0     vss + c2 + vss + c1 + vss                 sense gates only: c1/c2 never run beside rtop or nref
 #   trio   D A B C C B A A B C C B A D   (A = MN4, B = MN1, C = MN9, D = dummy), one w=2 l=2 finger each;
 #          A, C, D gate contacts above, their sources up into T0's vss on met2; B (MN1) gate and drain below
 #   S1     rtop vss nref vss +  vclk (met2)  +  vclkb (met3)
@@ -18,12 +18,12 @@
 #   row P  CPO | MIP MPC (n-well) MIN MCLP MNR | MPR | the 24 reference units | MC2 MX2 MX1 MC1
 #          reference units and latch devices turned upright (drains up into S1, sources down into S2);
 #          PR1/PR2 as A B B A A B B A A B B A B A A B B A A B B A A B (centroids at the centre)
-#   S2     vdd _ vss pre pdb vbp vdd                  CPO (MIM) on its pre and lower vdd straps
+#   S2     vdd _ vss + pre + pdb vbp vdd                CPO (MIM) on its pre and lower vdd straps
 # The latch outputs are the comparator's speed (their charge moved by I_R): vclk and vclkb are one strap
 # each, right above the reference drains, with no other strap between them and the references; vclkb on
-# met3 so that the 12 PR1 risers cross it where the coupling is smallest, and nothing of its own layer
-# runs beside either of them (in Magic's sky130A rules a met2 neighbour at 0.3 um adds 83 aF/um, a met3
-# strap 0.75 um aside from a met2 one about 9 aF/um).
+# met3 so that the 12 PR1 risers cross it where the coupling is smallest, and no strap of their own
+# layer lies within 1.1 um of either (Magic's sky130A extraction of two parallel 40 um strips: a met2
+# neighbour 0.3 um away adds 83 aF/um, a met3 strip 0.7 um aside from a met2 one 9 aF/um).
 # The preset node pre reaches the MRC gates by one met3 link at the left end of the reference row.
 
 # --- device sizes (um): one edit each, as in spice/gt_core.spice
@@ -190,7 +190,7 @@ proc straps {st x1} {
         set k $st,$n,$ys
         if {![info exists RX($k)] && $n ni {vss vdd}} { continue }
         set lay [lay $n]
-        set h [expr {$n eq "vclk" ? 0.1 : ($lay eq "metal3" ? 0.15 : 0.2)}]
+        set h [expr {$n in {vclk c1 c2} ? 0.1 : ($lay eq "metal3" ? 0.15 : 0.2)}]
         if {[info exists TX($n)]} {
             set xt $TX($n)
             set xa [expr {[info exists LX($k)] ? min($xt, $LX($k)) : $xt}]
@@ -219,13 +219,13 @@ drc off
 # --- vertical plan
 set y [stack Ttop 0 {vss pre}]
 set ycT [expr {$y - 0.9 - [lindex $MRC 0]/2.0}]
-set y [stack T0 [expr {$ycT - [lindex $MRC 0]/2.0 - 0.9}] {vss c2 vss c1 vss}]
+set y [stack T0 [expr {$ycT - [lindex $MRC 0]/2.0 - 0.9}] {vss +0.4 c2 +0.4 vss +0.4 c1 +0.4 vss}]
 set ycTrio [expr {$y - 0.9 - [lindex $T 0]/2.0}]
 set y [stack S1 [expr {$ycTrio - [lindex $T 0]/2.0 - 1.35}] {rtop vss nref vss +0.7 vclk +0.3 vclkb}]
 lappend S(S1) pd [sy S1 vclk] pdb [sy S1 vclkb]
 set yDt [expr {$y - 0.6}]                    ;# drain contacts of row P
 set ycP [expr {$yDt - [lindex $PR 1]/2.0 - 0.145}]
-set y [stack S2 [expr {$ycP - [lindex $PR 1]/2.0 - 0.29 - 0.9}] {vdd _ vss pre pdb vbp vdd}]
+set y [stack S2 [expr {$ycP - [lindex $PR 1]/2.0 - 0.29 - 0.9}] {vdd _ vss +0.4 pre +0.4 pdb vbp vdd}]
 
 # --- row P, left part: the pd inverter and MPC (n-well), MIN, MCLP, MNR: gates up, sources and drains
 # --- down; gates at the drain contacts' height
@@ -287,6 +287,14 @@ set xTrioEnd [expr {[lindex $xT end] + $lT/2.0 + 0.6}]
 set xs [row [expr {$TX(pre) + 0.8}] [list [lindex $MRC 1] [lindex $MRC 1]] 0.3]
 mos n [lindex $xs 0] $ycT $MRC t {Ttop pre} {T0 vss} {T0 c1}
 mos n [lindex $xs 1] $ycT $MRC t {Ttop pre} {T0 vss} {T0 c2}
+
+# --- the c1 and c2 straps run over the same length, so that the two timing nodes carry the same wiring
+set k1 T0,c1,[sy T0 c1]
+set k2 T0,c2,[sy T0 c2]
+foreach k [list $k1 $k2] {
+    set LX($k) [expr {min($LX($k1), $LX($k2))}]
+    set RX($k) [expr {max($RX($k1), $RX($k2))}]
+}
 
 # --- CPO left of row P: top plate (pre) out on met4 to a met3 island on the pre strap of S2, bottom
 # --- plate (met3, vdd) onto the lower vdd strap of S2; the island keeps 1.34 um from the plates
