@@ -221,7 +221,7 @@ set y [stack Ttop 0 {vss pre}]
 set ycT [expr {$y - 0.9 - [lindex $MRC 0]/2.0}]
 set y [stack T0 [expr {$ycT - [lindex $MRC 0]/2.0 - 0.9}] {vss +0.4 c2 +0.4 vss +0.4 c1 +0.4 vss}]
 set ycTrio [expr {$y - 0.9 - [lindex $T 0]/2.0}]
-set y [stack S1 [expr {$ycTrio - [lindex $T 0]/2.0 - 1.35}] {rtop vss nref vss +0.7 vclk +0.3 vclkb}]
+set y [stack S1 [expr {$ycTrio - [lindex $T 0]/2.0 - 1.35}] {vss rtop vss nref vss +0.7 vclk +0.3 vclkb}]
 lappend S(S1) pd [sy S1 vclk] pdb [sy S1 vclkb]
 set yDt [expr {$y - 0.6}]                    ;# drain contacts of row P
 set ycP [expr {$yDt - [lindex $PR 1]/2.0 - 0.145}]

@@ -102,8 +102,8 @@ xpr2_12 vclkb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd
 * --- w=0.5 l=2 (W/L 0.25) on the drawn cell: 0.61 / 0.54 / 0.46 us from V(c) = V(rtop) to the crossing
 * --- at slow / tt / fast against the 0.5 us of the delay budget, the outputs carrying about 14 fF of
 * --- wiring; w=1 l=2: 0.24 / 0.21 / 0.14 us, w=0.75 l=2: 0.48 us at slow (core bench, extracted
-* --- cell); w=1 l=1 tripped 15 mV early (schematic with 8 fF a side, slow). On the schematic without wiring
-* --- w=1 l=2 crosses 0.18 us (slow, tt) to 0.26 us (fast) before V(rtop), 4 to 6.6 mV early.
+* --- cell). On the schematic without wiring w=1 l=2 crosses 0.17 us (tt, slow) to 0.26 us (fast) before V(rtop), 3.9 to 6.5 mV early
+* --- (w=0.5 l=2 there: 0.21 / 0.26 / 0.12 us after it at tt / slow / fast).
 xmc1 vclk  vclk  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 vclkb vclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- cross-coupled pair: W/L = 1.5/0.5 = 3, 6 times the clamp's, so the held side's device sinks many
