@@ -18,10 +18,10 @@
 * vclk fall, MX2 lets vclkb rise, MX1 pulls vclk down, and the latch regenerates. The ratio of the
 * cross device to the clamp sets the sense current at which the held side lets go, and the charge on
 * the outputs (devices and drawn wiring) the time to the crossing that the restorer sees: on the drawn
-* cell (extracted, core bench, C = 1.0 pF) vclk and vclkb cross 0.14 to 0.24 us after V(c1) passes
-* V(rtop) (fast to slow corner), 3.6 to 5.3 mV of ramp. (The first sizes, clamp w=0.5 l=2, gave 0.29 to
-* 0.42 us with estimated wire loads, 0.07 us more at 70 C than at 0 C at tt; on the drawn cell 0.46 to
-* 0.61 us: see the clamps.) In the macro MN1's drain (nref)
+* cell (extracted, core bench, C = 1.0 pF) vclk and vclkb cross 0.15 to 0.25 us after V(c1) passes
+* V(rtop) (fast to slow corner), 3.9 to 5.6 mV of ramp. (The first sizes, clamp w=0.5 l=2, gave 0.29 to
+* 0.42 us with estimated wire loads, 0.07 us more at 70 C than at 0 C at tt; on the drawn cell 0.47 to
+* 0.62 us: see the clamps.) In the macro MN1's drain (nref)
 * sits near 1 V against about 0.45 V on the sense drains: DIBL at l = 2 um lowers Vgs1 by about
 * 3.5 mV (tt, DC run), a further fixed offset of about 1 % of the half period, trimmed by the
 * calibration like the delay.
@@ -99,18 +99,20 @@ xpr2_12 vclkb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd
 * --- hot) to 0.54 V (slow, cold): the high level of the latch, and the swing 0.33 to 0.40 V on the
 * --- drawn cell. A weaker clamp raises the swing and the delay; a stronger one lowers the swing that
 * --- the restorer must resolve and lets the held side go at a lower sense current.
-* --- w=0.5 l=2 (W/L 0.25) on the drawn cell: 0.61 / 0.54 / 0.46 us from V(c) = V(rtop) to the crossing
-* --- at slow / tt / fast against the 0.5 us of the delay budget, the outputs carrying about 14 fF of
-* --- wiring; w=1 l=2: 0.24 / 0.21 / 0.14 us, w=0.75 l=2: 0.48 us at slow (core bench, extracted
-* --- cell). On the schematic without wiring w=1 l=2 crosses 0.17 us (tt, slow) to 0.26 us (fast) before V(rtop), 3.9 to 6.5 mV early
-* --- (w=0.5 l=2 there: 0.21 / 0.26 / 0.12 us after it at tt / slow / fast).
+* --- w=0.5 l=2 (W/L 0.25) on the drawn cell: 0.62 / 0.54 / 0.47 us from V(c) = V(rtop) to the crossing
+* --- at slow / tt / fast against the 0.5 us of the delay budget, the outputs carrying about 15 fF of
+* --- wiring; w=1 l=2: 0.25 / 0.22 / 0.15 us, w=0.75 l=2: 0.48 us at slow (core bench, extracted
+* --- cell). On the schematic without wiring w=1 l=2 crosses 0.17 us (tt, slow) to 0.26 us (fast)
+* --- before V(rtop), 3.9 to 6.5 mV early (w=0.5 l=2 there: 0.21 / 0.26 / 0.12 us after it at tt /
+* --- slow / fast).
 xmc1 vclk  vclk  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 vclkb vclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- cross-coupled pair: W/L = 1.5/0.5 = 3, 6 times the clamp's, so the held side's device sinks many
-* --- times I_R at the start of a ramp (the low node sits at a few mV; with the clamp w=1 l=2, 94 to
-* --- 138 mV just before the other side's trip, drawn cell, fast to slow). l = 0.5 keeps its gate (0.75 um2) a small load on the other node: the first
-* --- cut, w=4 l=2 (8 um2 of gate on each output), took 1.2 us from V(c) = V(rtop) to the crossing
-* --- (with C = 1.3 pF; this size: 0.29 us there). w=1 l=0.5 made the crossing come 1 mV before
+* --- times I_R at the start of a ramp (the low node sits at a few mV; with the clamp w=1 l=2, about
+* --- 0.1 V just before the other side's trip, drawn cell). l = 0.5 keeps its gate (0.75 um2) a small
+* --- load on the other node: the first cut, w=4 l=2 (8 um2 of gate on each output), took 1.2 us from
+* --- V(c) = V(rtop) to the crossing (with C = 1.3 pF and the clamp w=0.5 l=2; this size: 0.29 us
+* --- there). With that clamp and estimated wire loads, w=1 l=0.5 made the crossing come 1 mV before
 * --- V(rtop), w=2 l=0.5 0.48 us after: a weaker pair lets go earlier, a stronger one holds longer.
 xmx1 vclk  vclkb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmx2 vclkb vclk  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58

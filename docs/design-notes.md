@@ -245,40 +245,44 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   (`signoff sim signoff/gartick.toml startup --corner slow`, extracted gt_core, 2026-12-23), within the
   100 us rows; 61.4 us for pd_us on the schematic.
 - **Second floorplan: what the first one cost.** Extracted wiring (`signoff extract signoff/gt_core.toml
-  gt_core`, Magic's sky130A rules, 2026-12-23), first floorplan / second floorplan, fF: vclk 25.7 / 14.3,
-  vclkb 26.7 / 14.9, vclk to vclkb 4.55 / 2.52, pre 26.0 / 14.2, c1 14.6 / 10.6, c2 13.5 / 11.1,
-  rtop 16.0 / 12.0, nref 10.6 / 10.0; c1 and c2 to rtop 0.13 and 0.16 fF (0.04 and 0.03 before), with
-  the vss shields of the review's S5 kept. Causes in the first one: the latch devices at the trio row's
-  far end and the presets' straps (pre, pd, pdb) in the trio's strap stack, so every latch-output riser
-  crossed about ten straps; every signal strap beside a met2 shield 0.3 to 0.65 um away, which in Magic's
-  rules costs more than the strap itself (two parallel 40 um met2 strips 0.3 um apart: 3.3 fF between
-  them, against 3.2 fF from one such strip to the substrate alone; a met3 strip 0.7 um aside from a met2
-  one: 0.35 fF; a met1 riser crossing a met2, met3 or met4 strap: 36 to 56, 30 to 35 and 13 to 15 aF;
-  a via stack from met1 to met3: 50 aF, to met4 with via3 beside via2: 126 aF; throw-away Magic
-  extractions of test strips, 2026-12-23). A higher metal is no cure by itself there: the fringe to the
-  substrate is 37 to 41 aF/um an edge on every metal. Fix: the trio's sources go up into the sense
+  gt_core`, Magic's sky130A rules, 2026-12-23), first floorplan / second floorplan, fF: vclk 25.7 / 14.7,
+  vclkb 26.7 / 15.3, vclk to vclkb 4.55 / 2.51, pre 26.0 / 14.3, c1 14.6 / 10.6, c2 13.5 / 11.1, rtop 16.0
+  / 14.7, nref 10.6 / 10.5; c1 and c2 to rtop 0.030 and 0.029 fF (0.038 and 0.032), with the vss shields
+  of the review's S5 kept. Without the vss strap right under the trio (rtop first in the stack) c1 and c2
+  took 0.13 and 0.16 fF to rtop; with it back, 0.03 fF: it stays. Causes in the first one: the latch
+  devices at the trio row's far end and the presets' straps (pre, pd, pdb) in the trio's strap stack, so
+  every latch-output riser crossed about ten straps; every signal strap beside a met2 shield 0.3 to 0.65
+  um away, which in Magic's rules costs more than the strap itself (two parallel 40 um met2 strips 0.3 um
+  apart: 3.3 fF between them, against 3.2 fF from one such strip to the substrate alone; a met3 strip 0.7
+  um aside from a met2 one: 0.35 fF; a met1 riser crossing a met2, met3 or met4 strap: 36 to 56, 30 to 35
+  and 13 to 15 aF; a via stack from met1 to met3: 50 aF, to met4 with via3 beside via2: 126 aF; throw-away
+  Magic extractions of test strips, 2026-12-23). A higher metal is no cure by itself there: the fringe to
+  the substrate is 37 to 41 aF/um an edge on every metal. Fix: the trio's sources go up into the sense
   stack on met2, so below the trio run only rtop, nref and their shields, then vclk (met2, 1.1 um clear of
   its shield) and vclkb (met3, right above the reference drains, no strap of its layer near it); the
   reference units and the latch devices (upright, drains up) sit right under them, the presets (MIP, MPC,
-  MIN, MCLP, MNR, MPR) at the reference row's left end with their own pd, pdb straps at the latch
-  outputs' height, clear of them, and pre reaches the MRC gates by one met3 link. The c1 and c2 straps are
-  narrower, 0.8 um clear of their shields, and run over one length (c2 - c1 = 0.5 fF, 1.0 fF before).
-  Not reached: vclk/vclkb under 10 fF (about 8.8 and 7.9 fF of it to vss: a 43 um strap each and the 12
-  PR1 risers crossing vclkb), their coupling under 1 fF (0.8 fF of the 2.5 fF sits inside the latch
-  devices, where each cross device's gate contact meets its drain, the rest in the risers of the
-  interleaved reference units passing each other), pre under 10 fF, c1 and c2 under 8 fF.
+  MIN, MCLP, MNR, MPR) at the reference row's left end with their own pd, pdb straps at the latch outputs'
+  height, clear of them, and pre reaches the MRC gates by one met3 link. The c1 and c2 straps are
+  narrower, 0.8 um clear of their shields, and run over one length (c2 - c1 = 0.5 fF; c1 - c2 = 1.0 fF
+  before). Not reached: vclk/vclkb under 10 fF (about 9.2 and 8.3 fF of it to vss: a 43 um strap each and
+  the 12 PR1 risers crossing vclkb), their coupling under 1 fF (0.8 fF of the 2.5 fF comes from the latch
+  devices and their risers, found by extracting the cell with that group cut out; the rest, from the
+  straps and the trio's and references' risers, was not located further; 0.5 um more between the two
+  straps took 0.23 fF off it and added as much to vss), pre under 10 fF, c1 and c2 under 8 fF.
 - **The second floorplan alone missed the delay row.** Core bench on the extracted cell, clamp w=0.5 l=2:
-  td_us 0.538 / 0.609 / 0.461 at tt / slow / fast (`signoff sim signoff/gt_core.toml core --corner C`,
-  2026-12-23), against 0.5 us. With about 14 fF a side the high node's charge holds the crossing long
-  after the sense current has passed I_R (trip error 13.5 mV). Fix: clamps MC1/MC2 w=1 l=2 (W/L 0.5
+  td_us 0.545 / 0.617 / 0.468 at tt / slow / fast (`signoff sim signoff/gt_core.toml core --corner C`,
+  2026-12-23), against 0.5 us. With about 15 fF a side the high node's charge holds the crossing long
+  after the sense current has passed I_R (trip error 13.9 mV). Fix: clamps MC1/MC2 w=1 l=2 (W/L 0.5
   from 0.25; script and schematic together): the high level falls to 0.43 to 0.54 V, the swing to 0.33
   to 0.40 V (0.41 to 0.51 V before), and with the cross pair now 6 times the clamp the held side lets go
-  at a lower sense current. `signoff run signoff/gt_core.toml` (2026-12-23): SIGNOFF PASS, td_us 0.212 /
-  0.240 / 0.140 us at tt / slow / fast, trip error 5.4 mV at most. On the schematic without wiring (`signoff
+  at a lower sense current. `signoff run signoff/gt_core.toml` (2026-12-23): SIGNOFF PASS, td_us 0.219 /
+  0.248 / 0.147 us at tt / slow / fast, trip error 5.6 mV at most. On the schematic without wiring (`signoff
   sim signoff/gt_core.toml core --corner C --schematic`) the clamp change moves the crossing from 0.209 /
   0.264 / 0.121 us after V(rtop) to 0.172 / 0.170 / 0.258 us before it (trip error 5.3 / 6.0 / 3.2 mV to
   4.3 / 3.9 / 6.5 mV). w=0.75 l=2 gave 0.48 us at slow on the extracted cell. The restorer sees the
   lower swing: 0.33 V at fast (0.41 V before), 0.43 V high level.
 - **Whole macro with the second floorplan.** `signoff sim signoff/gartick.toml top --corner tt`
-  (2026-12-23, gt_core and gt_tcap extracted, the rest schematic, default code not re-centred): 31.171
-  kHz, count_err 2.58 counts, duty 50.05 % (30.105 kHz, 38.9 counts with the first floorplan).
+  (2026-12-23, gt_core and gt_tcap extracted, the rest schematic, default code not re-centred): 31.155
+  kHz, count_err 3.11 counts, duty 50.05 % (30.105 kHz, 38.9 counts with the first floorplan). Start-up
+  with pre at 14 fF (`signoff sim signoff/gartick.toml startup --corner slow`): pd_us 64.1, ramp_us 64.0,
+  ramp2_us 55.7 us, no short period (75.8, 65.9, 49.8 us with the first floorplan).
