@@ -1,5 +1,7 @@
 * coarse_tb: gt_coarse against a bench stand-in of the bias
-* ichg into a bench voltage held at 0.3 V through 1 kOhm; codes on the pins by PWL with 10 ns edges through
+* ichg into a copy of gt_tcap's on steering switch (PMOS w=1 l=0.5, gate at 0 V, source and n-well on ichg)
+* whose drain is held at 0.3 V (the middle of a timing capacitor's ramp), so that ichg sits where it sits in
+* the macro (0.8 to 0.9 V) and the off branches' drains see the voltage step that they see there; codes on the pins by PWL with 10 ns edges through
 * 1 kOhm; pd asserted first, released at 2 us; 38 us for the stand-in's vbp to come down from vdd; codes
 * 0..15 held 5 us each from 40 us (current averaged over the last 2 us); then code 0 and, at 125 us, code 8
 * (only coarse3 turns on: the charge an off branch dumps); pd asserted again at 130 us.
@@ -40,8 +42,10 @@ RC3 cs3 coarse3 1k
 
 XC vddc 0 pd vbp coarse0 coarse1 coarse2 coarse3 ichg gt_coarse
 
-* ichg held at 0.3 V (the middle of the timing capacitor's ramp) through 1 kOhm
-RICH ichg ichs 1k
+* ichg: a copy of the on steering switch into 0.3 V (the middle of the timing capacitor's ramp), the
+* ichg wire and n-well of gt_tcap's wire-load estimate (8.5 fF); VICH senses the current
+XST ichs 0 ichg ichg sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CICH ichg 0 8.5f
 VICH ichs 0 0.3
 
 .option method=gear reltol=1e-4
