@@ -142,43 +142,111 @@ def drift():
     return out
 
 
-def step_errors(t, clk, v, t_step, n_settled=3):
-    """Count errors of the first and second periods after a code step, against the mean of the last
-    n_settled periods (the settled period at the new code); signed, in counts (positive: long).
+# The step bench's sequence (benches/lib/step.states): the code before the first step, then the code
+# after each step, and the name of each measured step (the others only set up the next one).
+STEP_START = (0, 0)
+STEP_SEQUENCE = [((8, 0), "coarse"), ((4, 0), None), ((4, 64), "fineup"), ((4, 32), "finedn"),
+                 ((4, 63), None), ((4, 64), "carry")]
+STEP_RUNS = {"100ns": "step_l1.txt", "300ns": "step_l3.txt"}   # the latency of each run, its waveform
+SKEW_WINDOW_S = 100e-9   # pin changes this close together are one code step (skewed fine bits)
 
-    As in the calibration, the code changes just after a rising edge of clk: the first period after the
-    step is the one that starts at the last rising edge before the step, which must lie within a tenth
-    of a period before it."""
+
+def decode_steps(t, pins, v):
+    """Code changes on the 11 pins (c0..c3, f0..f6, read against v/2): the code at t[0] and a list of
+    (time of the first pin change, code once all pins of that step have moved). Pin changes less than
+    SKEW_WINDOW_S after the previous one belong to the same step."""
+    if len(pins) != 11:
+        raise m.MeasureError(f"expected 11 code pins, got {len(pins)}")
+
+    def code(i):
+        bits = [1 if p[i] > 0.5 * v else 0 for p in pins]
+        return (sum(b << k for k, b in enumerate(bits[:4])), sum(b << k for k, b in enumerate(bits[4:])))
+
+    start, steps, prev, last_change = code(0), [], code(0), None
+    for i in range(1, len(t)):
+        c = code(i)
+        if c == prev:
+            continue
+        if last_change is not None and t[i] - last_change <= SKEW_WINDOW_S:
+            steps[-1] = (steps[-1][0], c)
+        else:
+            steps.append((t[i], c))
+        prev, last_change = c, t[i]
+    return start, steps
+
+
+def step_periods(t, clk, v, steps, counts):
+    """For each step time: counts[k] whole periods from the last rising edge before the step (the period
+    that holds the step first). The step must lie within a tenth of a period after that edge, and those
+    periods must end before the next step."""
     r = m.edges(t, clk, v, True)
-    before = [k for k, x in enumerate(r) if x <= t_step]
-    if not before:
-        raise m.MeasureError("no rising edge before the step")
-    k0 = before[-1]
-    if len(r) - k0 < n_settled + 4:
-        raise m.MeasureError(f"only {len(r) - k0 - 1} rising edges after the step")
-    settled = (r[-1] - r[-1 - n_settled]) / n_settled
-    if t_step - r[k0] > 0.1 * settled:
-        raise m.MeasureError(f"the step came {(t_step - r[k0]) * 1e6:.3g} us after a rising edge, not just after it")
-    return [(r[k0 + i + 1] - r[k0 + i] - settled) * m.F_REF_HZ for i in (0, 1)]
+    out = []
+    for k, (ts, n) in enumerate(zip(steps, counts)):
+        before = [i for i, x in enumerate(r) if x <= ts]
+        if not before:
+            raise m.MeasureError(f"no rising edge before the step at {ts * 1e6:.4g} us")
+        i0 = before[-1]
+        if len(r) < i0 + n + 1:
+            raise m.MeasureError(f"fewer than {n} whole periods after the step at {ts * 1e6:.4g} us")
+        ps = [r[i0 + i + 1] - r[i0 + i] for i in range(n)]
+        if ts - r[i0] > 0.1 * ps[0]:
+            raise m.MeasureError(f"the step at {ts * 1e6:.4g} us came {(ts - r[i0]) * 1e6:.3g} us after a "
+                                 "rising edge, not just after it")
+        if k + 1 < len(steps) and r[i0 + n] > steps[k + 1]:
+            raise m.MeasureError(f"the step at {ts * 1e6:.4g} us is followed by the next before {n} periods")
+        out.append(ps)
+    return out
+
+
+def step_figures(runs):
+    """runs: {latency name: (t, clk, v, pins)}. The sequence on the pins must be STEP_START then the codes
+    of STEP_SEQUENCE. Each measured step's first and second periods are held against the settled period of
+    its new code: the mean, over every run, of the third period after each step into that code. Returns
+    the count errors (positive: long) per step and latency, per step the worse of the latencies, and
+    err1_counts/err2_counts: the largest magnitudes of all."""
+    periods = {}
+    for lat, (t, clk, v, pins) in runs.items():
+        start, steps = decode_steps(t, pins, v)
+        seen = [c for _, c in steps]
+        want = [c for c, _ in STEP_SEQUENCE]
+        if start != STEP_START or seen != want:
+            raise m.MeasureError(f"run {lat}: codes {start} then {seen}, expected {STEP_START} then {want}")
+        counts = [2 if name is None else 3 for _, name in STEP_SEQUENCE]
+        periods[lat] = step_periods(t, clk, v, [ts for ts, _ in steps], counts)
+    settled = {}
+    for lat in runs:
+        for (c, name), ps in zip(STEP_SEQUENCE, periods[lat]):
+            if name is not None:
+                settled.setdefault(c, []).append(ps[2])
+    out, e1s, e2s = {}, [], []
+    for k, (c, name) in enumerate(STEP_SEQUENCE):
+        if name is None:
+            continue
+        ref = sum(settled[c]) / len(settled[c])
+        w1, w2 = [], []
+        for lat in runs:
+            ps = periods[lat][k]
+            e1, e2 = (ps[0] - ref) * m.F_REF_HZ, (ps[1] - ref) * m.F_REF_HZ
+            out[f"err1_{name}_{lat}_counts"] = e1
+            out[f"err2_{name}_{lat}_counts"] = e2
+            w1.append(e1)
+            w2.append(e2)
+        out[f"err1_{name}_counts"] = m.worst(w1)
+        out[f"err2_{name}_counts"] = m.worst(w2)
+        e1s += w1
+        e2s += w2
+    out["err1_counts"] = abs(m.worst(e1s))
+    out["err2_counts"] = abs(m.worst(e2s))
+    return out
 
 
 def step():
-    out = {}
-    errs1, errs2 = [], []
-    for name in ("coarse", "fine"):
-        t, (clk, vdd, pin) = _read(f"step_{name}.txt", 3)
-        v = max(vdd)
-        steps = event_times(t, pin, 0.5 * v, True) + event_times(t, pin, 0.5 * v, False)
-        if len(steps) != 1:
-            raise m.MeasureError(f"step_{name}: expected one edge of the stepped pin, saw {len(steps)}")
-        e1, e2 = step_errors(t, clk, v, steps[0])
-        out[f"{name}_err1_counts"] = e1
-        out[f"{name}_err2_counts"] = e2
-        errs1.append(e1)
-        errs2.append(e2)
-    out["err1_counts"] = abs(m.worst(errs1))
-    out["err2_counts"] = abs(m.worst(errs2))
-    return out
+    runs = {}
+    for lat, name in STEP_RUNS.items():
+        t, cols = _read(name, 13)
+        clk, vdd, pins = cols[0], cols[1], cols[2:]
+        runs[lat] = (t, clk, max(vdd), pins)
+    return step_figures(runs)
 
 
 def mc():

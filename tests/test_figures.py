@@ -21,28 +21,104 @@ def clock(periods, t0=1e-6, edge=10e-9):
     return t, v
 
 
-def test_step_errors_first_period_is_the_one_holding_the_step():
-    T0, T1 = 32e-6, 30e-6
-    # settled at T1 after the step; the period holding the step is 31e-6, the next 30.5e-6
-    t, v = clock([T0, T0, 31e-6, 30.5e-6] + [T1] * 5)
-    t_step = 1e-6 + 2 * T0 + 0.3e-6          # just after the third rising edge
-    e1, e2 = F.step_errors(t, v, VDD, t_step)
-    assert e1 == pytest.approx((31e-6 - T1) * 32e6, abs=1e-6)      # +32 counts
-    assert e2 == pytest.approx((30.5e-6 - T1) * 32e6, abs=1e-6)    # +16 counts
+def bits(code):
+    c, f = code
+    return [(c >> k) & 1 for k in range(4)] + [(f >> k) & 1 for k in range(7)]
 
 
-def test_step_errors_sign_of_a_short_first_period():
-    t, v = clock([32e-6, 32e-6, 29e-6] + [30e-6] * 6)
-    e1, _ = F.step_errors(t, v, VDD, 1e-6 + 64e-6 + 0.2e-6)
-    assert e1 == pytest.approx(-32.0, abs=1e-6)
+def step_run(segments, lat=0.1e-6, skew=3e-9, t0=1e-6):
+    """A run of the step bench: segments = [(code, [periods])]; each new code reaches the pins lat after
+    the rising edge that starts its first period, fine bit i a further i*skew later. Returns
+    (t, clk, v, pins) on one time base, as wrdata writes them."""
+    periods = [p for _, ps in segments for p in ps]
+    tc, vc = clock(periods, t0=t0)
+    edges, x = [], t0 + 5e-9
+    for _, ps in segments:
+        edges.append(x)
+        x += sum(ps)
+    changes = []                                  # (time, pin, value)
+    for k in range(1, len(segments)):
+        old, new = bits(segments[k - 1][0]), bits(segments[k][0])
+        for pin in range(11):
+            if old[pin] != new[pin]:
+                changes.append((edges[k] + lat + (pin - 4) * skew * (pin >= 4), pin, new[pin]))
+    tt = sorted(set(tc + [c[0] for c in changes] + [c[0] + 1e-9 for c in changes]))
+    clk = [v for v in __import__("numpy").interp(tt, tc, vc)]
+    pins = []
+    for pin in range(11):
+        val, wave, ch = bits(segments[0][0])[pin], [], sorted(c for c in changes if c[1] == pin)
+        for x in tt:
+            while ch and x >= ch[0][0] + 1e-9:
+                val = ch.pop(0)[2]
+            wave.append(val * VDD)
+        pins.append(wave)
+    return tt, clk, VDD, pins
 
 
-def test_step_errors_refuses_a_step_far_from_an_edge():
-    t, v = clock([32e-6] * 10)
+SETTLED = {(0, 0): 40e-6, (8, 0): 25e-6, (4, 0): 30e-6, (4, 64): 28e-6, (4, 32): 29e-6, (4, 63): 28.02e-6}
+
+
+def segments(first=None, second=None):
+    """The bench's sequence at the settled periods; first/second: {code: period} replacing the first or
+    second period after the step into that code."""
+    first, second = first or {}, second or {}
+    seq = [((0, 0), 3)] + [(c, 2 if name is None else 3) for c, name in F.STEP_SEQUENCE]
+    out = []
+    for code, n in seq:
+        ps = [SETTLED[code]] * n
+        ps[0] = first.get(code, ps[0])
+        ps[1] = second.get(code, ps[1])
+        out.append((code, ps))
+    out[-1] = (out[-1][0], out[-1][1] + [SETTLED[out[-1][0]]])    # the run goes on to one more edge
+    return out
+
+
+def test_decode_steps_groups_skewed_fine_bits():
+    t, _, v, pins = step_run([((4, 63), [30e-6]), ((4, 64), [30e-6, 30e-6])])
+    start, steps = F.decode_steps(t, pins, v)
+    assert start == (4, 63)
+    assert [c for _, c in steps] == [(4, 64)]           # one step, not the transient codes of the skew
+    assert steps[0][0] == pytest.approx(1e-6 + 5e-9 + 30e-6 + 0.1e-6, abs=2e-9)
+
+
+def test_step_figures_known_answer():
+    # coarse: first period 1 us short (-32 counts), second 0.5 us long (+16); fine MSB up: +2 counts
+    segs = segments(first={(8, 0): 24e-6, (4, 64): 28e-6 + 62.5e-9}, second={(8, 0): 25.5e-6})
+    runs = {"100ns": step_run(segs), "300ns": step_run(segments(), lat=0.3e-6)}
+    out = F.step_figures(runs)
+    assert out["err1_coarse_100ns_counts"] == pytest.approx(-32, abs=1e-3)
+    assert out["err2_coarse_100ns_counts"] == pytest.approx(16, abs=1e-3)
+    assert out["err1_coarse_300ns_counts"] == pytest.approx(0, abs=1e-3)
+    assert out["err1_coarse_counts"] == pytest.approx(-32, abs=1e-3)
+    # the settled (4,64) period is the mean of the third periods after fineup and carry, both runs
+    assert out["err1_fineup_counts"] == pytest.approx(2, abs=1e-3)
+    assert out["err1_counts"] == pytest.approx(32, abs=1e-3)
+    assert out["err2_counts"] == pytest.approx(16, abs=1e-3)
+
+
+def test_step_figures_worst_in_both_orders():
+    short = step_run(segments(first={(4, 32): 29e-6 - 1e-6}))            # -32 counts
+    long_ = step_run(segments(first={(4, 32): 29e-6 + 1.25e-6}), lat=0.3e-6)   # +40 counts
+    a = F.step_figures({"100ns": short, "300ns": long_})
+    b = F.step_figures({"100ns": long_, "300ns": short})
+    assert a["err1_finedn_counts"] == pytest.approx(40, abs=1e-3)
+    assert b["err1_finedn_counts"] == pytest.approx(40, abs=1e-3)
+    assert a["err1_counts"] == pytest.approx(40, abs=1e-3) and b["err1_counts"] == pytest.approx(40, abs=1e-3)
+
+
+def test_step_figures_refuses_a_wrong_sequence_or_a_late_step():
+    segs = segments()
+    wrong = [segs[0], ((8, 1), segs[1][1])] + segs[2:]
     with pytest.raises(m.MeasureError):
-        F.step_errors(t, v, VDD, 1e-6 + 64e-6 + 16e-6)
+        F.step_figures({"100ns": step_run(wrong), "300ns": step_run(segs)})
+    with pytest.raises(m.MeasureError):                       # a step 5 us after the edge
+        F.step_figures({"100ns": step_run(segs, lat=5e-6), "300ns": step_run(segs)})
+
+
+def test_step_fails_without_its_waveforms(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(m.MeasureError):
-        F.step_errors(t, v, VDD, 0.5e-6)          # before any edge
+        F.step()
 
 
 def test_sensitivity_known_answer_and_both_orders():

@@ -142,3 +142,71 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   runs (slow, 0 C): the fit's error differs from one coarse code to the next, and its fine step was 30 %
   off. Fix: after the first run the search stays in the measured best code's coarse range and takes the
   next code from a straight line through the measured periods against the fine code.
+
+## Review of the first cut: code steps, reach, glitch (schematic)
+
+- **Coarse step: first period 7.4 counts short (step 0.1 us after a rising edge of clk, tt).** Cause,
+  measured: an off code unit of gt_coarse had its drain switch open, so its drain rose to vdd and the unit
+  sat in triode at Vds = 0. When the bit turned on, the drain fell about 1 V: its junction and the unit's
+  gate-drain charge went into ichg (shortening the half period that held the step) and into vbp, which dipped
+  4.8 mV (about 13 % more current in every vbp mirror for microseconds). Coarse bench (ichg now loaded by a
+  copy of the steering switch, so that it sits at its macro level of 0.77 to 0.86 V), step (0,0) to (8,0),
+  tt: 5.1 fC beyond the settled current in 2 us and a 4.8 mV vbp kick (first cut, run by hand with the
+  signoff header and the first cut's netlist, 2026-12-23). Fix at the cause: the off units are steered, not
+  stopped. Each code unit has a second switch to a dump node that a copy of the steering switch holds at
+  about V(ichg), so every unit stays saturated at the same drain voltage whatever its bit. Coarse bench after
+  the fix (`signoff sim` with a configuration that adds `benches/coarse_tb.sp` as bench `coarse`, tt / slow /
+  fast): vbp kick 0.024 / 0.016 / 0.029 mV, injected -3.07 / -3.16 / -3.03 fC. What remains is ichg's own
+  node charge: ichg rises about 30 mV when the current rises (the steering switch's Vsg), and no switch
+  arrangement removes that. The unit steps also became even: step_err_lsb 0.021 became 0.0005 LSB. Cost:
+  (15 - c) I_R/12 of dumped current, about 20 nA at the default code. Step bench at tt (2026-12-23, by hand
+  with the signoff header): coarse err1 +2.30 counts at 0.1 us and +5.08 at 0.3 us. A step of the current
+  alone, made 0.1 or 0.3 us into the period, lengthens it by 1.35 or 4.0 counts, so about 1 count is left
+  over from the step itself.
+- **The fine MSB moves the bias current, and the first period lags it.** The step bench now makes the
+  steps that the search makes: fine MSB up (4,0) to (4,64) and down (4,64) to (4,32), beside the coarse
+  step and the carry, at 0.1 and 0.3 us. At tt with the widened fine range below, the first period after
+  MSB up is 14.8 / 15.5 counts long, and after MSB down 7.6 / 8.9 counts short. That is about 1.45 counts
+  per % of R step. Its cause is the bias loop's settling (nref's compensation and vbp's pF of mirror
+  gates, a few us) against a 32 us period. The second period is within 0.6 counts. These errors belong to
+  the model and the search. A search that keeps the fine MSB on the period that holds the step can be 15
+  counts wrong, more than its five closing one-LSB steps undo, so the first period after a fine MSB step
+  should not be the one that decides. gt_bias is not changed here.
+- **Step bench cost.** Two macros in one transient, two passes (130 + 400 us) cost 157 to 349 s. Now one
+  macro runs, and a state machine in the bench (XSPICE d_state, table `benches/lib/step.states`) advances
+  at each rising edge of clk and sets the code `lat` after it. The sequence runs once at 0.1 us and once at
+  0.3 us (alterparam), and each run stops when the table's last state is reached. tt: 2 x 634 us simulated,
+  309 s CPU with the machine shared (the top bench took 88 s on it at the same time, against 27 s in
+  `docs/ci-time.md`), so about 100 s on the table's scale.
+- **gt_fine cost a third of every simulation.** It had 143 res_high_po instances (strings of 2^i units).
+  The top bench at tt ran 56 s with an ideal resistor against 88 s with the string (shared machine, same
+  time). Each segment is now one instance, with a length that carries its single head: L_i = (2^i R_u -
+  R_head)/(body per um) - 0.247 um. The head's corner (+-12.5 %) follows the body's (+13.8/-14.8 %) within
+  2 %, so a carry stays within 0.1 LSB of an LSB. Measured by .op at tt, 27 C: R(63) - R(64) = 1.04 LSB.
+- **Reach at ss devices with R and C low (2.0 V, 0 C): f(0,0) 29.99 kHz against 28.27 kHz at ff.** The 6 %
+  term is measured, and it is not the transistors. Scratch runs of the macro at code (0,0) with ammeters in
+  R and in ichg (ss / ff, R and C low, 2.0 V, 0 C): I_R 29.87 / 25.49 nA at V(rtop) 0.4659 / 0.4252 V, so
+  R = 15.60 / 16.69 MOhm; k = I_chg / I_R 0.922 / 0.924; V_trip / V(rtop) 1.0288 / 1.0234; t_d 0.28 / 0.24
+  us; C_eff 0.942 / 0.945 pF. R differs by 7 % at the same R corner. The kit's res_high_po takes the FET
+  corner's poly CD (sw_polycd +5.5 nm at ss, -5.5 nm at ff): its body width is w + (-0.001 + 2e6 x
+  sw_polycd) um, which is +-11 nm on weff = 0.326 um, i.e. -3.3 % R at ss and +3.3 % at ff. The mirror's
+  Vds, DIBL between MN1 and the sense devices, and t_d together move f by under 1 %. So the widest R spread
+  that the kit models at one R corner is ss against ff. The fastest part is ss with R and C low and cold;
+  the slowest is ff with R and C high and hot. Fix: the fine range is widened from R(0)/R(127) = 1.13 to
+  1.27: R(127) is 16.24 MOhm (was 16.89), R(0) is 20.59 (was 19.16), LSB R_u = 34.3 kOhm (0.17 to 0.21 %
+  of R, limit 0.4 %). The coarse formula k = (11 + c)/12 stays, so the trim search's model holds. The top of
+  the reach rises about 4 %, where the review's mismatch run put mean less three sigma at 39.8 kHz against
+  40 at slow, 1.6 V, 70 C. The bottom falls 7 %: f(0,0) at the crossing is 27.93 kHz (scratch run, same
+  point; was 29.99), 11.9 % under 31.25 kHz, which holds three sigma for a sigma up to 4 %. The review's 20
+  samples spread 28.3 to 31.7 kHz, about 3 %. The cost is in the steps: the fine MSB is now about 11 % of
+  R (was 6 %), and its first-period error grows with it (above). A 20-sample scratch run at slow, 1.6 V,
+  70 C, code (15,127), seed 2, mostly on the first cut's fine range, gave f from 41.98 to 46.62 kHz, mean
+  44.43 and sigma 1.05 kHz. Kept as rows: `signoff/crossing_reach.toml` (that crossing as its one corner,
+  10 samples, mean plus or less three sigma against 31.25 kHz).
+- **Default code re-centred** to (4,75) for the new fine range: top at tt 31.256 kHz, count_err 0.19
+  (`signoff sim signoff/gartick.toml top --corner tt`, 2026-12-23).
+- **Restorer bench drove ideal edges.** It drove 0 to 0.45 V ramps of 200 ns, where the latch's high
+  level is 0.45 to 0.57 V and its falling side has a slow tail. It now drives the restorer from a copy of
+  gt_core's latch: references, clamps, cross pair, preset device and the vclk/vclkb wire loads, each a
+  separate instance. The latch's sense devices sit on slow ramps (35 mV/us, the slope at slow with code
+  (15,127)), so every input edge is the latch's own decision.
