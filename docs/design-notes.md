@@ -210,3 +210,36 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   gt_core's latch: references, clamps, cross pair, preset device and the vclk/vclkb wire loads, each a
   separate instance. The latch's sense devices sit on slow ramps (35 mV/us, the slope at slow with code
   (15,127)), so every input edge is the latch's own decision.
+- **Step figures after the changes** (`signoff sim signoff/gartick.toml step --corner C`, 2026-12-23, counts,
+  0.1 us / 0.3 us after the edge, positive = long). tt: coarse +2.30 / +5.08, fine MSB up +14.8 / +15.5,
+  fine MSB down -7.58 / -8.90, carry -2.09 / -2.07. Slow: coarse +3.26 / +5.97, up +15.5 / +16.3, down
+  -8.60 / -9.01, carry -2.40 / -2.39. Fast: coarse +3.44 / +6.19, up 15.58 at the worse latency, down -7.96
+  at the worse, carry -3.29 at the worse. The second period is within 0.6 counts everywhere (err2_counts
+  0.59 / 0.002 / 0.009). CPU 277 / 273 / 244 s on a shared machine where the top bench took 71 s (27 s in
+  `docs/ci-time.md`). For comparison, the same bench on the first cut's netlist (by hand, tt) gave coarse
+  -6.50 / -4.74, up +7.83 / +8.22, down -3.94 / -4.16, carry -0.62 / -0.61: the coarse error changed sign
+  and shrank to the step's own lateness plus about 1 count. The fine MSB errors doubled with the fine range.
+  The carry grew from -0.6 to -2.1 to -3.3 counts: while the skewed bits pass through their mid codes, R
+  briefly moves by up to 63 LSB, now 11 % where it was 6 %.
+- **Mismatch at slow, 1.6 V, 70 C after the changes** (`signoff sim signoff/gartick.toml mc --corner slow
+  --samples 20`): f_hi 43.87 to 48.60 kHz, mean 46.0, sigma about 1.0 kHz, so mean less three sigma is
+  about 43 kHz (limit 40). f_lo is 15.0 to 17.0 kHz (limit 25). Every sample started. In 2 samples the mc
+  bench's (0,0) window (120 to 340 us) held only 2 whole periods of up to 66 us, so the bench printed no
+  figure there. Their values above were read from the runs' waveforms with the same measure. The bench's
+  window needs lengthening; it was already marginal at the first cut's 18 kHz.
+- **Full-swing glitch on clk under mismatch (review, slow, 1.6 V, 70 C, code (15,127)): not reproduced.**
+  Checked: 20 whole-macro samples at code (15,127) from pd release (seed 2 of `signoff sim`, scratch deck,
+  about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
+  its latch copy at tt, slow and fast, 1.6 V, 70 C (`signoff sim signoff/gartick.toml restore --corner
+  tt,slow,fast --samples 20`). None had a period under 3/4 of its neighbours, a high pulse under 1 us, or
+  a second crossing of q. Ruled out with figures:
+  (1) The core's latch letting go when q flips and the timing capacitor is emptied: in the 20 macro samples
+  the held side stays at least 0.14 V above the other in the microsecond after q moves (falling side at
+  0.15 to 0.27 V, rising side at 0.41 to 0.44 V when q crosses).
+  (2) A slow creep of the restorer's inputs: a 4 us rise of vclkb (an ideal-source scratch bench, tt and
+  slow) gives one clean edge, 3.3 us late.
+  (3) The set/reset overlap of m/mb: a and b are both above 0.6 V for 0.3 to 2.5 ns in each decision
+  (20 bench samples), but the m/mb latch flips only once b has fallen (a near 0 V, b at 1.45 V at slow),
+  and the enabled feedback holds a/b for 0.6 us after q moves.
+  The review's sample cannot be drawn again: the netlist has changed, so the same seed draws different
+  mismatch. No change was made to gt_restore or to the latch for this finding.
