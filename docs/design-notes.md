@@ -243,3 +243,13 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   and the enabled feedback holds a/b for 0.6 us after q moves.
   The review's sample cannot be drawn again: the netlist has changed, so the same seed draws different
   mismatch. No change was made to gt_restore or to the latch for this finding.
+- **Reach at the crossing after the changes** (`signoff sim signoff/crossing_reach.toml mc --samples 10`,
+  2026-12-23; ss, R and C low, 2.0 V, 0 C). f_lo at (0,0) is 25.88 to 29.52 kHz, sigma 1.05 kHz (3.8 %),
+  so mean plus three sigma is 31.005 kHz against 31.25: met, with 0.8 % to spare. f_hi is 75.7 to 82.2
+  kHz. Mismatch at this crossing is wider than at slow, 70 C (2.2 %), and ten samples leave about 25 %
+  uncertainty on sigma, so the margin is thin. A further few % at the bottom would cost fine-MSB step
+  error again. CPU 1,175 s for the 10 samples on the shared machine.
+- **Mismatch at tt, 1.6 V, 70 C** (`signoff sim signoff/gartick.toml mc --corner tt --samples 20`): f_lo
+  18.43 to 20.95 kHz (was at most 22.3), f_hi 53.58 to 59.55 kHz (was at least 51.3), every sample started,
+  no short period. Power at tt (`power --corner tt`): analog_nw 270.0 nW (was 232.1; the steered coarse
+  units' dumped current), restore_nw 18.6 nW.
