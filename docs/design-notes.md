@@ -177,7 +177,7 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   at each rising edge of clk and sets the code `lat` after it. The sequence runs once at 0.1 us and once at
   0.3 us (alterparam), and each run stops when the table's last state is reached. tt: 2 x 634 us simulated,
   309 s CPU with the machine shared (the top bench took 88 s on it at the same time, against 27 s in
-  `docs/ci-time.md`), so about 100 s on the table's scale.
+  the CI time table), so about 100 s on that table's scale.
 - **gt_fine cost a third of every simulation.** It had 143 res_high_po instances (strings of 2^i units).
   The top bench at tt ran 56 s with an ideal resistor against 88 s with the string (shared machine, same
   time). Each segment is now one instance, with a length that carries its single head: L_i = (2^i R_u -
@@ -195,9 +195,9 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   the slowest is ff with R and C high and hot. Fix: the fine range is widened from R(0)/R(127) = 1.13 to
   1.27: R(127) is 16.24 MOhm (was 16.89), R(0) is 20.59 (was 19.16), LSB R_u = 34.3 kOhm (0.17 to 0.21 %
   of R, limit 0.4 %). The coarse formula k = (11 + c)/12 stays, so the trim search's model holds. The top of
-  the reach rises about 4 %, where the review's mismatch run put mean less three sigma at 39.8 kHz against
+  the reach rises about 4 %, where the mismatch run of the design review (S7) put mean less three sigma at 39.8 kHz against
   40 at slow, 1.6 V, 70 C. The bottom falls 7 %: f(0,0) at the crossing is 27.93 kHz (scratch run, same
-  point; was 29.99), 11.9 % under 31.25 kHz, which holds three sigma for a sigma up to 4 %. The review's 20
+  point; was 29.99), 11.9 % under 31.25 kHz, which holds three sigma for a sigma up to 4 %. The design review's 20
   samples spread 28.3 to 31.7 kHz, about 3 %. The cost is in the steps: the fine MSB is now about 11 % of
   R (was 6 %), and its first-period error grows with it (above). A 20-sample scratch run at slow, 1.6 V,
   70 C, code (15,127), seed 2, mostly on the first cut's fine range, gave f from 41.98 to 46.62 kHz, mean
@@ -216,7 +216,7 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   -8.60 / -9.01, carry -2.40 / -2.39. Fast: coarse +3.44 / +6.19, up 15.58 at the worse latency, down -7.96
   at the worse, carry -3.29 at the worse. The second period is within 0.6 counts everywhere (err2_counts
   0.59 / 0.002 / 0.009). CPU 277 / 273 / 244 s on a shared machine where the top bench took 71 s (27 s in
-  `docs/ci-time.md`). For comparison, the same bench on the first cut's netlist (by hand, tt) gave coarse
+  the CI time table). For comparison, the same bench on the first cut's netlist (by hand, tt) gave coarse
   -6.50 / -4.74, up +7.83 / +8.22, down -3.94 / -4.16, carry -0.62 / -0.61: the coarse error changed sign
   and shrank to the step's own lateness plus about 1 count. The fine MSB errors doubled with the fine range.
   The carry grew from -0.6 to -2.1 to -3.3 counts: while the skewed bits pass through their mid codes, R
@@ -227,7 +227,7 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   bench's (0,0) window (120 to 340 us) held only 2 whole periods of up to 66 us, so the bench printed no
   figure there. Their values above were read from the runs' waveforms with the same measure. The bench's
   window needs lengthening; it was already marginal at the first cut's 18 kHz.
-- **Full-swing glitch on clk under mismatch (review, slow, 1.6 V, 70 C, code (15,127)): not reproduced.**
+- **Full-swing glitch on clk under mismatch (Gartick design review, Review of the first cut, S6: slow, 1.6 V, 70 C, code (15,127)): not reproduced.**
   Checked: 20 whole-macro samples at code (15,127) from pd release (seed 2 of `signoff sim`, scratch deck,
   about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
   its latch copy at tt, slow and fast, 1.6 V, 70 C (`signoff sim signoff/gartick.toml restore --corner
