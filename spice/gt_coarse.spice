@@ -18,7 +18,8 @@
 * counts short with the step 0.1 us after a rising edge of clk. Steered: vbp moves 0.02 to 0.03 mV, and
 * -3.0 to -3.2 fC remain at tt, slow and fast: ichg itself rises about 30 mV with the larger current
 * (the steering switch's Vsg) and its node charge comes out of the current; the macro's first period
-* after the coarse step is now 1 count longer than a step of the current alone (Design notes, Review of the first cut). Cost: the
+* after the coarse step is now 1 count longer than a step of the current alone (Design notes, Review
+* of the first cut). Cost: the
 * off units' current, (15 - c) I_R/12 from vdd to vss (about 20 nA, 37 nW at the default code, tt).
 * Every PMOS switch and gate has l >= 0.35 (pfet_01v8 at l=0.15 leaks nA at ff 70 C).
 * Junctions: ad/as = w*0.29, pd/ps = 2*(w+0.29) (um).

@@ -6,7 +6,8 @@
 * Range: R(0)/R(127) is about 1.27 (127 R_u about 27 % of R_fix), twice the first cut's 1.13, so that the
 * reach holds three sigma of mismatch at both ends: at ss devices with R and C low (2.0 V, 0 C) the kit's
 * poly CD of the ss corner widens every res_high_po body by 11 nm (sw_polycd, +3.3 % of w = 0.35 um, -3.3 % at
-* ff), so f at code (0,0) sat 6 % above the ff figure at the same R and C corner (Design notes, Review of the first cut). The LSB,
+* ff), so f at code (0,0) sat 6 % above the ff figure at the same R and C corner (Design notes, Review of
+* the first cut). The LSB,
 * about 0.17 to 0.21 % of R, stays far under the 0.4 % limit of the fine step.
 * Sizes (res_high_po w=0.35, tt: weff 0.326 um, body 996.5 Ohm/um, one head of 718 Ohm an instance):
 * each segment is ONE instance whose length gives 2^i R_u with its one head, L_i = (2^i R_u - R_head)/
