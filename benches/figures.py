@@ -288,7 +288,18 @@ def mc():
     return out
 
 
-BENCHES = {"top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
+def reach():
+    """The macro at its lowest code from pd release: started (1/0), glitches, f_lo_khz."""
+    t, (clk, vdd) = _read("reach.txt", 2)
+    if not m.edges(t, clk, max(vdd), True):
+        return {"started": 0}     # no clock: the reach figure stays unprinted, so its row fails
+    after, v = settled(t, clk, vdd)
+    out = {"started": 1, "glitches": m.glitches(t, clk, v)}
+    out["f_lo_khz"] = m.frequency(t, clk, v, after=after) / 1e3
+    return out
+
+
+BENCHES = {"reach": reach, "top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
            "step": step, "mc": mc}
 
 

@@ -190,3 +190,27 @@ def test_mc_known_answer_and_glitch(tmp_path, monkeypatch, capsys):
     write_mc(tmp_path, [a for a, _ in pts], [b for _, b in pts], t_step)
     assert F.main(["figures.py", "mc"]) == 1
     assert "glitch" in capsys.readouterr().err
+
+
+def test_reach_known_answer_dead_clock_and_glitch(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def write(t, v):
+        rows = [f"{a:.12e} {b:.6e} {a:.12e} {VDD:.6e}" for a, b in zip(t, v)]
+        (tmp_path / "reach.txt").write_text("\n".join(rows) + "\n")
+
+    def figures():
+        return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+    t, v = clock([35e-6] * 5)                       # 28.57 kHz from the second rising edge on
+    write(t, v)
+    assert F.main(["figures.py", "reach"]) == 0
+    out = figures()
+    assert float(out["f_lo_khz"]) == pytest.approx(1e3 / 35.0, rel=1e-5)
+    assert float(out["started"]) == 1 and float(out["glitches"]) == 0
+    write([0.0, 100e-6], [0.0, 0.0])                 # never starts: started 0, no frequency
+    assert F.main(["figures.py", "reach"]) == 0
+    assert figures() == {"started": "0"}
+    t, v = clock([35e-6, 35e-6, 34.9e-6, 0.1e-6, 35e-6, 35e-6])   # a 0.1 us period among 35 us ones
+    write(t, v)
+    assert F.main(["figures.py", "reach"]) == 1
