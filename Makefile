@@ -6,6 +6,12 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# signoff's parallel runs: half the cores (at least 2). One ngspice thread a run; with a run on every core
+# each run cost up to 2.7 times the CPU seconds of a run with one other beside it (top bench's deck at tt:
+# 37 to 39 CPU s for 100 us with five to eight runs on the machine, against 40 s for 280 us with one other,
+# 2026-12-23), so half the cores give nearly the same wall time for far fewer CPU seconds.
+NPROC   := $(shell nproc 2>/dev/null || echo 2)
+JOBS    ?= $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 2 ] && n=2; echo $$n)
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -37,7 +43,7 @@ build/layout/%.gds: layout/%.tcl
 # signoff's verdict decides: FAIL or ERROR stops the build, OPEN and PASS go on. The pending list is
 # printed whatever the verdict.
 signoff: layout
-	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=$$?; done; \
+	@rc=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$c || rc=$$?; done; \
 	echo "--- signoff/pending: rows and parts not met or not built yet ---"; cat signoff/pending; exit $$rc
 
 pending:
