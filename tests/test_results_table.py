@@ -35,3 +35,29 @@ def test_missing_or_garbled_input_fails(tmp_path):
     write(tmp_path, ["drift,tt,lots,%,schematic"])
     with pytest.raises(SystemExit):
         rt.read(str(tmp_path))
+
+
+_spec2 = importlib.util.spec_from_file_location("samples_table", os.path.join(ROOT, "tools", "samples_table.py"))
+st = importlib.util.module_from_spec(_spec2)
+_spec2.loader.exec_module(st)
+
+
+def test_samples_table_lines_up_each_sample(tmp_path, capsys):
+    write(tmp_path, ["mc_reach_low,tt temp=70 vdd=1.6 sample 70002,20.5,kHz,schematic",
+                     "mc_reach_low,tt temp=70 vdd=1.6 sample 70001,21.5,kHz,schematic",
+                     "mc_reach_high,tt temp=70 vdd=1.6 sample 70001,55.0,kHz,schematic",
+                     "mc_reach_low,slow temp=70 vdd=1.6 sample 70001,16.0,kHz,schematic"])
+    t = st.samples(str(tmp_path), ["mc_reach_low", "mc_reach_high"])
+    assert t[("tt", 70001)] == {"mc_reach_low": 21.5, "mc_reach_high": 55.0}
+    assert t[("tt", 70002)] == {"mc_reach_low": 20.5}
+    assert st.main(["samples_table.py", str(tmp_path), "mc_reach_low", "mc_reach_high"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[2] == "| slow | 70001 | 16 | - |"          # sorted by corner, then sample
+    assert out[3] == "| tt | 70001 | 21.5 | 55 |"
+    assert out[4] == "| tt | 70002 | 20.5 | - |"
+
+
+def test_samples_table_fails_without_samples(tmp_path):
+    write(tmp_path, ["drift,tt,2.5,%,schematic"])
+    with pytest.raises(SystemExit):
+        st.samples(str(tmp_path), ["drift"])
