@@ -109,9 +109,11 @@ def startup():
     downs = event_times(tb, vdd_b, 0.9 * vb, rising=False)
     if len(ups) != 2 or len(downs) != 1:
         raise m.MeasureError(f"expected the supply up twice and down once, saw {len(ups)} and {len(downs)}")
-    runts = (m.short_periods(ta, clk_a, v, after=releases[0], before=asserts[0], min_periods=2)
+    # (the windows that end at a pd assertion or a supply fall hold one whole period at least: at the slow
+    # corner the first edge may come 30 us after release; a dead clock fails pd_us and ramp_us anyway)
+    runts = (m.short_periods(ta, clk_a, v, after=releases[0], before=asserts[0], min_periods=1)
              + m.short_periods(ta, clk_a, v, after=releases[1], min_periods=2)
-             + m.short_periods(tb, clk_b, vb, after=ups[0], before=downs[0], min_periods=2)
+             + m.short_periods(tb, clk_b, vb, after=ups[0], before=downs[0], min_periods=1)
              + m.short_periods(tb, clk_b, vb, after=ups[1], min_periods=2))
     return {"short_periods": runts, "pd1_us": pd_times[0] * 1e6, "pd2_us": pd_times[1] * 1e6,
             "pd_us": max(pd_times) * 1e6, "ramp1_us": ramp_times[0] * 1e6,

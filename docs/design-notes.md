@@ -397,3 +397,22 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   18.43 to 20.95 kHz (was at most 22.3), f_hi 53.58 to 59.55 kHz (was at least 51.3), every sample started,
   no short period. Power at tt (`power --corner tt`): analog_nw 270.0 nW (was 232.1; the steered coarse
   units' dumped current), restore_nw 18.6 nW.
+
+## Found by the long runs (make mc-long, make crossings)
+
+- **A double decision of the restorer under mismatch (design review S6), reproduced, not mended.** mc-long
+  (seed 7), tt, 1.6 V, 70 C, sample 70041, code (0,0): two short full-swing pulses on clk 1.1 us after
+  each falling edge, in one half period of two (docs/crossings.md). 1.1 us is the delay of the restorer's
+  state enables (qd, qbd), which switch the armed regenerative path for the next transition; the drawn
+  core's stronger clamp (w = 1, l = 2) lowered the latch's high level to 0.33 to 0.43 V, so the restorer's
+  input pair moves a and b more slowly than it did when the enable delay was chosen. Not mended in this
+  stage: the restorer's block bench with the latch copy (20 samples at slow, 1.6 V, 70 C) and CI's mc rows
+  (20 samples at tt and slow) do not show it; the sample is listed in `signoff/pending` (glitch_mc_long).
+- **The start-up bench's first window held one period at the slow corner.** Three of the 20 mismatch
+  samples at slow had their first rising edge about 30 us after the release, so the window up to the pd
+  pulse at 110 us held one whole period and the figure, which asked for two, was not measured. Fix: the
+  windows that end at a pd assertion or a supply fall ask for one period (a dead clock fails pd_us and
+  ramp_us anyway).
+- **The restorer's short-circuit charge at 2.0 V and 0 C (ff) and 70 C (ss).** 0.458 and 0.226 pC an edge
+  against the 0.2 pC budget (make crossings; 0.07 to 0.12 pC at the locked corners). Kept as rows at the
+  locked corners nearest them and listed; not mended yet.
