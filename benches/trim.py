@@ -6,7 +6,7 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
 
 1. bias: gt_bias + gt_fine + gt_core + gt_coarse, no oscillation; the fine code is stepped through 0, 1
    and both sides of every binary carry, and the bias loop's resistance R_eff = V(rtop)/I(rtop) is read at
-   the end of each step (steps of 12 us, several time constants of the loop). This ranks the transitions.
+   the end of each step (steps of 30 us: the loop's settling has a slow tail). This ranks the transitions.
 2. span: the whole macro from pd release at code (15, 64), then (0, 64) stepped on the pins: fits
    1/f = 2 C' R / (11 + c) + 2 t_d, which, with R_eff(fine) from run 1 (binary superposition between the
    measured codes), predicts f(c, fine) at every code.
@@ -149,7 +149,8 @@ def drive_lines(vdd, schedule):
 
 def bias_resistance(vdd):
     """R_eff = V(rtop)/I(rtop) at the codes of CARRY_CODES, coarse 4, by one stepped transient."""
-    step = 12e-6      # the loop settles in a few us (unity gain near 100 kHz, margin over 100 degrees)
+    step = 30e-6      # the loop's settling has a slow tail: at slow, 70 C, steps of 12 / 20 / 30 / 40 us
+                      # read the 63->64 fall as -0.121 / 0.218 / 0.195 / 0.195 % (2026-12-23)
     t0 = 30e-6        # the bias has started (bias_startup under 15 us) and settled
     sched = [(0.0, 4, CARRY_CODES[0])] + [(t0 + k * step, 4, c) for k, c in enumerate(CARRY_CODES[1:])]
     tstop = t0 + len(CARRY_CODES[1:]) * step
@@ -176,6 +177,12 @@ def bias_resistance(vdd):
             raise TrimError(f"no bias current at fine code {code} ({i:g} A)")
         out[code] = v / i
     return out
+
+
+def smallest_fall_pct(r_meas, transitions=TRANSITIONS):
+    """The smallest fall of R_eff over the transitions, signed, in % of the lower code's R_eff: negative
+    where a fine step raises R_eff (so that f falls)."""
+    return min(100 * (1 - r_meas[b] / r_meas[a]) for a, b in transitions)
 
 
 def r_of_code(r_meas, fine):
@@ -279,7 +286,7 @@ def main():
     # rank the transitions by their R_eff step
     steps = sorted(TRANSITIONS, key=lambda ab: abs(r[ab[1]] / r[ab[0]] - 1), reverse=True)
     figs["dc_step_pct"] = 100 * abs(r[steps[0][1]] / r[steps[0][0]] - 1)
-    figs["dc_step_min_pct"] = 100 * (1 - r[steps[-1][1]] / r[steps[-1][0]])
+    figs["dc_step_min_pct"] = smallest_fall_pct(r)
 
     # span: (15, 64) from pd release (the fast code: its first whole period ends sooner), then (0, 64);
     # the segments' lengths from a rough f (rough_f), never from the typical corner's

@@ -139,3 +139,12 @@ def test_rough_f_is_low_and_follows_the_corner():
     # the slow corner (R and C high) is slower, the fast faster; a factor of 2 in R halves it about
     assert trim.rough_f(4, 18.4e6, cap="high") < f4 < trim.rough_f(4, 18.4e6, cap="low")
     assert trim.rough_f(4, 36.8e6, cap="") == pytest.approx(f4 / 2, rel=0.1)
+
+
+def test_smallest_fall_is_signed_and_order_free():
+    # a rise at the 63->64 carry (R up 0.1 %) is the smallest fall, although its size is not the smallest
+    r = {0: 20e6, 1: 19.96e6, 63: 18.00e6, 64: 18.018e6}
+    assert trim.smallest_fall_pct(r, [(0, 1), (63, 64)]) == pytest.approx(-0.1, rel=1e-9)
+    assert trim.smallest_fall_pct(r, [(63, 64), (0, 1)]) == pytest.approx(-0.1, rel=1e-9)
+    r[64] = 17.982e6
+    assert trim.smallest_fall_pct(r, [(0, 1), (63, 64)]) == pytest.approx(0.1, rel=1e-9)

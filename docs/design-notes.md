@@ -416,3 +416,10 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
 - **The restorer's short-circuit charge at 2.0 V and 0 C (ff) and 70 C (ss).** 0.458 and 0.226 pC an edge
   against the 0.2 pC budget (make crossings; 0.07 to 0.12 pC at the locked corners). Kept as rows at the
   locked corners nearest them and listed; not mended yet.
+- **A fine carry read as a rise at slow, 70 C: the trim search's bias run had not settled.** CI's run of
+  the trim bench (clean clone, 2026-12-23) read R_eff rising 0.121 % at the 63->64 carry at the slow corner
+  at 70 C (fine_step_rises missed), and every other corner and temperature 0.14 to 0.24 %. The bias run
+  stepped the code every 12 us; the loop's settling has a slow tail there. The same run's deck with steps
+  of 20, 30 and 40 us read +0.218, +0.195 and +0.195 %. Fix: 30 us steps. The row's figure had a fault of
+  its own: it took the signed fall of the transition with the smallest size, not the smallest signed fall
+  (a rise of 0.12 % outranked a fall of 0.008 %); it is now the smallest signed fall, with a test.
