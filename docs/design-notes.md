@@ -423,3 +423,10 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   of 20, 30 and 40 us read +0.218, +0.195 and +0.195 %. Fix: 30 us steps. The row's figure had a fault of
   its own: it took the signed fall of the transition with the smallest size, not the smallest signed fall
   (a rise of 0.12 % outranked a fall of 0.008 %); it is now the smallest signed fall, with a test.
+- **The jitter estimate rose and its slow corner stopped measuring.** CI's run of a clean clone
+  (2026-12-23): noise.jitter_ns 72.5 ns at tt and 65.4 ns at fast (the first cut's 29.2 / 33.4 ns; stretch
+  row 64 ns, budget 40), and at slow the bench's .ac of the comparator's gain finds no -3 dB point (f_c =
+  0), so no figure. The same happens with Sparse 1.3 in place of KLU (`signoff sim ... noise --corner
+  slow`, both solvers). The change came with the drawn core (its stronger clamp and its wiring) and the
+  repairs of the same stage; the estimate's terms are not yet split by cause. Listed in
+  `signoff/pending` (jitter_stretch).
