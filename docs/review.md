@@ -19,6 +19,13 @@ by the `signoff run` of `.ci/run` in a clean clone (SIGNOFF OPEN, 913 s) with th
 | R10 | The mismatch bench cost three start-ups a sample and CI time was unplanned | mc bench: one transient a sample, codes stepped by the pin drivers; `docs/ci-time.md` | 20 samples a corner at tt and slow, 1.6 V 70 C: all start | handled |
 | R11 | t_d of 2% is not reachable | t_d carried: C sized with the measured delay (top bench at the default code); supply and drift benches bound its change | top count_err 0.37 counts at tt; supply 1.94 / 2.26 / 1.43 %/V (limit 3); drift 2.72 / 2.26 / 4.63 % (limit 8; stretch 2 missed); trim td_us 0.70 (0 C) / 0.91 (70 C) us at tt | handled for the locked rows; the budget's <= 1 %/V and <= 2 % over temperature are not met (supply 1.4 to 2.3 %/V, drift 2.3 to 4.6 %), listed in pending |
 
+The figures of R1 to R11 above are the first cut's (2026-12-22). The same rows on the drawn core (CI run
+of a clean clone, 2026-12-23; tt / slow / fast): bias start_us 12.8 / 14.0 / 10.2; startup pd_us 36.4 / 63.9 /
+27.4 and ramp_us 45.6 / 64.1 / 33.3; pm_deg 111.8 / 113.8 / 110.8; power 274.4 nW at tt (restorer 22.0; the
+coarse bank's dumped current added about 40 nW); supply 1.74 / 2.16 / 1.29 %/V; drift 1.94 / 1.86 / 1.96 %;
+restorer edges 3.6 / 5.1 / 2.7 ns, short-circuit 0.12 / 0.10 / 0.17 pC; the jitter estimate 72.5 ns at tt
+and 65.4 at fast, not measured at slow (pending jitter_stretch).
+
 R5 (the logic hangs on a stopped oscillator, reset needs the reference) concerns gt_cal, which is not built;
 its rules stand in the pending list under `gt_cal`.
 
@@ -30,17 +37,17 @@ every other block on its schematic and the routes between the blocks in `gartick
 
 | id | finding | shown handled by | figure | status |
 |---|---|---|---|---|
-| S1 | The step bench never steps the bias current | step bench: one macro under a bench state machine that steps what the search steps, (0,0) to (8,0), fine MSB up (4,0) to (4,64) and down (4,64) to (4,32), the carry (4,63) to (4,64) with skewed bits, each 0.1 us and 0.3 us after a rising edge of clk, each printed under its own name | FIGURE_S1 | measured; the fine MSB's first period is far over the own stretch row of 4 counts (pending `step_first_period`), for the model and the search to carry (next stage) |
-| S2 | The coarse step's first-period error is understated and its cause unknown | cause measured on the coarse bench: an off unit's drain rose to vdd, and when its bit turned on the drain fell about 1 V, its junction and gate-drain charge going into ichg and vbp (5.1 fC, a 4.8 mV vbp kick, first cut at tt); fix at the cause: off units steered to a dump node held near V(ichg) (design notes, "Review of the first cut: code steps, reach, glitch") | coarse bench after the fix: vbp kick 0.024 / 0.016 / 0.029 mV; step bench coarse err1 FIGURE_S2 | handled at the cause; what remains is the step's own lateness and ichg's node charge |
-| S3 | Clock pulses that don't swing rail to rail are invisible | `gartick.measure.mid_crossings`, `runts` and `glitches`: every mid-supply crossing counts, a runt is one that turns back before the far rail; `frequency` fails a window that holds a runt or a glitch period; `short_periods` adds the runts; tests with a 60 % pulse (counted) and a 40 % one (not) | the start-up bench then found a clk pulse during the supply ramp below 1 V (design notes); startup_clean FIGURE_S3 | handled |
-| S4 | Extraction will move function_tt and the top of the reach | the routes between blocks moved from the blocks' wire files into `spice/gartick_wires.spice`, a `gartick_wires` instance of the top (kept: the top is never drawn); gt_core and gt_tcap drawn, their own wire files gone; default code re-centred on the extracted macro from (4,75) to (4,77) | top at tt, extracted: 31.145 kHz, 3.45 counts at (4,75); FIGURE_S4 at (4,77); mc_reach_high FIGURE_S4MC | handled |
-| S5 | Coupling between the timing nodes and the bias reference is not modelled | the estimated couplings of the planned row (c1/c2 to rtop 0.2 fF across a vss shield, vclk and vclkb to nref 1.4 fF, vclk to vclkb 0.3 fF) were put in gt_core's wire loads first: they lowered f by 0.32 % at tt (top bench with drawn gt_tcap, 31.129 to 31.030 kHz); the drawn trio row then has vss shields between the c1/c2 straps and rtop, c1/c2 away from rtop/nref, and its extraction replaces the estimates | extracted couplings (signoff extract signoff/gt_core.toml gt_core, second floorplan): c1-rtop 0.030 fF, c2-rtop 0.029 fF, vclk-vclkb 2.5 fF; supply and drift on the extracted core: FIGURE_S5 | handled |
-| S6 | A full-swing glitch on clk under mismatch, counted as a period | measurement: a period under 3/4 of each neighbour, or a runt, fails every whole-macro frequency figure (test with a 1.5 ns pulse 20 ns before an edge); own row `mc_glitches` (0 in every sample); the restorer's bench driven by a copy of the core's latch with 20 mismatch samples at slow, 1.6 V, 70 C (own row `restore_clean_mc`) | the double decision was not reproduced: 20 whole-macro samples at (15,127) on another seed, the mc run's 20 and 60 restorer samples at tt, slow and fast showed no glitch (design notes); mc_glitches FIGURE_S6 | measurement and rows in place; reproduced by the long mismatch run (seed 7, tt, 1.6 V, 70 C, 1 sample of 50: pulses 1.1 us after a falling edge, at the restorer's enable delay), not mended (pending `glitch_mc_long`) |
-| S7 | The bottom of the reach misses 31.25 kHz at a crossing of passives against transistors | the 6 % term measured: the kit's res_high_po takes the device corner's poly CD, -3.3 % R at ss and +3.3 % at ff at one R corner; the mirror's Vds, DIBL and t_d move f by under 1 % (design notes); the fine range widened from R(0)/R(127) = 1.13 to 1.27, the fine step kept under the row; `signoff/crossing_reach.toml` holds the reach at ss devices with R and C low, 2.0 V, 0 C (10 samples, mean plus or less three sigma against 31.25 kHz), and CI runs it | FIGURE_S7 | handled |
+| S1 | The step bench never steps the bias current | step bench: one macro under a bench state machine that steps what the search steps, (0,0) to (8,0), fine MSB up (4,0) to (4,64) and down (4,64) to (4,32), the carry (4,63) to (4,64) with skewed bits, each 0.1 us and 0.3 us after a rising edge of clk, each printed under its own name | first period after the step, counts, worst of 0.1 and 0.3 us, tt / slow / fast (CI run of a clean clone, 2026-12-23): fine MSB up +15.6 / +16.6 / +15.5, down -8.2 / -9.2 / -7.9, carry -2.4 / -2.4 / -3.2; second period within 0.44 everywhere | measured; the fine MSB's first period is far over the own stretch row of 4 counts (pending `step_first_period`), for the model and the search to carry (next stage) |
+| S2 | The coarse step's first-period error is understated and its cause unknown | cause measured on the coarse bench: an off unit's drain rose to vdd, and when its bit turned on the drain fell about 1 V, its junction and gate-drain charge going into ichg and vbp (5.1 fC, a 4.8 mV vbp kick, first cut at tt); fix at the cause: off units steered to a dump node held near V(ichg) (design notes, "Review of the first cut: code steps, reach, glitch") | coarse bench after the fix: vbp kick 0.024 / 0.016 / 0.029 mV; step bench coarse err1 +2.95 / +2.99 / +2.27 counts at 0.1 us and +5.64 / +5.67 / +5.54 at 0.3 us (was -7.41 at tt, 0.1 us, first cut); a current step 0.1 or 0.3 us late alone costs 1.35 or 4.0 counts (CI run of a clean clone, 2026-12-23) | handled at the cause; what remains is the step's own lateness and ichg's node charge |
+| S3 | Clock pulses that don't swing rail to rail are invisible | `gartick.measure.mid_crossings`, `runts` and `glitches`: every mid-supply crossing counts, a runt is one that turns back before the far rail; `frequency` fails a window that holds a runt or a glitch period; `short_periods` adds the runts; tests with a 60 % pulse (counted) and a 40 % one (not) | the start-up bench then found a clk pulse during the supply ramp below 1 V (design notes); startup_clean 0 / 0 / 0 (CI run of a clean clone, 2026-12-23) | handled |
+| S4 | Extraction will move function_tt and the top of the reach | the routes between blocks moved from the blocks' wire files into `spice/gartick_wires.spice`, a `gartick_wires` instance of the top (kept: the top is never drawn); gt_core and gt_tcap drawn, their own wire files gone; default code re-centred on the extracted macro from (4,75) to (4,77) | top at tt, extracted: 31.145 kHz, 3.45 counts at (4,75); 31.273 kHz, 0.76 counts (CI run of a clean clone, 2026-12-23) at (4,77); mc_reach_high 43.9 to 47.7 kHz at slow, 53.6 to 58.4 at tt, 20 samples each (CI run of a clean clone, 2026-12-23) | handled |
+| S5 | Coupling between the timing nodes and the bias reference is not modelled | the estimated couplings of the planned row (c1/c2 to rtop 0.2 fF across a vss shield, vclk and vclkb to nref 1.4 fF, vclk to vclkb 0.3 fF) were put in gt_core's wire loads first: they lowered f by 0.32 % at tt (top bench with drawn gt_tcap, 31.129 to 31.030 kHz); the drawn trio row then has vss shields between the c1/c2 straps and rtop, c1/c2 away from rtop/nref, and its extraction replaces the estimates | extracted couplings (signoff extract signoff/gt_core.toml gt_core, second floorplan): c1-rtop 0.030 fF, c2-rtop 0.029 fF, vclk-vclkb 2.5 fF; supply and drift on the extracted core: supply 1.74 / 2.16 / 1.29 %/V, drift 1.94 / 1.86 / 1.96 % (CI run of a clean clone, 2026-12-23) | handled |
+| S6 | A full-swing glitch on clk under mismatch, counted as a period | measurement: a period under 3/4 of each neighbour, or a runt, fails every whole-macro frequency figure (test with a 1.5 ns pulse 20 ns before an edge); own row `mc_glitches` (0 in every sample); the restorer's bench driven by a copy of the core's latch with 20 mismatch samples at slow, 1.6 V, 70 C (own row `restore_clean_mc`) | the double decision was not reproduced: 20 whole-macro samples at (15,127) on another seed, the mc run's 20 and 60 restorer samples at tt, slow and fast showed no glitch (design notes); mc_glitches 0 in all 20 samples at tt and at slow; restore_clean_mc 1 in all 20 (CI run of a clean clone, 2026-12-23) | measurement and rows in place; reproduced by the long mismatch run (seed 7, tt, 1.6 V, 70 C, 1 sample of 50: pulses 1.1 us after a falling edge, at the restorer's enable delay), not mended (pending `glitch_mc_long`) |
+| S7 | The bottom of the reach misses 31.25 kHz at a crossing of passives against transistors | the 6 % term measured: the kit's res_high_po takes the device corner's poly CD, -3.3 % R at ss and +3.3 % at ff at one R corner; the mirror's Vds, DIBL and t_d move f by under 1 % (design notes); the fine range widened from R(0)/R(127) = 1.13 to 1.27, the fine step kept under the row; `signoff/crossing_reach.toml` holds the reach at ss devices with R and C low, 2.0 V, 0 C (10 samples, mean plus or less three sigma against 31.25 kHz), and CI runs it | f at (0,0), ss, R and C low, 2.0 V, 0 C, 10 samples: mean plus three sigma 30.94 kHz against 31.25 (CI run of a clean clone, 2026-12-23); mc reach at 1.6 V, 70 C: f_lo at most 21.4 (tt) and 17.4 kHz (slow), f_hi at least 53.6 (tt) and 43.9 kHz (slow), 20 samples; 50 samples on another seed in docs/crossings.md | handled |
 
 Minor findings of the same review: the pd and kick switches of gt_bias on vbp, nref and kick are l = 1
 (were 0.15); the own row `fine_step_rises` holds that every fine step raises f (the bias loop's R_eff falls
-at 0->1 and at every binary carry, trim bench; FIGURE_FS); the stale comments of gt_tcap (C1 in pd) and
+at 0->1 and at every binary carry, trim bench; the smallest fall 0.14 % or more at every corner and temperature (CI run of a clean clone, 2026-12-23, with the bias run's steps of 30 us)); the stale comments of gt_tcap (C1 in pd) and
 gt_coarse are rewritten; the restorer's bench is driven by a copy of the latch at each corner's real levels
 (0.33 to 0.43 V high with the drawn core's clamp); ichg and the steering n-well float in pd, argued safe in
 gt_tcap's comment (no junction can be forward biased; a run held ichg at 0.37 V at fast, 0.48 V at tt
