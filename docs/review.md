@@ -21,8 +21,8 @@ by the `signoff run` of `.ci/run` in a clean clone (SIGNOFF OPEN, 913 s) with th
 
 The figures of R1 to R11 above are the first cut's (2026-12-22). The same rows on the drawn core (CI run
 of a clean clone, 2026-12-23; tt / slow / fast): bias start_us 12.8 / 14.0 / 10.2; startup pd_us 36.4 / 63.9 /
-27.4 and ramp_us 45.6 / 64.1 / 33.3; pm_deg 111.8 / 113.8 / 110.8; power 274.4 nW at tt (restorer 22.0; the
-coarse bank's dumped current added about 40 nW); supply 1.74 / 2.16 / 1.29 %/V; drift 1.94 / 1.86 / 1.96 %;
+27.4 and ramp_us 45.6 / 64.1 / 33.3; pm_deg 111.8 / 113.8 / 110.8; power 274.4 nW at tt (restorer 22.0; 232.1 in
+the first cut, the coarse bank's dumped current, about 20 nA at the default code, being most of the rise); supply 1.74 / 2.16 / 1.29 %/V; drift 1.94 / 1.86 / 1.96 %;
 restorer edges 3.6 / 5.1 / 2.7 ns, short-circuit 0.12 / 0.10 / 0.17 pC; the jitter estimate 72.5 ns at tt
 and 65.4 at fast, not measured at slow (pending jitter_stretch).
 
