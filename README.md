@@ -49,7 +49,59 @@ loads.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), RUN_WORDS. It is
+that run's `signoff run` of each configuration, tabled from its `spec/values.csv` by
+`tools/results_table.py` (this table is generated). gt_core and gt_tcap are their extracted layouts in
+every bench (DRC clean, LVS matched); gt_bias, gt_fine, gt_coarse and gt_restore are schematics with
+estimated wire loads, and `gartick_wires` holds the routes between the blocks. Corners of the locked table:
+tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast (ff, 2.0 V, 70 C, R and C low). Where a corner
+has several values (the trim rows at 0 and 70 C, the 20 mismatch samples at 1.6 V, 70 C) the column gives
+the least and the greatest and their count.
+
+VERDICT_WORDS
+
+| configuration | row | unit | tt | slow | fast | other |
+|---|---|---|---|---|---|---|
+| gartick | function_tt | counts | 0.7561 | - | - | - |
+| gartick | function | counts | 0.05693 to 0.654 (2) | 0.06646 to 0.5597 (2) | 0.599 to 0.6577 (2) | - |
+| gartick | fine_step | % | 0.1623 to 0.1861 (2) | 0.1712 to 0.1875 (2) | 0.1707 to 0.1803 (2) | - |
+| gartick | nearest_code | % | 0.00556 to 0.06383 (2) | 0.006491 to 0.05468 (2) | 0.05846 to 0.06427 (2) | - |
+| gartick | mc_start | 1 = starts | 1 to 1 (20) | 1 to 1 (20) | - | - |
+| gartick | mc_reach_low | kHz | 18.85 to 21.38 (20) | 15.36 to 17.37 (20) | - | - |
+| gartick | mc_reach_high | kHz | 53.59 to 58.41 (20) | 43.88 to 47.74 (20) | - | - |
+| gartick | startup_pd | us | 36.39 | 63.92 | 27.42 | - |
+| gartick | startup_ramp | us | 45.61 | 64.08 | 33.33 | - |
+| gartick | bias_startup | us | 12.79 | 14 | 10.16 | - |
+| gartick | bias_stability | degrees | 111.8 | 113.8 | 110.8 | - |
+| gartick | power | nW | 274.4 | - | - | - |
+| gartick | supply | %/V | 1.74 | 2.157 | 1.287 | - |
+| gartick | drift | % | 1.939 | 1.858 | 1.964 | - |
+| gartick | drift_stretch | % | 1.939 | 1.858 | 1.964 | - |
+| gartick | restart_after_supply_loss | us | 40.1 | 55.78 | 30.72 | - |
+| gartick | bias_restart_after_supply_loss | us | 10.54 | 12.77 | 8.816 | - |
+| gartick | startup_clean | periods | 0 | 0 | 0 | - |
+| gartick | step_first_period | counts | 15.61 | 16.62 | 15.46 | - |
+| gartick | step_second_period | counts | 0.2396 | 0.003217 | 0.4387 | - |
+| gartick | fine_step_rises | % | 0.1472 to 0.1653 (2) | 0.008137 to 0.1393 (2) | 0.1627 to 0.165 (2) | - |
+| gartick | mc_glitches | runts and glitch periods | 0 to 0 (20) | 0 to 0 (20) | - | - |
+| gartick | restore_edges | ns | 3.577 | 5.066 | 2.71 | - |
+| gartick | restore_short_circuit | pC | 0.1244 | 0.0996 | 0.1651 | - |
+| gartick | restore_clean | 1 = clean | 1 | 1 | 1 | - |
+| gartick | restore_clean_mc | 1 = clean | - | 1 to 1 (20) | - | - |
+| gartick | restore_short_circuit_cold_2v0 | pC | - | - | 0.4583 | - |
+| gartick | restore_short_circuit_hot_2v0 | pC | - | 0.2263 | - | - |
+| gt_core | core_delay | us | 0.2193 | 0.2476 | 0.1474 | - |
+| gt_tcap | tcap_charge | % | 1.093 | 0.9166 | 1.267 | - |
+| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.62 to 30.94 (2) |
+| crossing_reach | crossing_start | 1 = starts | - | - | - | ss_rclow_cold: 1 to 1 (10) |
+| crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
+
+Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
+`signoff/gartick.toml` and `signoff/gt_*.toml`; stretch rows (drift_stretch, jitter_stretch,
+step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
+figures: the restorer's short-circuit charge at two crossings of 2.0 V with the temperature's ends, and the
+stretch rows step_first_period and jitter_stretch; not built yet: the model, the calibration logic and its
+flow (the next stage). The crossings of the ranges and the long mismatch runs are in `docs/crossings.md`.
 
 ## Use
 
