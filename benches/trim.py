@@ -265,7 +265,7 @@ def macro_segments(name, vdd, schedule, f_hint):
 
 def lead(k, f):
     """Length of segment k at frequency f: N_PERIODS whole periods and a fifth of one to spare, after the
-    settling (SETTLE after a step; for the first segment the lead to the first edge and the first whole
+    settling (SETTLE after a step; for the first segment the time to the first edge and the first whole
     period)."""
     return (FIRST_LEAD + 1 / f if k == 0 else SETTLE) + (N_PERIODS + 1.2) / f
 

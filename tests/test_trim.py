@@ -78,7 +78,7 @@ def test_segment_frequencies_fail_on_a_dead_clock():
 def test_schedule_gives_each_segment_its_settling_and_periods():
     sched = trim.seg_schedule([(0, 64), (15, 64)], [20e3, 40e3])
     assert sched[0] == (0.0, 0, 64)
-    # the first segment: the lead to the first edge, the first whole period, N_PERIODS and a fifth more
+    # the first segment: the time to the first edge, the first whole period, N_PERIODS and a fifth more
     assert sched[1][0] == pytest.approx(trim.FIRST_LEAD + (trim.N_PERIODS + 2.2) / 20e3)
     assert sched[1][1:] == (15, 64)
 
