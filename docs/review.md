@@ -47,7 +47,7 @@ every other block on its schematic and the routes between the blocks in `gartick
 
 Minor findings of the same review: the pd and kick switches of gt_bias on vbp, nref and kick are l = 1
 (were 0.15); the own row `fine_step_rises` holds that every fine step raises f (the bias loop's R_eff falls
-at 0->1 and at every binary carry, trim bench; the smallest fall 0.14 % or more at every corner and temperature (CI run of a clean clone, 2026-12-23, with the bias run's steps of 30 us)); the stale comments of gt_tcap (C1 in pd) and
+at 0->1 and at every binary carry, trim bench; the smallest fall 0.137 % or more at every corner and temperature (CI run of a clean clone, 2026-12-23, with the bias run's steps of 30 us)); the stale comments of gt_tcap (C1 in pd) and
 gt_coarse are rewritten; the restorer's bench is driven by a copy of the latch at each corner's real levels
 (0.33 to 0.43 V high with the drawn core's clamp); ichg and the steering n-well float in pd, argued safe in
 gt_tcap's comment (no junction can be forward biased; a run held ichg at 0.37 V at fast, 0.48 V at tt
