@@ -49,7 +49,7 @@ loads.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), RUN_WORDS. It is
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit a51a65d, 2026-12-23 (26 min 30 s on 8 cores, 6,257 CPU seconds). It is
 that run's `signoff run` of each configuration, tabled from its `spec/values.csv` by
 `tools/results_table.py` (this table is generated). gt_core and gt_tcap are their extracted layouts in
 every bench (DRC clean, LVS matched); gt_bias, gt_fine, gt_coarse and gt_restore are schematics with
@@ -58,14 +58,18 @@ tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast (ff, 2.0 V, 70 C, R 
 has several values (the trim rows at 0 and 70 C, the 20 mismatch samples at 1.6 V, 70 C) the column gives
 the least and the greatest and their count.
 
-VERDICT_WORDS
+Verdicts of that run: `gartick.toml` SIGNOFF OPEN (23 of 33 items passed; every row that failed is on
+the pending list: the model, calibration, logic and flow rows not built yet, and the restorer's
+short-circuit charge at two crossings); `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` SIGNOFF
+PASS; both planted faults caught (the start-up kick not re-armed fails bias_startup; gt_tcap's plates
+swapped fail LVS). Every locked transistor row is met on the extracted core at tt, slow and fast.
 
 | configuration | row | unit | tt | slow | fast | other |
 |---|---|---|---|---|---|---|
 | gartick | function_tt | counts | 0.7561 | - | - | - |
-| gartick | function | counts | 0.05693 to 0.654 (2) | 0.06646 to 0.5597 (2) | 0.599 to 0.6577 (2) | - |
-| gartick | fine_step | % | 0.1623 to 0.1861 (2) | 0.1712 to 0.1875 (2) | 0.1707 to 0.1803 (2) | - |
-| gartick | nearest_code | % | 0.00556 to 0.06383 (2) | 0.006491 to 0.05468 (2) | 0.05846 to 0.06427 (2) | - |
+| gartick | function | counts | 0.06932 to 0.654 (2) | 0.5597 to 0.8591 (2) | 0.599 to 0.6577 (2) | - |
+| gartick | fine_step | % | 0.1692 to 0.1754 (2) | 0.1305 to 0.2372 (2) | 0.1986 to 0.2092 (2) | - |
+| gartick | nearest_code | % | 0.00677 to 0.06383 (2) | 0.05468 to 0.08396 (2) | 0.05846 to 0.06427 (2) | - |
 | gartick | mc_start | 1 = starts | 1 to 1 (20) | 1 to 1 (20) | - | - |
 | gartick | mc_reach_low | kHz | 18.85 to 21.38 (20) | 15.36 to 17.37 (20) | - | - |
 | gartick | mc_reach_high | kHz | 53.59 to 58.41 (20) | 43.88 to 47.74 (20) | - | - |
@@ -82,7 +86,7 @@ VERDICT_WORDS
 | gartick | startup_clean | periods | 0 | 0 | 0 | - |
 | gartick | step_first_period | counts | 15.61 | 16.62 | 15.46 | - |
 | gartick | step_second_period | counts | 0.2396 | 0.003217 | 0.4387 | - |
-| gartick | fine_step_rises | % | 0.1472 to 0.1653 (2) | 0.008137 to 0.1393 (2) | 0.1627 to 0.165 (2) | - |
+| gartick | fine_step_rises | % | 0.1652 to 0.1666 (2) | 0.1366 to 0.1666 (2) | 0.1635 to 0.1653 (2) | - |
 | gartick | mc_glitches | runts and glitch periods | 0 to 0 (20) | 0 to 0 (20) | - | - |
 | gartick | restore_edges | ns | 3.577 | 5.066 | 2.71 | - |
 | gartick | restore_short_circuit | pC | 0.1244 | 0.0996 | 0.1651 | - |
@@ -95,6 +99,11 @@ VERDICT_WORDS
 | crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.62 to 30.94 (2) |
 | crossing_reach | crossing_start | 1 = starts | - | - | - | ss_rclow_cold: 1 to 1 (10) |
 | crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
+
+crossing_reach_low gives the mean less and plus three sigma of its 10 samples (the limit holds the
+latter). The jitter estimate (jitter_stretch, a stretch row) has no line: its bench measured 72.5 ns at tt
+and 65.4 ns at fast and found no figure at slow (pending). The long mismatch run on another seed found a
+double decision on clk in 1 of its 100 samples (docs/crossings.md; pending glitch_mc_long).
 
 Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
 `signoff/gartick.toml` and `signoff/gt_*.toml`; stretch rows (drift_stretch, jitter_stretch,
