@@ -228,8 +228,8 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   figure there. Their values above were read from the runs' waveforms with the same measure. The bench's
   window needs lengthening; it was already marginal at the first cut's 18 kHz.
 - **Full-swing glitch on clk under mismatch (Gartick design review, Review of the first cut, S6: slow, 1.6 V, 70 C, code (15,127)): not reproduced.**
-  Checked: 20 whole-macro samples at code (15,127) from pd release (seed 2 of `signoff sim`, scratch deck,
-  about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
+  Checked: 30 whole-macro samples at code (15,127) from pd release (seeds 2 and 3 of `signoff sim`, 20
+  and 10 samples, scratch deck, about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
   its latch copy at tt, slow and fast, 1.6 V, 70 C (`signoff sim signoff/gartick.toml restore --corner
   tt,slow,fast --samples 20`). None had a period under 3/4 of its neighbours, a high pulse under 1 us, or
   a second crossing of q. Ruled out with figures:
