@@ -253,3 +253,7 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   18.43 to 20.95 kHz (was at most 22.3), f_hi 53.58 to 59.55 kHz (was at least 51.3), every sample started,
   no short period. Power at tt (`power --corner tt`): analog_nw 270.0 nW (was 232.1; the steered coarse
   units' dumped current), restore_nw 18.6 nW.
+- **Trim rows on the widened fine range** (`signoff sim signoff/gartick.toml trim --corner tt`, 2026-12-23,
+  0 C / 70 C): fine_step_pct 0.2055 / 0.2001 % (limit 0.4), smallest step 0.175 / 0.094 %, nearest_pct
+  0.038 / 0.036 % (limit 0.25), count_err 0.39 / 0.008 counts; R(0 / 64 / 127) = 20.32 / 18.16 / 16.03
+  MOhm at 0 C. The slow and fast corners were not run.
