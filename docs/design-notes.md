@@ -372,8 +372,8 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   figure there. Their values above were read from the runs' waveforms with the same measure. The bench's
   window needs lengthening; it was already marginal at the first cut's 18 kHz.
 - **Full-swing glitch on clk under mismatch (Gartick design review, Review of the first cut, S6: slow, 1.6 V, 70 C, code (15,127)): not reproduced.**
-  Checked: 20 whole-macro samples at code (15,127) from pd release (seed 2 of `signoff sim`, scratch deck,
-  about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
+  Checked: 30 whole-macro samples at code (15,127) from pd release (seeds 2 and 3 of `signoff sim`, 20
+  and 10 samples, scratch deck, about 10 periods each), the 20 samples of the mc run above, and 60 samples of the restorer bench with
   its latch copy at tt, slow and fast, 1.6 V, 70 C (`signoff sim signoff/gartick.toml restore --corner
   tt,slow,fast --samples 20`). None had a period under 3/4 of its neighbours, a high pulse under 1 us, or
   a second crossing of q. Ruled out with figures:
@@ -397,6 +397,10 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   18.43 to 20.95 kHz (was at most 22.3), f_hi 53.58 to 59.55 kHz (was at least 51.3), every sample started,
   no short period. Power at tt (`power --corner tt`): analog_nw 270.0 nW (was 232.1; the steered coarse
   units' dumped current), restore_nw 18.6 nW.
+- **Trim rows on the widened fine range** (`signoff sim signoff/gartick.toml trim --corner tt`, 2026-12-23,
+  0 C / 70 C): fine_step_pct 0.2055 / 0.2001 % (limit 0.4), smallest step 0.175 / 0.094 %, nearest_pct
+  0.038 / 0.036 % (limit 0.25), count_err 0.39 / 0.008 counts; R(0 / 64 / 127) = 20.32 / 18.16 / 16.03
+  MOhm at 0 C. The slow and fast corners were not run.
 
 ## Found by the long runs (make mc-long, make crossings)
 
