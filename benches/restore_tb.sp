@@ -53,11 +53,12 @@ XBPD vbp pdbn vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * vclkb low until 10 us (as gt_core's preset does until the bias has started) and again in pd.
 VPRE pres 0 PWL(0 {vdd} 10u {vdd} 10.2u 0 160u 0 160.2u {vdd})
 RPRE pres pre 1k
-VC1 c1s 0 PWL(0 0 16u 0 34u 0.63 34.05u 0 56u 0 74u 0.63 74.05u 0 96u 0 114u 0.63 114.05u 0 136u 0 154u 0.63
-+ 154.05u 0)
-RC1 c1s c1 10k
-VC2 c2s 0 PWL(0 0 36u 0 54u 0.63 54.05u 0 76u 0 94u 0.63 94.05u 0 116u 0 134u 0.63 134.05u 0)
-RC2 c2s c2 10k
+VC1 c1s 0 PWL(0 0 16u 0 17u 0.25 34u 0.53 34.05u 0 56u 0 57u 0.25 74u 0.53 74.05u 0 96u 0 114u 0.63 114.05u 0
++ 136u 0 154u 0.63 154.05u 0)
+RC1 c1s c1 100k
+VC2 c2s 0 PWL(0 0 36u 0 37u 0.25 54u 0.53 54.05u 0 76u 0 77u 0.25 94u 0.53 94.05u 0 116u 0 134u 0.63
++ 134.05u 0)
+RC2 c2s c2 100k
 XS1A vclk c1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1B vclk c1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1C vclk c1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,11 +115,11 @@ VSCK clk clkl 0
 VICH ich 0 0.3
 XLQP1 ich ql ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLQP2 ich ql ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLQN1 0 ql 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLQN1 c1 ql 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLQN2 0 ql 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBP1 ich qbl ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBP2 ich qbl ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLBN1 0 qbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLBN1 c2 qbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBN2 0 qbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * off-macro clk load: 20 fF (an estimate of the logic's input and its route)
 CLCK clkl 0 20f

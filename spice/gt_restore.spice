@@ -73,6 +73,25 @@ XDB b a db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XDBE db qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ enable: on while qbd = 1 (q = 0, delayed)
 
+* --- completion of the core's latch: after a decision the latch's new low output can hang at 0.3 V for
+* microseconds (its cross pair carries only about 1.5 times I_R at the clamp's voltage, see gt_core), and
+* the tcap empties the capacitor whose sense device was pulling it; an input NMOS at 0.3 V draws more than
+* the tail, so once the completing feedback is released the held node sagged and the armed boost flipped
+* it back: a double decision about 1.1 us after a falling edge of clk (make mc-long, tt, 1.6 V, 70 C, one
+* sample of 50). These series pairs pull the input that the decision made low to vss while the state is
+* new: vclk for q = 1 until qbd falls (about 0.6 us), vclkb for q = 0 until qd falls (about 1.2 us), so the
+* latch completes the decision that the restorer has made, in nanoseconds. They sink far more than I_R
+* (the latch's reference into the low node) and are off before the next decision (a half period is at
+* least 8 us); in pd q = 0 and qd = 0, so both pairs are off.
+XFA1 vclk q fa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ on while q = 1; l=0.5: the off pair leaks pA against the latch's tens of nA; drain about 0.5 fF on vclk
+XFA2 fa qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ on until qbd falls (0.6 us after q rises)
+XFB1 vclkb qb fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ on while q = 0, as XFA1
+XFB2 fb qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ $ on until qd falls (1.2 us after q falls)
+
 * power-down: a low, b high (the state of vclk high, C1 charging)
 XPDA a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ overpowers the tail-limited hold; boost of a is open in pd (b high)
@@ -84,12 +103,16 @@ XSET mb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 + $ set: wins against the latch PMOS only once a is past about 1 V, i.e. when the feedback has taken over
 XRST m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ reset: same as XSET
-XLMP m mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLMP lm mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ latch inverter mb -> m: strong enough that the set/reset NMOS wins only above about 1 V
+XLMC m b lm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ cut-off: b rising (the reset) turns m's pull-up off, so the reset does not fight a full-strength PMOS
 XLMN m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ minimum
-XLBP mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP lb m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ latch inverter m -> mb, as XLMP
+XLBC mb a lb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ cut-off: a rising (the set) turns mb's pull-up off, as XLMC
 XLBN mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ minimum
 
