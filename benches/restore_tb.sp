@@ -46,10 +46,13 @@ XBPD vbp pdbn vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * --- inputs: the core's clamped latch, copied device for device from gt_core (references of 12 vbp units
 * each, clamp diodes, cross pair, the preset device on vclkb and the wire loads of vclk/vclkb), every device
 * a separate instance (its own mismatch draw). The sense transistors (4 fingers each, as MN4/MN9) see the
-* timing ramps: c1 and c2 rise in turn at 35 mV/us (the slope at the slow corner at code (15,127)) from
-* 0 to 0.63 V in 18 us, then fall to 0 in 50 ns, each through 10 kOhm; so each input edge is the latch's own
-* decision on a slow ramp, with its real high level (0.33 to 0.43 V with the drawn core's clamp, w=1 l=2)
-* and its slow falling tail. pre holds
+* timing ramps c1 and c2, each driven through 100 kOhm by a PWL and emptied, as gt_tcap empties them, by
+* a discharge switch gated by q (c1) or qb (c2): so each input edge is the latch's own decision on a ramp,
+* with its real high level (0.33 to 0.43 V with the drawn core's clamp, w=1 l=2), and after it the latch
+* completes with the sense device gone, as in the macro. The first four ramps (16 to 94 us) rise fast to
+* 0.25 V and then at 16.5 mV/us to 0.53 V (about the bottom code's slope near the trip, where the latch
+* decides slowly); the last three (96 to 154 us, where the delays and edges are measured) at 35 mV/us (the
+* slope at the slow corner at code (15,127)) from 0 to 0.63 V; each falls to 0 in 50 ns. pre holds
 * vclkb low until 10 us (as gt_core's preset does until the bias has started) and again in pd.
 VPRE pres 0 PWL(0 {vdd} 10u {vdd} 10.2u 0 160u 0 160.2u {vdd})
 RPRE pres pre 1k
@@ -107,8 +110,8 @@ CWKB vclk vclkb 2.5f
 XR vddr 0 pd vbp vclk vclkb q qb clk gt_restore
 
 * --- loads: gt_tcap's switch gates on q and qb (two PMOS steering switches with source/drain near the
-* charging node, two NMOS discharge switches; w=4 l=0.6 gives about 10 fF each over the swing), through 0 V
-* sense sources
+* charging node, two NMOS discharge switches, one of which empties c1 or c2; w=4 l=0.6 gives about 10 fF
+* each over the swing), through 0 V sense sources
 VSQ q ql 0
 VSQB qb qbl 0
 VSCK clk clkl 0

@@ -107,9 +107,14 @@ xpr2_12 vclkb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd
 * --- slow / fast).
 xmc1 vclk  vclk  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 vclkb vclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- cross-coupled pair: W/L = 1.5/0.5 = 3, 6 times the clamp's, so the held side's device sinks many
-* --- times I_R at the start of a ramp (the low node sits at a few mV; with the clamp w=1 l=2, about
-* --- 0.1 V just before the other side's trip, drawn cell). l = 0.5 keeps its gate (0.75 um2) a small
+* --- cross-coupled pair: W/L = 1.5/0.5 = 3, 6 times the clamp's by W/L, but at the clamp's voltage it
+* --- carries only 1.4 to 1.7 times what the clamp carries (DC runs at tt, ss, ff, 0 and 70 C: the l = 0.5
+* --- device's threshold is higher than the l = 2 clamp's). So the held side lets go when the sense device
+* --- takes about a fifth to a half of I_R, before V(c) reaches V(rtop) (a fixed part of t_d, trimmed), and
+* --- after a decision on a slow ramp the new low output can hang near 0.3 V for microseconds once gt_tcap
+* --- has emptied the capacitor: gt_restore pulls it to vss for about 1 us after each decision. A stronger
+* --- pair (w = 2.5 to 6) holds the low side firmly but moves the crossing 0.3 to 0.9 us later (core_delay
+* --- 0.55 to 1.1 us, drawn cell, against its 0.5 us row). l = 0.5 keeps its gate (0.75 um2) a small
 * --- load on the other node: the first cut, w=4 l=2 (8 um2 of gate on each output), took 1.2 us from
 * --- V(c) = V(rtop) to the crossing (with C = 1.3 pF and the clamp w=0.5 l=2; this size: 0.29 us
 * --- there). With that clamp and estimated wire loads, w=1 l=0.5 made the crossing come 1 mV before

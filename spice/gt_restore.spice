@@ -15,12 +15,15 @@
 *    input stage holds a/b through the tail again. The boost never meets a strong opposing device: the node it pulls up has
 *    only the fading input NMOS (opposite input, falling) and the tail-limited hold PMOS below/above it.
 * 3. Set/reset: NMOS gated by a and b set/reset a small cross-coupled latch m/mb. a and b reach only
-*    NMOS pull-downs, boost gates and the enable paths, never a complementary CMOS gate, so their slow
-*    first phase (before the feedback takes over) costs no short-circuit current: a set NMOS that is
-*    still on at that time holds a node that is already low.
+*    NMOS pull-downs, boost gates, the enable paths and the latch's cut-off PMOS (in series with its
+*    pull-ups), never a complementary CMOS gate, so their slow first phase (before the feedback takes
+*    over) costs no short-circuit current: a set NMOS that is still on at that time holds a node that is
+*    already low, and the node that resets the latch turns the opposing pull-up off.
 * 4. Outputs: q = NOR(mb, qb), qb = NOR(m, q) (never both high; both low for one NOR delay), clk = q
 *    through two inverters. Every complementary gate sees an edge from a regenerative latch or a
 *    full-strength gate.
+* 5. Completion: for about 1 us after each decision the input that the decision made low is pulled to vss
+*    (the core's latch, left alone, can hang near 0.3 V there for microseconds).
 * Power-down: pd pulls a low and b high (pdb made by a local inverter), which resets m/mb, so q = 0,
 * qb = 1, clk = 0. The tail is off in pd because gt_bias pulls vbp to vdd; with a and b at the rails every
 * feedback path has one device off, so nothing conducts as long as the core holds vclkb low in pd, as it

@@ -404,14 +404,9 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
 
 ## Found by the long runs (make mc-long, make crossings)
 
-- **A double decision of the restorer under mismatch (design review S6), reproduced, not mended.** mc-long
+- **A double decision of the restorer under mismatch (design review S6), reproduced; mended below.** mc-long
   (seed 7), tt, 1.6 V, 70 C, sample 70041, code (0,0): two short full-swing pulses on clk 1.1 us after
-  each falling edge, in one half period of two (docs/crossings.md). 1.1 us is the delay of the restorer's
-  state enables (qd, qbd), which switch the armed regenerative path for the next transition; the drawn
-  core's stronger clamp (w = 1, l = 2) lowered the latch's high level to 0.33 to 0.43 V, so the restorer's
-  input pair moves a and b more slowly than it did when the enable delay was chosen. Not mended in this
-  stage: the restorer's block bench with the latch copy (20 samples at slow, 1.6 V, 70 C) and CI's mc rows
-  (20 samples at tt and slow) do not show it; the sample is listed in `signoff/pending` (glitch_mc_long).
+  each falling edge, in one half period of two (docs/crossings.md).
 - **The start-up bench's first window held one period at the slow corner.** Three of the 20 mismatch
   samples at slow had their first rising edge about 30 us after the release, so the window up to the pd
   pulse at 110 us held one whole period and the figure, which asked for two, was not measured. Fix: the
@@ -419,7 +414,7 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   ramp_us anyway).
 - **The restorer's short-circuit charge at 2.0 V and 0 C (ff) and 70 C (ss).** 0.458 and 0.226 pC an edge
   against the 0.2 pC budget (make crossings; 0.07 to 0.12 pC at the locked corners). Kept as rows at the
-  locked corners nearest them and listed; not mended yet.
+  locked corners nearest them; mended below.
 - **A fine carry read as a rise at slow, 70 C: the trim search's bias run had not settled.** CI's run of
   the trim bench (clean clone, 2026-12-23) read R_eff rising 0.121 % at the 63->64 carry at the slow corner
   at 70 C (fine_step_rises missed), and every other corner and temperature 0.14 to 0.24 %. The bias run
@@ -434,3 +429,53 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   slow`, both solvers). The change came with the drawn core (its stronger clamp and its wiring) and the
   repairs of the same stage; the estimate's terms are not yet split by cause. Listed in
   `signoff/pending` (jitter_stretch).
+
+## The double decision and the restorer's short-circuit charge mended
+
+Runs of this section: the sample's own deck (the run folder of `signoff sim crossings/mc-long.toml mc
+--corner tt --samples 2 --seed 7 --at vdd=1.6 --at temp=70`, its seed set to 70041 and ngspice started
+beside the run folder's `.spiceinit`), `signoff sim signoff/gartick.toml restore --corner C` at tt, slow and
+fast (each with its rows' points and 20 mismatch samples at 1.6 V, 70 C), and `signoff run
+signoff/gt_core.toml` for the cross-pair trials; 2026-12-23.
+
+- **Cause of the double decision: the core's latch, not the restorer's enable delay alone.** In sample
+  70041 the latch's outputs sit at 0.36 / 0.36 V when the restorer decides, and after the decision the low
+  output (vclkb) rises again to 0.35 V and takes 3 us to fall below 0.2 V. The cross pair is weak: at the
+  clamp's voltage an nfet w = 1.5, l = 0.5 carries 1.4 to 1.7 times what the clamp w = 1, l = 2 carries (a DC
+  run at tt, ss, ff, 0 and 70 C), not the 6 times that W/L gives, because the short device's threshold is
+  higher. So the held side lets go when the sense device takes only about a fifth of I_R (3.6 of 17 nA in
+  that sample), and once q has changed gt_tcap empties the capacitor whose sense device was doing the work:
+  the latch falls back towards the middle and completes slowly. The restorer's input NMOS at 0.33 V then
+  draws more than its 3.7 nA tail, the held node b sagged once the completing feedback was released (qbd,
+  0.6 us), and the boost armed at 1.2 us (qd) took it over. The same weakness makes the trip's voltage
+  depend on the cross pair's mismatch (the sample's two half periods differ by 1.5 us once the glitch is
+  gone): the calibration trims that, the mc rows see it.
+- **A stronger cross pair was tried and not kept.** w = 2.5, 3, 4 and 6 (l = 0.5) on the drawn cell:
+  core_delay 0.55 to 0.67, 0.65 to 0.77, 0.81 to 0.92 and 1.01 to 1.11 us against its 0.5 us row (the trip
+  moves towards V(rtop) and the regeneration at I_R is slow); a weaker clamp (w = 0.5, l = 1) with the same
+  pair reached 0.4997 us at slow, no margin. Both widths 4 and 6 removed the glitch in sample 70041.
+- **Fix in the restorer: it completes the decision that it has made.** Two series NMOS pairs pull the input
+  that the decision made low to vss while the state is new (vclk while q = 1 and qbd is still high, about
+  0.6 us; vclkb while q = 0 and qd is still high, about 1.2 us). Sample 70041: vclkb at 0 V 50 ns after the
+  edge, b stays at the rail, no glitch in 425 us; the hidden part of it is gone too: before the fix a
+  partial runt on q had discharged C1 by about 1.7 us of ramp every q = 0 half period.
+- **The restorer's bench did not show it: its ramps ran on after the decision.** The latch copy's sense
+  gates were driven by PWL ramps that kept rising to 0.63 V, so the sense device finished the latch's flip;
+  in the macro gt_tcap empties that capacitor as q changes. The bench's discharge stand-ins (gated by q
+  and qb) now empty c1 and c2 (through 100 kOhm from the PWL), and the first four decisions ride slow ramps
+  (0.25 to 0.53 V in 17 us, about the bottom code's slope) while the measured ones keep the 35 mV/us ramp.
+  With that bench and the old restorer, 1 of 20 samples at fast, 1.6 V, 70 C bounced (q pulse 0.8 us after
+  the falling edge, the macro's mechanism).
+- **The short-circuit misses at 2.0 V were two things.** At ff, 2.0 V, 0 C the 0.458 pC came from the time
+  step: the old bench's deck with a 2 ns maximum step gave 0.134 pC (its m/mb latch began a false flip at
+  10 ns). At ss, 2.0 V, 70 C the 0.226 pC was real (0.227 at 2 ns) and came from the m/mb latch being
+  ratioed: the reset NMOS had to overpower a full-strength PMOS, and at that crossing m hung near 1 V for
+  about 1.5 ns at 75 uA. A PMOS in series with each latch pull-up, gated by the node that resets or sets it
+  (b for m, a for mb), removes the fight. Restorer bench after both changes, 10 ns step (2 and 5 ns gave the
+  same figures within 1 %): qsc_pc 0.075 / 0.063 / 0.083 at tt / slow / fast, 0.085 at ff 2.0 V 0 C, 0.090
+  at ss 2.0 V 70 C, 0.060 to 0.072 over the 20 samples at each corner's 1.6 V, 70 C; every run clean; the
+  restorer's current 10.1 nA at tt (was 13.4).
+- **Default code.** The top at tt moved from 31.273 to 31.151 kHz at (4,77) (3.26 counts; the partial runt
+  no longer lengthens a half period); re-centred to (4,79): 31.260 kHz, 0.34 counts (`signoff sim
+  signoff/gartick.toml top --corner tt`).
+
