@@ -42,7 +42,7 @@ every other block on its schematic and the routes between the blocks in `gartick
 | S3 | Clock pulses that don't swing rail to rail are invisible | `gartick.measure.mid_crossings`, `runts` and `glitches`: every mid-supply crossing counts, a runt is one that turns back before the far rail; `frequency` fails a window that holds a runt or a glitch period; `short_periods` adds the runts; tests with a 60 % pulse (counted) and a 40 % one (not) | the start-up bench then found a clk pulse during the supply ramp below 1 V (design notes); startup_clean 0 / 0 / 0 (CI run of a clean clone, 2026-12-23) | handled |
 | S4 | Extraction will move function_tt and the top of the reach | the routes between blocks moved from the blocks' wire files into `spice/gartick_wires.spice`, a `gartick_wires` instance of the top (kept: the top is never drawn); gt_core and gt_tcap drawn, their own wire files gone; default code re-centred on the extracted macro from (4,75) to (4,77) | top at tt, extracted: 31.145 kHz, 3.45 counts at (4,75); 31.273 kHz, 0.76 counts (CI run of a clean clone, 2026-12-23) at (4,77); mc_reach_high 43.9 to 47.7 kHz at slow, 53.6 to 58.4 at tt, 20 samples each (CI run of a clean clone, 2026-12-23) | handled |
 | S5 | Coupling between the timing nodes and the bias reference is not modelled | the estimated couplings of the planned row (c1/c2 to rtop 0.2 fF across a vss shield, vclk and vclkb to nref 1.4 fF, vclk to vclkb 0.3 fF) were put in gt_core's wire loads first: they lowered f by 0.32 % at tt (top bench with drawn gt_tcap, 31.129 to 31.030 kHz); the drawn trio row then has vss shields between the c1/c2 straps and rtop, c1/c2 away from rtop/nref, and its extraction replaces the estimates | extracted couplings (signoff extract signoff/gt_core.toml gt_core, second floorplan): c1-rtop 0.030 fF, c2-rtop 0.029 fF, vclk-vclkb 2.5 fF; supply and drift on the extracted core: supply 1.74 / 2.16 / 1.29 %/V, drift 1.94 / 1.86 / 1.96 % (CI run of a clean clone, 2026-12-23) | handled |
-| S6 | A full-swing glitch on clk under mismatch, counted as a period | measurement: a period under 3/4 of each neighbour, or a runt, fails every whole-macro frequency figure (test with a 1.5 ns pulse 20 ns before an edge); own row `mc_glitches` (0 in every sample); the restorer's bench driven by a copy of the core's latch with 20 mismatch samples at slow, 1.6 V, 70 C (own row `restore_clean_mc`) | the double decision was not reproduced: 20 whole-macro samples at (15,127) on another seed, the mc run's 20 and 60 restorer samples at tt, slow and fast showed no glitch (design notes); mc_glitches 0 in all 20 samples at tt and at slow; restore_clean_mc 1 in all 20 (CI run of a clean clone, 2026-12-23) | measurement and rows in place; reproduced by the long mismatch run (seed 7, tt, 1.6 V, 70 C, 1 sample of 50: pulses 1.1 us after a falling edge, at the restorer's enable delay), not mended (pending `glitch_mc_long`) |
+| S6 | A full-swing glitch on clk under mismatch, counted as a period | measurement: a period under 3/4 of each neighbour, or a runt, fails every whole-macro frequency figure (test with a 1.5 ns pulse 20 ns before an edge); own row `mc_glitches` (0 in every sample); the restorer's bench driven by a copy of the core's latch whose ramps are emptied as gt_tcap empties them, its first decisions on slow ramps, 20 mismatch samples at slow, 1.6 V, 70 C (own row `restore_clean_mc`); the cause found at the latch (its cross pair carries only 1.4 to 1.7 times the clamp's current, so its new low output hung near 0.3 V after a decision) and mended in the restorer, which pulls that input to vss for about 1 us after each decision (design notes, "The double decision and the restorer's short-circuit charge mended") | the double decision reproduced by the long mismatch run on the sources before the mend (seed 7, tt, 1.6 V, 70 C, sample 70041 of 50: pulses 1.1 us after each falling edge) and by the new restorer bench (1 of 20 samples at fast, 1.6 V, 70 C); after the mend: sample 70041 clean, `make mc-long` SIGNOFF PASS with no glitch in 100 samples (tt and slow, 2026-12-23, sources of dfe087f), restorer bench clean in all runs and all 60 samples at tt, slow and fast (`signoff sim signoff/gartick.toml restore --corner C`, 2026-12-23) | handled |
 | S7 | The bottom of the reach misses 31.25 kHz at a crossing of passives against transistors | the 6 % term measured: the kit's res_high_po takes the device corner's poly CD, -3.3 % R at ss and +3.3 % at ff at one R corner; the mirror's Vds, DIBL and t_d move f by under 1 % (design notes); the fine range widened from R(0)/R(127) = 1.13 to 1.27, the fine step kept under the row; `signoff/crossing_reach.toml` holds the reach at ss devices with R and C low, 2.0 V, 0 C (10 samples, mean plus or less three sigma against 31.25 kHz), and CI runs it | f at (0,0), ss, R and C low, 2.0 V, 0 C, 10 samples: mean plus three sigma 30.94 kHz against 31.25 (CI run of a clean clone, 2026-12-23); mc reach at 1.6 V, 70 C: f_lo at most 21.4 (tt) and 17.4 kHz (slow), f_hi at least 53.6 (tt) and 43.9 kHz (slow), 20 samples; 50 samples on another seed in docs/crossings.md | handled |
 
 Minor findings of the same review: the pd and kick switches of gt_bias on vbp, nref and kick are l = 1
