@@ -48,13 +48,7 @@ Aif5 df5 if5 inv5
 Aif6 df6 if6 inv6
 Adac [ic0 ic1 ic2 ic3 if0 if1 if2 if3 if4 if5 if6 ddone] [gc0 gc1 gc2 gc3 gf0 gf1 gf2 gf3 gf4 gf5 gf6 done] dac
 
-* pin drivers: the always-on logic's output gate, as gt_pin in benches/lib/drive.spice
-.subckt gt_dpin out g0 vdd vss
-Rin g0 g 1k
-XP out g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN out g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw out vss 5f
-.ends gt_dpin
+* pin drivers: gt_dpin (benches/lib/drive.spice)
 Xpc0 c0 gc0 vdd 0 gt_dpin
 Xpc1 c1 gc1 vdd 0 gt_dpin
 Xpc2 c2 gc2 vdd 0 gt_dpin

@@ -42,3 +42,12 @@ XP y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 XN y clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cy y vss 2f
 .ends gt_clkload
+
+* A pin driven from a bench's digital stand-in (XSPICE, the step and mc benches): the always-on logic's
+* output gate, as in gt_pin, its input g0 from a dac_bridge (10 ns edges) through 1 kOhm.
+.subckt gt_dpin out g0 vdd vss
+Rin g0 g 1k
+XP out g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN out g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw out vss 5f
+.ends gt_dpin
