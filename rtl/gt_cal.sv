@@ -1,0 +1,280 @@
+// gt_cal: calibration logic of the Gartick wake-up timer.
+//
+// Times the oscillator's clock (rco) against the 32 MHz reference (clk_ref) and searches the trim code
+// (coarse[3:0], fine[6:0]) that brings one rco period nearest to TARGET reference cycles (1024 counts =
+// 31.25 kHz). The frequency rises with both codes, so the count falls as the code rises.
+//
+// Interface
+//   rst_n   asynchronous reset, active low: every register, the code register among them, takes its reset
+//           value at once, with clk_ref running or stopped; the release is synchronised to clk_ref (two
+//           flops), so the logic leaves reset on a clock edge. Reset code: (COARSE_RESET, FINE_RESET).
+//   start   synchronous to clk_ref. A search begins on a rising edge of start seen while the logic is not
+//           busy. A rising edge while busy is ignored (the running search goes on unchanged), and so is a
+//           level held high through the reset's release: only a fresh rising edge starts a search.
+//   rco     the oscillator's clock, asynchronous to clk_ref: two flops synchronise it; only its rising
+//           edges are used.
+//   busy    high from the clock edge that takes start to the end of the search.
+//   done    set at the end of every search, whether it converged or was aborted; held until the next
+//           search starts.
+//   err     set when the search was aborted (below); held until the next search starts. On an abort done
+//           and err rise together.
+//   coarse, fine: the code register. Held between searches; during a search it holds the trial code.
+//
+// Period counter
+//   A 12-bit counter of clk_ref cycles since the last accepted rising edge of rco, saturating at 4095.
+//   At an accepted edge it holds the length of the period that just ended, in reference cycles (a period
+//   of 32 us reads 1024). An rco rising edge that comes under MIN_COUNT cycles after the last accepted one
+//   is not accepted during a search: it is a glitch, not a period (a double decision of the oscillator's
+//   latch puts a second edge some ns after the first; the design review's S6 saw one), and the period goes
+//   on to the next edge. MIN_COUNT = 256 (8 us, 125 kHz) lies far above any glitch and far below the
+//   shortest real period (the fast corner's top code, about 430 counts).
+//
+// Abort
+//   A search is aborted when the counter saturates: no accepted rco edge for 4095 reference cycles after
+//   the last one (or after start), or a period of 4095 counts or more (the oscillator stopped, stuck high
+//   or low, powered down during the search, or slower than 7.8 kHz). On an abort err and done are set and
+//   the code register returns to the code it held when the search started: a trial code such as (8, 0),
+//   about 19 % fast, is never left in force.
+//
+// The search: every rco period is an iteration
+//   The search waits for the first rco rising edge after start. From then on the code changes only on the
+//   clock edge that takes an accepted rco rising edge (2 to 3 reference cycles after it, about 0.1 us),
+//   and the period that follows is timed: the count read at the next accepted edge is the period of the
+//   code put in force at the edge before. Periods, numbered from 1 after the first edge:
+//
+//   1-4   coarse bits 3..0, MSB first, fine held at 0. A coarse bit is kept only when its trial's count
+//         exceeds TARGET by more than GUARD. A wrong keep cannot be undone: with the coarse code one too
+//         high the target lies below fine 0, out of reach of every fine code; a wrong drop is harmless,
+//         since the fine range (R(0)/R(127) = 1.27) spans more than two coarse steps (at most 9 %). The
+//         guard covers the first period's error after a coarse step (the step bench: +2.3 to +3.4 counts
+//         at the logic's 0.1 us) and the period jitter of a single period (3 sigma of 40 ns rms is 4
+//         counts); the kept code's count at fine 0 then lies at least GUARD - 8 counts above TARGET, and the
+//         next coarse code's count at most GUARD + 8 above it, which the fine range covers with more than
+//         100 counts to spare. The bias loop does not lag in this phase: fine stays at 0, and the first
+//         trial steps R up from the code held before, which reads short, towards a drop.
+//   5     settling: the first fine trial (c, 64) is put in force and its period is not used (SETTLE_BITS
+//         = 1). Stepping the fine MSB moves R by about 11 %, and the bias loop follows with a time
+//         constant of a few us against a 32 us period: the first period after it is off by about 15 counts
+//         (the step bench: +14.8 to +15.5 counts after 0 to 64, -7.6 to -9.0 after 64 to 32; about 1.45
+//         counts per % of R stepped, pulled towards the count of the code before). A fine MSB decided on
+//         that period can be 15 counts (8 LSB) wrong, more than the closing steps undo, so this one
+//         period is spent on letting it settle. The second period is within 0.6 counts.
+//   6-11  fine bits 6..1, each decided on the period that holds its step. A fine bit is kept when its
+//         trial's count is at least TARGET. The step of bit b is 2^b LSB (6 % of R for bit 5, halving),
+//         so its first-period error is at most about 0.14 * 2^b LSB: 4.5 LSB for bit 5, 2.2 for bit 4,
+//         1.1 for bit 3, and under an LSB after. Such an error only repeats the decision before (a
+//         period after a step up reads long, towards keep; after a step down short, towards drop), and a
+//         wrong decision leaves the search at the boundary of that bit, at most that many LSB from the
+//         target, which the closing steps walk back.
+//   12-16 the walk: period 12 times the trial of fine bit 0 (P + 1). At the end of each of these
+//         periods the code takes one LSB step towards TARGET (down when the count is under TARGET, up
+//         when over): the first step is bit 0's decision, and up to four more one-LSB steps follow, each
+//         costing a period. When a count falls on the other side of TARGET from the one before, the code
+//         has crossed the target: of the last two codes the one whose count is nearer TARGET is kept, and
+//         the search ends. A count of exactly TARGET ends it too, as does a step that would leave the
+//         fine range (the part lies beyond the reach there). After period 16 the last step is taken
+//         without a period to check it: the walk had moved one way all along. The walk undoes a decision
+//         taken on an unsettled or noisy period of up to five LSB.
+//   So a search takes 13 periods when every decision was right (12 when the first count of the walk is
+//   exactly TARGET), and 16 at most. The code after the last decision is in force from the same clock
+//   edge; done rises on it.
+//
+//   SETTLE_BITS trades the walk for settling: with 2 the trials of fine bits 6 and 5 each get a settling
+//   period (bit 4's error, 2.2 LSB, is then the largest) and the walk has four periods.
+//
+// Synthesisable SystemVerilog; one clock (clk_ref), one asynchronous reset.
+
+module gt_cal #(
+    parameter int unsigned TARGET       = 1024,  // reference cycles in one period at 31.25 kHz (32 MHz)
+    parameter int unsigned GUARD        = 20,    // counts above TARGET that a coarse trial must exceed
+    parameter int unsigned MIN_COUNT    = 256,   // an rco edge sooner than this after the last is a glitch
+    parameter int unsigned SETTLE_BITS  = 1,     // top fine bits whose trial gets a settling period (0..2)
+    parameter int unsigned MAX_PERIODS  = 16,    // rco periods of a search, at most
+    parameter logic [3:0]  COARSE_RESET = 4'd4,  // the default code: nearest 31.25 kHz at tt (top bench)
+    parameter logic [6:0]  FINE_RESET   = 7'd79
+) (
+    input  logic       clk_ref,  // 32 MHz reference
+    input  logic       rst_n,    // asynchronous reset, active low
+    input  logic       start,    // rising edge starts a search (synchronous to clk_ref)
+    input  logic       rco,      // the oscillator's clock (asynchronous)
+    output logic [3:0] coarse,
+    output logic [6:0] fine,
+    output logic       busy,
+    output logic       done,
+    output logic       err
+);
+
+    localparam int unsigned CW = 12;                        // counter width
+    localparam logic [CW-1:0] CNT_MAX = {CW{1'b1}};         // 4095: saturated
+    localparam logic [CW-1:0] TGT = CW'(TARGET);
+    localparam logic [CW-1:0] KEEP_COARSE = CW'(TARGET + GUARD);
+    localparam logic [CW-1:0] MIN_CNT = CW'(MIN_COUNT);
+    // walk periods: what the 4 coarse, SETTLE_BITS settling and 6 fine periods (bits 6..1) leave
+    localparam int unsigned WALK = MAX_PERIODS - 4 - SETTLE_BITS - 6;
+    localparam logic [2:0] WALK_N = 3'(WALK);
+    if (SETTLE_BITS > 2 || MAX_PERIODS < 11 + SETTLE_BITS || MAX_PERIODS > 17 + SETTLE_BITS) begin : g_check
+        $error("gt_cal: SETTLE_BITS must be 0 to 2 and leave 1 to 7 walk periods in MAX_PERIODS");
+    end
+
+    // ---- reset: asserted asynchronously, released on the second clk_ref edge ----------------------
+    logic [1:0] rst_q;
+    logic       rst_i_n;  // internal reset, active low
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) rst_q <= 2'b00;
+        else        rst_q <= {rst_q[0], 1'b1};
+    assign rst_i_n = rst_q[1];
+
+    // ---- rco synchroniser and edge detector ------------------------------------------------------
+    // Reset to 1: a synchroniser that starts low would make a false rising edge out of an rco that is
+    // high at the reset's release.
+    logic rco_meta, rco_sync, rco_last;
+    always_ff @(posedge clk_ref or negedge rst_i_n)
+        if (!rst_i_n) {rco_meta, rco_sync, rco_last} <= 3'b111;
+        else          {rco_meta, rco_sync, rco_last} <= {rco, rco_meta, rco_sync};
+    wire rco_rise = rco_sync & ~rco_last;
+
+    // ---- start edge detector (reset to 1: a level held through reset is not a request) -----------
+    logic start_last;
+    always_ff @(posedge clk_ref or negedge rst_i_n)
+        if (!rst_i_n) start_last <= 1'b1;
+        else          start_last <= start;
+    wire start_rise = start & ~start_last;
+
+    // ---- search state ------------------------------------------------------------------------------
+    typedef enum logic [2:0] {IDLE, WAIT, COARSE, SETTLE, FINE, WALK_S} state_t;
+    state_t          state;
+    logic [CW-1:0]   count;        // reference cycles since the last accepted edge (or since start)
+    logic [1:0]      bit_i;        // coarse bit under trial
+    logic [2:0]      fbit;         // fine bit under trial (6..1)
+    logic [2:0]      walk_left;    // walk periods left
+    logic            walk_first;   // the next walk count is the first (bit 0's trial)
+    logic            last_slow;    // the walk's last count was over TARGET
+    logic [CW-1:0]   last_off;    // its distance from TARGET
+    logic [3:0]      saved_coarse; // the code held when the search started
+    logic [6:0]      saved_fine;
+
+    // An edge ends a period when the search waits for its first edge (any edge will do) or when it comes
+    // MIN_COUNT cycles or more after the last accepted one.
+    wire accept  = rco_rise & (state == WAIT || count >= MIN_CNT);
+    wire running = (state != IDLE);
+    wire abort   = running & (count == CNT_MAX);
+
+    // Comparisons of the count that just ended (valid at an accepted edge)
+    wire           slow       = (count >= TGT);                    // period long: frequency at or under target
+    wire [CW-1:0]  off_tgt    = slow ? (count - TGT) : (TGT - count);
+    wire           keep_c     = (count > KEEP_COARSE);
+    wire           keep_f     = (count >= TGT);
+    wire [3:0]     c_bit      = 4'b0001 << bit_i;
+    wire [6:0]     f_bit      = 7'b0000001 << fbit;
+
+    // The walk's decisions at an accepted edge: the count lies on the other side of TARGET from the walk's
+    // last count (the code crossed the target); the step it asks for would leave the fine range; or the
+    // step is the walk's last (taken unchecked). Each ends the search. A count of exactly TARGET counts as
+    // slow, as for a fine bit: one period's count is uncertain by a count or two, so the walk does not stop
+    // on it but goes on to the crossing.
+    wire crossed   = !walk_first && (slow != last_slow);
+    wire at_end    = (slow && fine == 7'd127) || (!slow && fine == 7'd0);
+    wire walk_end  = crossed || at_end || (walk_left == 3'd1);
+
+    // ---- period counter ----------------------------------------------------------------------------
+    // Held while idle; restarted at start and at every accepted edge; saturates at CNT_MAX.
+    always_ff @(posedge clk_ref or negedge rst_i_n)
+        if (!rst_i_n)                         count <= '0;
+        else if (state == IDLE && !start_rise) count <= count;
+        else if (state == IDLE || accept)     count <= CW'(1);
+        else if (count != CNT_MAX)            count <= count + CW'(1);
+
+    // ---- the search --------------------------------------------------------------------------------
+    always_ff @(posedge clk_ref or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            state        <= IDLE;
+            coarse       <= COARSE_RESET;
+            fine         <= FINE_RESET;
+            saved_coarse <= COARSE_RESET;
+            saved_fine   <= FINE_RESET;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            err          <= 1'b0;
+            bit_i        <= 2'd3;
+            fbit         <= 3'd6;
+            walk_left    <= WALK_N;
+            walk_first   <= 1'b1;
+            last_slow    <= 1'b0;
+            last_off    <= '0;
+        end else if (state == IDLE) begin
+            if (start_rise) begin
+                state        <= WAIT;
+                saved_coarse <= coarse;
+                saved_fine   <= fine;
+                busy         <= 1'b1;
+                done         <= 1'b0;
+                err          <= 1'b0;
+            end
+        end else if (abort) begin
+            // no accepted edge for 4095 cycles, or a saturated period: the code held before the search
+            state  <= IDLE;
+            coarse <= saved_coarse;
+            fine   <= saved_fine;
+            busy   <= 1'b0;
+            done   <= 1'b1;
+            err    <= 1'b1;
+        end else if (accept) begin
+            case (state)
+                WAIT: begin
+                    // the first edge: the first coarse trial (8, 0) is timed from here
+                    state  <= COARSE;
+                    bit_i  <= 2'd3;
+                    coarse <= 4'b1000;
+                    fine   <= '0;
+                end
+                COARSE: begin
+                    // the trial with bit bit_i set has been timed
+                    if (bit_i != 2'd0) begin
+                        coarse <= (keep_c ? coarse : (coarse & ~c_bit)) | (c_bit >> 1);
+                        bit_i  <= bit_i - 2'd1;
+                    end else begin
+                        coarse <= keep_c ? coarse : (coarse & ~c_bit);
+                        fine   <= 7'b1000000;
+                        fbit   <= 3'd6;
+                        state  <= (SETTLE_BITS >= 1) ? SETTLE : FINE;
+                    end
+                end
+                SETTLE: begin
+                    // the period that held a large fine step: not used; the same trial is timed again
+                    state <= FINE;
+                end
+                FINE: begin
+                    // the trial with fine bit fbit set has been timed; the next bit's trial goes in
+                    fine <= (keep_f ? fine : (fine & ~f_bit)) | (f_bit >> 1);
+                    fbit <= fbit - 3'd1;
+                    if (fbit == 3'd1) begin
+                        state      <= WALK_S;   // bit 0's trial is the walk's first period
+                        walk_left  <= WALK_N;
+                        walk_first <= 1'b1;
+                    end else if (32'(fbit) - 1 >= 7 - SETTLE_BITS) begin
+                        state <= SETTLE;
+                    end
+                end
+                WALK_S: begin
+                    if (crossed) begin
+                        // keep the nearer of the last two codes
+                        if (off_tgt > last_off) fine <= last_slow ? fine - 7'd1 : fine + 7'd1;
+                    end else if (!at_end) begin
+                        fine       <= slow ? fine + 7'd1 : fine - 7'd1;
+                        last_slow  <= slow;
+                        last_off  <= off_tgt;
+                        walk_first <= 1'b0;
+                        walk_left  <= walk_left - 3'd1;
+                    end
+                    if (walk_end) begin
+                        state <= IDLE;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                    end
+                end
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
