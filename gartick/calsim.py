@@ -17,6 +17,8 @@ LOGIC_DIR = os.path.join(ROOT, "tests", "logic")
 RTL = os.path.join(ROOT, "rtl", "gt_cal.sv")
 HARNESS = os.path.join(LOGIC_DIR, "tb_gt_cal.sv")
 TOP = "tb_gt_cal"
+F_REF_HZ = 32e6                  # the 32 MHz system reference
+TARGET_COUNTS = 1024             # reference cycles in one period at 31.25 kHz
 
 
 class CalSimError(Exception):
@@ -131,6 +133,113 @@ def cal_figures(run):
         if worst_n is None or n > worst_n[0]:
             worst_n = (n, c["name"])
     return worst_e, worst_n, lines
+
+
+# ---- the cal bench's cases -----------------------------------------------------------------------------
+
+def boundary_scale(model, params, coarse, count):
+    """The scale of the part's frequency that puts its settled count at (coarse, 0) on `count`."""
+    if not 0 < count:
+        raise CalSimError(f"count {count} is not positive")
+    return F_REF_HZ * model.period_s(params, coarse, 0) / count
+
+
+def cal_cases(model, params, guard=20, span=(-24, 12), step=2, seed0=1):
+    """The cal bench's cases: the corner's own part (scale 1), and for every coarse boundary c = 1..15
+    parts whose count at (c, 0) runs from 1024 + guard + span[0] to 1024 + guard + span[1] in `step`
+    counts: across the search's keep threshold for coarse c and across the point where the target
+    leaves c's fine range (count 1024 at fine 0). Each with its own fixed seed."""
+    cases = [{"name": "corner", "scale": 1.0}]
+    for c in range(1, 16):
+        for delta in range(span[0], span[1] + 1, step):
+            count = TARGET_COUNTS + guard + delta
+            cases.append({"name": f"c{c}_at{count}", "scale": boundary_scale(model, params, c, count)})
+    for k, case in enumerate(cases):
+        case["seed"] = seed0 + k
+    return cases
+
+
+
+# ---- the parts and the records of the cocotb side ----------------------------------------------------
+
+T_REF_PS = 31250                 # one reference cycle of 32 MHz, ps
+LATE_CYCLES = 4                  # gt_cal changes the code 2 to 3 reference cycles after an rco rising edge
+
+
+class Part:
+    """One part: the corner's model with its frequency scaled by `scale`. The settled period is the model's
+    divided by the scale; the first period's extra time after a step (the model's first period less its
+    settled period) and the jitter are the model's own at the corner, in seconds. (The step bench measures
+    nearly the same first-period error in counts at tt, slow and fast, whose periods differ: the error
+    follows the bias loop, not the part's frequency.)"""
+
+    def __init__(self, model, params, scale=1.0):
+        self.model, self.p, self.scale = model, params, scale
+
+    def period_s(self, code):
+        return self.model.period_s(self.p, *code) / self.scale
+
+    def first_period_s(self, old, new, t_after_s):
+        m, p = self.model, self.p
+        extra = m.first_period_s(p, tuple(old), tuple(new), t_after_s) - m.period_s(p, *new)
+        return self.period_s(new) + extra
+
+    def jitter_s(self):
+        return self.model.jitter_rms_s(self.p)
+
+    def count(self, code):
+        """Settled period at `code` in reference counts (1024 at 31.25 kHz)."""
+        return F_REF_HZ * self.period_s(code)
+
+    def count_error(self, code):
+        """True error of `code` from 1024 counts, signed (positive: slow)."""
+        return self.count(code) - TARGET_COUNTS
+
+    def best(self):
+        """The code nearest 1024 counts over all 2048, and its absolute error."""
+        return min(((abs(self.count_error((c, f))), (c, f)) for c in range(16) for f in range(128)))[::-1]
+
+    @staticmethod
+    def scale_for(model, params, code, count):
+        """The scale that puts the part's settled count at `code` on `count`."""
+        return F_REF_HZ * model.period_s(params, *code) / count
+
+
+class Results:
+    """The writer of a run's records (the simulation's side): a plan of the names, a record per case and
+    reset check, an end record; read_results() reads and checks them."""
+
+    def __init__(self, path, names):
+        self.path = path
+        self.fh = open(path, "w")
+        self._write({"kind": "plan", "cases": list(names)})
+
+    def _write(self, rec):
+        self.fh.write(json.dumps(rec) + "\n")
+        self.fh.flush()
+
+    def case(self, name, ok, why="", **data):
+        self._write({"kind": "case", "name": name, "ok": bool(ok), "why": why, **data})
+
+    def reset(self, name, unknown):
+        self._write({"kind": "reset", "name": name, "unknown": int(unknown)})
+
+    def end(self):
+        self._write({"kind": "end"})
+        self.fh.close()
+
+
+def whole_periods(rises, t_start, t_done):
+    """rco periods from the first rising edge after t_start to t_done: the edges in (t_start, t_done] less
+    one (the first edge begins the first timed period)."""
+    n = sum(1 for r in rises if t_start < r <= t_done)
+    return max(n - 1, 0)
+
+
+def away_from_edges(changes, rises, window_ps):
+    """The (time, code) changes that did not come within window_ps after a rising edge (0 < t - r <=
+    window_ps): gt_cal changes its code only on the clock edge that takes an rco edge."""
+    return [(t, code) for t, code in changes if not any(0 < t - r <= window_ps for r in rises)]
 
 
 # ---- the simulator --------------------------------------------------------------------------------------

@@ -1,17 +1,17 @@
-"""The cocotb side of the logic and cal benches: a part made from the model, the oscillator's clock (rco)
-that the part gives at gt_cal's current code, gt_cal's handshake, and the record of what it did.
+"""The cocotb side of the logic and cal benches: the oscillator's clock (rco) that a part (gartick.calsim.Part,
+the model with its frequency scaled) gives at gt_cal's current code, gt_cal's handshake, and the record of
+what it did.
 
 Times are integer picoseconds of simulation (the harness's precision is 1 ps).
 
 The clock: at each rising edge of rco the code in force is the one gt_cal holds; if gt_cal changes the code
-within LATENCY_S after the edge, the period that follows is the model's first period after that step, taken
+within LATENCY_PS after the edge, the period that follows is the model's first period after that step, taken
 at the measured delay after the edge (first_period_s), else the model's period at the code; the model's rms
 period jitter is added from a seeded generator. The high time is half the period (the macro's duty cycle is
 50 % by symmetry).
 """
 
 import importlib.util
-import json
 import os
 import random
 import sys
@@ -20,9 +20,8 @@ import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-F_REF_HZ = 32e6
-TARGET_COUNTS = 1024
-T_REF_PS = 31250                 # one reference cycle, ps
+from gartick.calsim import LATE_CYCLES, T_REF_PS, Part, Results, away_from_edges, whole_periods  # noqa: F401
+
 LATENCY_PS = 500_000             # a code change this soon after an rco rising edge belongs to that edge
 RESET_CODE = (4, 79)             # gt_cal's reset code (its parameters' defaults)
 
@@ -49,45 +48,6 @@ def model_from_env():
     """(model module, Params) named by GT_MODEL and GT_PARAMS."""
     model = load_model(os.environ["GT_MODEL"])
     return model, model.Params.from_json(os.environ["GT_PARAMS"])
-
-
-class Part:
-    """One part: the corner's model with its frequency scaled by `scale`. The settled period is the model's
-    divided by the scale; the first period's extra time after a step (the model's first period less its
-    settled period) and the jitter are the model's own at the corner, in seconds. (The step bench measures
-    nearly the same first-period error in counts at tt, slow and fast, whose periods differ: the error
-    follows the bias loop, not the part's frequency.)"""
-
-    def __init__(self, model, params, scale=1.0):
-        self.model, self.p, self.scale = model, params, scale
-
-    def period_s(self, code):
-        return self.model.period_s(self.p, *code) / self.scale
-
-    def first_period_s(self, old, new, t_after_s):
-        m, p = self.model, self.p
-        extra = m.first_period_s(p, tuple(old), tuple(new), t_after_s) - m.period_s(p, *new)
-        return self.period_s(new) + extra
-
-    def jitter_s(self):
-        return self.model.jitter_rms_s(self.p)
-
-    def count(self, code):
-        """Settled period at `code` in reference counts (1024 at 31.25 kHz)."""
-        return F_REF_HZ * self.period_s(code)
-
-    def count_error(self, code):
-        """True error of `code` from 1024 counts, signed (positive: slow)."""
-        return self.count(code) - TARGET_COUNTS
-
-    def best(self):
-        """The code nearest 1024 counts over all 2048, and its absolute error."""
-        return min(((abs(self.count_error((c, f))), (c, f)) for c in range(16) for f in range(128)))[::-1]
-
-    @staticmethod
-    def scale_for(model, params, code, count):
-        """The scale that puts the part's settled count at `code` on `count`."""
-        return F_REF_HZ * model.period_s(params, *code) / count
 
 
 def code_of(dut):
@@ -263,28 +223,12 @@ async def wait_for(signal, value, timeout_ps):
     return False
 
 
-class Results:
-    """Records of a bench run, one JSON object a line: a plan of the case names, a record per case, an
-    end record. gartick.calsim.read_results reads and checks them."""
-
-    def __init__(self, path, names):
-        self.path = path
-        self.fh = open(path, "w")
-        self._write({"kind": "plan", "cases": list(names)})
-
-    def _write(self, rec):
-        self.fh.write(json.dumps(rec) + "\n")
-        self.fh.flush()
-
-    def case(self, name, ok, why="", **data):
-        self._write({"kind": "case", "name": name, "ok": bool(ok), "why": why, **data})
-
-    def end(self):
-        self._write({"kind": "end"})
-        self.fh.close()
+def late_changes(log, rises, t_from, t_to):
+    """Code changes in [t_from, t_to] that did not come within LATE_CYCLES reference cycles after a rising
+    edge of rco."""
+    return away_from_edges(log.code_changes(t_from, t_to), rises, LATE_CYCLES * T_REF_PS)
 
 
-LATE_CYCLES = 4                  # gt_cal changes the code 2 to 3 reference cycles after an rco rising edge
 
 
 class Search:
@@ -308,23 +252,6 @@ class Search:
         if not self.held:
             out.append("code or flags moved after done")
         return out
-
-
-def late_changes(log, rises, t_from, t_to):
-    """Code changes in [t_from, t_to] that did not come within LATE_CYCLES reference cycles after a rising
-    edge of rco."""
-    out = []
-    for t, code in log.code_changes(t_from, t_to):
-        if not any(0 < t - r <= LATE_CYCLES * T_REF_PS for r in rises):
-            out.append((t, code))
-    return out
-
-
-def whole_periods(rises, t_start, t_done):
-    """rco periods from the first rising edge after t_start to t_done: the edges in (t_start, t_done] less
-    one (the first edge begins the first timed period)."""
-    n = sum(1 for r in rises if t_start < r <= t_done)
-    return max(n - 1, 0)
 
 
 async def run_search(dut, part, seed, timeout_periods=24, after_periods=3, glitch_ps=None, do_reset=True,

@@ -130,19 +130,19 @@ async def reset_clk_stopped(dut):
     await Timer(1, unit="ns")
     await ReadOnly()
     ok_in = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_stopped_in_reset", "unknown": unknown_bits(dut)})
+    res.reset("clk_stopped_in_reset", unknown_bits(dut))
     await Timer(200, unit="ns")
     dut.rst_n.value = 1
     await Timer(200, unit="ns")
     await ReadOnly()
     ok_rel = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_stopped_released", "unknown": unknown_bits(dut)})
+    res.reset("clk_stopped_released", unknown_bits(dut))
     await Timer(1, unit="ns")
     await d.clock_on(dut)
     await ClockCycles(dut.clk_ref, 10)
     await ReadOnly()
     ok_run = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_stopped_then_started", "unknown": unknown_bits(dut)})
+    res.reset("clk_stopped_then_started", unknown_bits(dut))
     res.case("reset_values_clk_stopped", ok_in and ok_rel and ok_run,
              "" if ok_in and ok_rel and ok_run else
              f"not at the reset values (4, 79), idle: in reset {ok_in}, released {ok_rel}, clock on {ok_run}")
@@ -161,17 +161,17 @@ async def reset_clk_running(dut):
     await Timer(1, unit="ns")          # before the next clock edge (edges every 15.625 ns from 15.625)
     await ReadOnly()
     ok_in = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_running_in_reset", "unknown": unknown_bits(dut)})
+    res.reset("clk_running_in_reset", unknown_bits(dut))
     await ClockCycles(dut.clk_ref, 5)
     await ReadOnly()
     ok_held = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_running_5_cycles_in_reset", "unknown": unknown_bits(dut)})
+    res.reset("clk_running_5_cycles_in_reset", unknown_bits(dut))
     await FallingEdge(dut.clk_ref)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk_ref, 5)
     await ReadOnly()
     ok_rel = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "clk_running_released", "unknown": unknown_bits(dut)})
+    res.reset("clk_running_released", unknown_bits(dut))
     ok = ok_in and ok_held and ok_rel
     res.case("reset_values_clk_running", ok, "" if ok else
              f"not at the reset values: at once {ok_in}, held {ok_held}, released {ok_rel}")
@@ -188,14 +188,14 @@ async def reset_low_from_power_up(dut):
     await Timer(10, unit="ns")
     await ReadOnly()
     ok_in = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "low_from_power_up", "unknown": unknown_bits(dut)})
+    res.reset("low_from_power_up", unknown_bits(dut))
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
     await d.clock_on(dut)
     await ClockCycles(dut.clk_ref, 5)
     await ReadOnly()
     ok_rel = at_reset_values(dut)
-    res._write({"kind": "reset", "name": "low_from_power_up_released", "unknown": unknown_bits(dut)})
+    res.reset("low_from_power_up_released", unknown_bits(dut))
     ok = ok_in and ok_rel
     res.case("reset_values_low_from_power_up", ok, "" if ok else
              f"not at the reset values: in reset {ok_in}, released {ok_rel}")

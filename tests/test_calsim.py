@@ -1,0 +1,194 @@
+"""The logic and cal benches' own arithmetic (gartick.calsim): the result records, the figures, the periods
+of a search, the part's true error and the cal bench's cases."""
+
+import json
+import os
+import types
+
+import pytest
+
+from gartick import calsim as cs
+
+
+def records(*recs):
+    return "\n".join(json.dumps(r) for r in recs) + "\n"
+
+
+PLAN = {"kind": "plan", "cases": ["a", "b", "r1"]}
+A_OK = {"kind": "case", "name": "a", "ok": True, "why": ""}
+B_FAIL = {"kind": "case", "name": "b", "ok": False, "why": "ended at (0, 0)"}
+R1 = {"kind": "reset", "name": "r1", "unknown": 3}
+END = {"kind": "end"}
+
+
+# ---- records -----------------------------------------------------------------------------------------------
+
+def test_logic_figures_known_answer():
+    run = cs.parse_results(records(PLAN, A_OK, B_FAIL, R1, END))
+    failures, reset_x, lines = cs.logic_figures([run])
+    assert (failures, reset_x) == (1, 3)
+    assert lines[0].startswith("FAIL b: ended at (0, 0)")
+
+
+def test_logic_figures_add_up_over_runs():
+    r1 = cs.parse_results(records(PLAN, A_OK, B_FAIL, R1, END))
+    r2 = cs.parse_results(records({"kind": "plan", "cases": ["c", "r2"]},
+                                  {"kind": "case", "name": "c", "ok": False, "why": "x"},
+                                  {"kind": "reset", "name": "r2", "unknown": 2}, END))
+    failures, reset_x, _ = cs.logic_figures([r1, r2])
+    assert (failures, reset_x) == (2, 5)
+
+
+def test_records_written_are_read_back(tmp_path):
+    path = str(tmp_path / "r.jsonl")
+    w = cs.Results(path, ["a", "b", "r1"])
+    w.case("a", True)
+    w.case("b", False, "too slow", err_counts=7.5)
+    w.reset("r1", 0)
+    w.end()
+    run = cs.read_results(path)
+    assert [c["name"] for c in run["cases"]] == ["a", "b"]
+    assert run["cases"][1]["err_counts"] == 7.5
+    assert cs.logic_figures([run])[:2] == (1, 0)
+
+
+@pytest.mark.parametrize("text", [
+    records(PLAN, A_OK, B_FAIL, R1),                                  # no end: the run died
+    records(A_OK, END),                                               # no plan
+    records(PLAN, A_OK, R1, END),                                     # a planned case missing
+    records(PLAN, A_OK, A_OK, B_FAIL, R1, END),                       # a case twice
+    records(PLAN, A_OK, B_FAIL, R1, {"kind": "case", "name": "z", "ok": True, "why": ""}, END),  # unplanned
+    records(PLAN, A_OK, {"kind": "case", "name": "b", "ok": False, "why": ""}, R1, END),  # failed, no reason
+    records(PLAN, A_OK, {"kind": "case", "name": "b", "ok": "yes", "why": ""}, R1, END),  # no verdict
+    records(PLAN, A_OK, B_FAIL, {"kind": "reset", "name": "r1"}, END),                   # no count
+    records(PLAN, A_OK, B_FAIL, {"kind": "reset", "name": "r1", "unknown": -1}, END),
+    records(PLAN, A_OK, B_FAIL, R1, END, A_OK),                        # after the end
+    records(PLAN, A_OK, B_FAIL, R1, END).replace('"ok": true', '"ok": tru'),  # garbled JSON
+    records(PLAN, A_OK, B_FAIL, R1, {"kind": "fin"}),
+    "",
+])
+def test_garbled_or_partial_records_fail(text):
+    with pytest.raises(cs.CalSimError):
+        cs.parse_results(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(cs.CalSimError):
+        cs.read_results(str(tmp_path / "none.jsonl"))
+
+
+def test_logic_figures_need_reset_checks():
+    run = cs.parse_results(records({"kind": "plan", "cases": ["a"]}, A_OK, END))
+    with pytest.raises(cs.CalSimError):
+        cs.logic_figures([run])
+
+
+def cal_run(*cases):
+    names = [c["name"] for c in cases]
+    recs = [{"kind": "case", "ok": True, "why": "", "finished": True, "scale": 1.0, "final": [4, 79], **c}
+            for c in cases]
+    return cs.parse_results(records({"kind": "plan", "cases": names}, *recs, END))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cal_figures_take_the_worst_in_either_order(order):
+    cases = [{"name": "small", "err_counts": 1.5, "iterations": 16},
+             {"name": "large", "err_counts": -3.25, "iterations": 13}]
+    if order:
+        cases.reverse()
+    (e, e_case), (n, n_case), lines = cs.cal_figures(cal_run(*cases))
+    assert (e, e_case) == (3.25, "large")            # the absolute error: a negative one counts
+    assert (n, n_case) == (16, "small")
+    assert len(lines) == 2
+
+
+def test_cal_figures_fail_on_an_unfinished_search():
+    run = cal_run({"name": "a", "err_counts": 1.0, "iterations": 13},
+                  {"name": "b", "err_counts": None, "iterations": None, "finished": False, "ok": False,
+                   "why": "no done within 24 periods"})
+    with pytest.raises(cs.CalSimError, match="case b"):
+        cs.cal_figures(run)
+
+
+# ---- periods and code changes -------------------------------------------------------------------------
+
+def test_whole_periods_known_answer():
+    rises = [0, 10, 20, 30, 40, 50]
+    # start at 5: the edge at 10 begins the first period; done at 41 (just after the edge at 40)
+    assert cs.whole_periods(rises, 5, 41) == 3
+    assert cs.whole_periods(rises, 5, 40) == 3           # done on the edge's own time step
+    assert cs.whole_periods(rises, 5, 39) == 2
+    assert cs.whole_periods(rises, 45, 46) == 0
+
+
+def test_code_changes_away_from_edges():
+    t_ref = cs.T_REF_PS
+    rises = [1_000_000, 33_000_000]
+    window = cs.LATE_CYCLES * t_ref
+    changes = [(1_000_000 + 2 * t_ref, (8, 0)),          # 2 cycles after an edge: in time
+               (1_000_000 + 5 * t_ref, (8, 1)),          # 5 cycles after: late
+               (33_000_000 - 2 * t_ref, (9, 0)),         # before the edge: not taken from it
+               (33_000_000, (9, 1))]                     # on the edge's own time: not after it
+    assert cs.away_from_edges(changes, rises, window) == changes[1:]
+
+
+# ---- the part and the cases --------------------------------------------------------------------------
+
+def toy_model():
+    """Period 32 us at (4, 64), 0.2 % per fine LSB and 5 % per coarse code; first period 1 us longer."""
+    def period_s(p, c, f):
+        return 32e-6 * (1.05 ** (4 - c)) * (1 - 0.002 * (f - 64))
+    return types.SimpleNamespace(
+        period_s=period_s,
+        first_period_s=lambda p, old, new, t=0.1e-6: period_s(p, *new) + 1e-6,
+        jitter_rms_s=lambda p: 40e-9)
+
+
+def test_part_count_and_sign():
+    m = toy_model()
+    part = cs.Part(m, None, 1.0)
+    assert part.count((4, 64)) == pytest.approx(1024.0)
+    assert part.count_error((4, 63)) == pytest.approx(1024 * 0.002)       # lower code: slow, positive
+    assert part.count_error((4, 65)) == pytest.approx(-1024 * 0.002)
+    fast = cs.Part(m, None, 2.0)                                           # twice the frequency
+    assert fast.count((4, 64)) == pytest.approx(512.0)
+
+
+def test_part_first_period_keeps_the_models_extra_time():
+    m = toy_model()
+    part = cs.Part(m, None, 1.25)
+    assert part.first_period_s((4, 0), (4, 64), 0.1e-6) == pytest.approx(32e-6 / 1.25 + 1e-6)
+    assert part.jitter_s() == 40e-9
+
+
+def test_part_best_code():
+    m = toy_model()
+    code, err = cs.Part(m, None, 1.0).best()
+    assert code == (4, 64) and err == pytest.approx(0.0, abs=1e-9)
+
+
+def test_boundary_scale_puts_the_count():
+    m = toy_model()
+    for c, count in ((1, 1044), (15, 1020)):
+        s = cs.boundary_scale(m, None, c, count)
+        assert cs.Part(m, None, s).count((c, 0)) == pytest.approx(count, rel=1e-12)
+    with pytest.raises(cs.CalSimError):
+        cs.boundary_scale(m, None, 3, 0)
+
+
+def test_cal_cases_cover_every_boundary():
+    cases = cs.cal_cases(toy_model(), None)
+    assert cases[0] == {"name": "corner", "scale": 1.0, "seed": 1}
+    assert len(cases) == 1 + 15 * 19
+    assert len({c["name"] for c in cases}) == len(cases)
+    assert len({c["seed"] for c in cases}) == len(cases)
+    names = {c["name"] for c in cases}
+    assert {"c1_at1020", "c1_at1044", "c15_at1056"} <= names
+    assert "c0_at1044" not in names and "c16_at1044" not in names
+
+
+def test_logic_and_cal_modules_exist():
+    # the benches name these files; a rename must fail here, not in a bench run
+    for f in ("drive.py", "logic_cases.py", "cal_cases.py", "tb_gt_cal.sv"):
+        assert os.path.isfile(os.path.join(cs.LOGIC_DIR, f)), f
+    assert os.path.isfile(cs.RTL)
