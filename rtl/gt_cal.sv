@@ -48,10 +48,11 @@
 //         since the fine range (R(0)/R(127) = 1.27) spans more than two coarse steps (at most 9 %). The
 //         guard covers the first period's error after a coarse step (the step bench: +2.3 to +3.4 counts
 //         at the logic's 0.1 us) and the period jitter of a single period (3 sigma of 40 ns rms is 4
-//         counts); the kept code's count at fine 0 then lies at least GUARD - 8 counts above TARGET, and the
-//         next coarse code's count at most GUARD + 8 above it, which the fine range covers with more than
-//         100 counts to spare. The bias loop does not lag in this phase: fine stays at 0, and the first
-//         trial steps R up from the code held before, which reads short, towards a drop.
+//         counts): the kept code's count at fine 0 lies at least GUARD - 8 counts above TARGET. The bias
+//         loop lags only at the first trial, whose step of R up from the code held before (fine to 0)
+//         makes its period read short, by up to about 20 counts from the default code: towards a drop.
+//         After any drop the next coarse code's count at fine 0 stays under TARGET + GUARD + about 30,
+//         and the kept code's fine range (about 25 %) holds the target with more than 100 counts to spare.
 //   5     settling: the first fine trial (c, 64) is put in force and its period is not used (SETTLE_BITS
 //         = 1). Stepping the fine MSB moves R by about 11 %, and the bias loop follows with a time
 //         constant of a few us against a 32 us period: the first period after it is off by about 15 counts
@@ -60,7 +61,7 @@
 //         that period can be 15 counts (8 LSB) wrong, more than the closing steps undo, so this one
 //         period is spent on letting it settle. The second period is within 0.6 counts.
 //   6-11  fine bits 6..1, each decided on the period that holds its step. A fine bit is kept when its
-//         trial's count is at least TARGET. The step of bit b is 2^b LSB (6 % of R for bit 5, halving),
+//         trial's count is at least TARGET. The step of bit b is 2^b LSB (5.5 % of R for bit 5, halving),
 //         so its first-period error is at most about 0.14 * 2^b LSB: 4.5 LSB for bit 5, 2.2 for bit 4,
 //         1.1 for bit 3, and under an LSB after. Such an error only repeats the decision before (a
 //         period after a step up reads long, towards keep; after a step down short, towards drop), and a
@@ -68,16 +69,17 @@
 //         target, which the closing steps walk back.
 //   12-16 the walk: period 12 times the trial of fine bit 0 (P + 1). At the end of each of these
 //         periods the code takes one LSB step towards TARGET (down when the count is under TARGET, up
-//         when over): the first step is bit 0's decision, and up to four more one-LSB steps follow, each
-//         costing a period. When a count falls on the other side of TARGET from the one before, the code
-//         has crossed the target: of the last two codes the one whose count is nearer TARGET is kept, and
-//         the search ends. A count of exactly TARGET ends it too, as does a step that would leave the
-//         fine range (the part lies beyond the reach there). After period 16 the last step is taken
-//         without a period to check it: the walk had moved one way all along. The walk undoes a decision
-//         taken on an unsettled or noisy period of up to five LSB.
-//   So a search takes 13 periods when every decision was right (12 when the first count of the walk is
-//   exactly TARGET), and 16 at most. The code after the last decision is in force from the same clock
-//   edge; done rises on it.
+//         when it is TARGET or over): the first step is bit 0's decision, and up to four more one-LSB
+//         steps follow, each costing a period. When a count falls on the other side of TARGET from the
+//         one before, the code has crossed the target: of the last two codes the one whose count is
+//         nearer TARGET is kept, and the search ends. A count of exactly TARGET does not end the walk (a
+//         single period is uncertain by a count or two: a stop there left a code 4.0 counts off in a sweep
+//         of 572 parts, design notes); a step that would leave the fine range does (beyond the reach).
+//         After period 16 the last step is taken without a period to check it: the walk had moved one way
+//         all along. The walk undoes a decision taken on an unsettled or noisy period of up to five LSB.
+//   So a search takes 13 periods when every decision was right (12 when bit 0's trial already asks for a
+//   step out of the fine range), and 16 at most. The code after the last decision is in force from the
+//   same clock edge; done rises on it.
 //
 //   SETTLE_BITS trades the walk for settling: with 2 the trials of fine bits 6 and 5 each get a settling
 //   period (bit 4's error, 2.2 LSB, is then the largest) and the walk has four periods.

@@ -479,3 +479,50 @@ signoff/gt_core.toml` for the cross-pair trials; 2026-12-23.
   no longer lengthens a half period); re-centred to (4,79): 31.260 kHz, 0.34 counts (`signoff sim
   signoff/gartick.toml top --corner tt`).
 
+
+## Calibration logic (gt_cal)
+
+Figures in this section come from gt_cal in Icarus (cocotb 2.0.1) around a small stand-in of the model
+(`tests/logic/standin_model.py`: round figures typed in from the notes above, jitter 40 ns rms unless a
+line says otherwise), since the project's model (`model/gartick_model.py`) was not there yet. They say how
+the search behaves on those figures, not what it does on the model of record; the benches of record import
+the model and its parameter sets.
+
+- **Changes to the plan.** (1) One period after the fine MSB's step is spent on settling: 4 coarse
+  periods, 1 settling period, fine bits 6 to 1 on one period each, then a walk of up to five periods in
+  which bit 0's decision is the first one-LSB step and up to four more follow, 16 periods at most (the
+  plan had five steps after seven decisions and no settling period). (2) done rises at the end of every
+  search, with err at an abort, and both hold until the next start. (3) A search starts on a rising edge of
+  start seen while idle; a level held through the reset's release starts nothing. (4) An rco edge sooner
+  than 256 reference cycles after the last accepted one is a glitch, not a period (design review S6). (5)
+  The rco synchroniser resets to 1, so an rco that is high when the reset lets go makes no false edge.
+- **The fine MSB decided on the period that holds its step.** With no settling period (SETTLE_BITS = 0)
+  a sweep of 572 parts across the whole reach at tt left 2 codes over 5 counts, the worst 8.32 counts at
+  (7, 59) against the best (7, 57) region; the logic bench's `fine_msb_c0_f56` and `fine_msb_c1_f54`
+  ended at (0, 59) and (1, 59), 5.56 and 9.22 counts off. Cause: the first period after fine 0 to 64
+  reads about 15 counts long (the bias loop's lag, step bench), so a target up to 8 LSB under 64 keeps the
+  MSB, and the walk's six steps do not bring it back. Fix: one settling period (SETTLE_BITS = 1): the same
+  sweep's worst is 3.48 counts, none over 3.5 but 5 over 3. Two settling periods (bits 6 and 5) gave a worst
+  of 5.65 counts there (the walk then has one step less), so one it is.
+- **The walk stopped on a count of exactly 1024.** One period's count is uncertain by the jitter (about
+  1.3 counts rms at 40 ns) and a count of quantisation, so a stop there ended one part of the sweep 4.02
+  counts off. Fix: 1024 counts as slow, and the walk goes on to the crossing, where it keeps the nearer of
+  the two codes.
+- **Jitter beyond the budget.** With 72 ns rms (the noise bench's estimate at tt, against a budget of 40)
+  the same sweep had 2 of 572 parts over 5 counts (worst 5.15, 46 over 3); two settling periods gave 1 over
+  5 (worst 5.07). A one-period measurement cannot hold 5 counts with that jitter in every part; the search
+  cannot average within 16 periods. Open until the model's jitter is known.
+- **The first trial reads short.** From the default code (4, 79) the trial (8, 0) steps R up by 15 %, and
+  its first period reads about 22 counts short (the lag, towards a drop). A wrong drop is harmless (the
+  fine range of the code below holds the target), so the guard need not cover it; a wrong keep is not,
+  and the guard covers the coarse step's own error (+2.3 to +3.4 counts) and one period's jitter.
+- **Coarse guard.** On the stand-in's figures the logic bench still passes with the guard removed (the
+  coarse step reads only 2 to 3 counts long, so a wrong keep costs under 5 counts); the guard stays for the
+  larger errors that the review's first cut measured (C1), and the cal bench sweeps every coarse boundary
+  finely around it.
+
+Runs: the sweep is a scratch cocotb module (572 parts, scales from count(0,0) = 1000 to count(15,127) =
+1050, one seed each, not committed); the logic bench `python3 benches/logic.py --model
+tests/logic/standin_model.py --params FILE` with the stand-in's default parameters written to FILE; yosys
+`read_slang rtl/gt_cal.sv; synth -top gt_cal; check -assert`: 68 flip-flops, all with asynchronous reset,
+no latch, no warning but ABC's note on a combinational network.
