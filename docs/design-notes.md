@@ -498,8 +498,8 @@ the model and its parameter sets.
   The rco synchroniser resets to 1, so an rco that is high when the reset lets go makes no false edge.
 - **The fine MSB decided on the period that holds its step.** With no settling period (SETTLE_BITS = 0)
   a sweep of 572 parts across the whole reach at tt left 2 codes over 5 counts, the worst 8.32 counts at
-  (7, 59), where (7, 54) is 0.84 counts off (the coarse search had dropped bit 3 on the first trial); the logic bench's `fine_msb_c0_f56` and `fine_msb_c1_f54`
-  ended at (0, 59) and (1, 59), 5.56 and 9.22 counts off. Cause: the first period after fine 0 to 64
+  (7, 59), where (7, 54) is 0.84 counts off (the coarse search had dropped bit 3 on the first trial);
+  the logic bench's `fine_msb_c0_f56` and `fine_msb_c1_f54` ended at (0, 59) and (1, 59), 5.56 and 9.22 counts off. Cause: the first period after fine 0 to 64
   reads about 15 counts long (the bias loop's lag, step bench), so a target up to 8 LSB under 64 keeps the
   MSB, and the walk's six steps do not bring it back. Fix: one settling period (SETTLE_BITS = 1): the same
   sweep's worst is 3.48 counts, none over 3.5 but 5 over 3. Two settling periods (bits 6 and 5) gave a worst
