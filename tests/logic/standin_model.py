@@ -17,7 +17,7 @@ import json
 @dataclass
 class Params:
     corner: str = "standin-tt"
-    c_f: float = 1.0978e-12          # timing capacitor, F (f(4, 79) = 31.26 kHz)
+    c_f: float = 1.0978e-12          # timing capacitor, F (f(4, 79) = 31.24 kHz)
     r_fix_ohm: float = 16.24e6       # R at fine 127 (every segment shorted)
     r_u_ohm: float = 34.25e3         # the fine LSB's segment
     n0: float = 11.0                 # base units of the coarse bank
