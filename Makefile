@@ -2,6 +2,7 @@
 #   make demo   the main job: the whole macro at the typical corner (frequency, count error, power)
 #   make test   the tests: unit tests, then `signoff run` on each configuration in signoff/, then the pending list
 #   make layout the drawn cells: each layout/CELL.tcl run in batch Magic writes build/layout/CELL.gds
+#   make flow   the calibration logic through the stock OpenROAD flow (flow/run.sh, the flow bench's script)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -16,7 +17,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all deps demo test unit signoff pending clean layout
+.PHONY: all deps demo test unit signoff pending clean layout flow
 
 all: test
 
@@ -39,6 +40,10 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
+# gt_cal (rtl/gt_cal.sv) on sky130hd, into build/flow/; prints the flow bench's figures
+flow:
+	bash flow/run.sh
 
 # signoff's verdict decides: FAIL or ERROR stops the build, OPEN and PASS go on. The pending list is
 # printed whatever the verdict.
