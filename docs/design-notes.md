@@ -479,3 +479,21 @@ signoff/gt_core.toml` for the cross-pair trials; 2026-12-23.
   no longer lengthens a half period); re-centred to (4,79): 31.260 kHz, 0.34 counts (`signoff sim
   signoff/gartick.toml top --corner tt`).
 
+
+## Calibration logic's flow (gt_cal on sky130hd, flow/run.sh)
+
+Runs of the stock OpenROAD-flow-scripts flow on the gt_cal RTL of the calibration logic, 2026-12-23, on 2
+cores; each a fresh run from synthesis.
+
+- **Pins beside the edge's power strap.** With CORE_UTILIZATION = 40 the core came out 108.6 um wide, and
+  sky130hd's met4 straps (12.77 um + n x 13.57 um from the core's left edge) put one on its right edge. Its
+  met1-to-met4 via stacks stand at every rail, and the met3 pins on that edge met them: four met3 spacing
+  faults (fine[2], fine[6] against VDD) that the detailed router took 27 iterations and 443 s to clear
+  (509 s for the whole flow). Fix: a fixed die and core (flow/config.mk), sized so that the last strap lies
+  7.7 um inside the core.
+- **A met1 short that the router would not leave.** On a 105 um die with no placement padding, one short
+  of the clock's root net against a VSS rail, beside a clkbuf_16's input, stayed through the router's
+  stubborn iterations: 161 s of detailed route (221 s for the flow). Fix: one empty site on each side of
+  every cell in placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and _DETAIL_PLACEMENT = 1); the same netlist
+  then routed clean in 4 iterations (53 s of detailed route), and so did the 110 um die that the
+  configuration keeps (45 s; the whole flow bench 109 s).
