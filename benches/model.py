@@ -17,7 +17,8 @@ temperature and vdd and $SIGNOFF_NETLIST the cells; it works in $SIGNOFF_DIR):
 
 Prints (NAME = number): agree_pct (largest |f_model - f_tran| / f_tran over the three codes, in %),
 units_err_pct (largest |measured / planned - 1| of the coarse bank's base and branch units against the
-plan's 11 and 1, 2, 4, 8, in %), each code's frequencies and difference, every parameter, the model's
+plan's 11 and 1, 2, 4, 8, in %), coarse_step_min_pct (the model's smallest rise of f over a step of the
+coarse code, in %: the plan's code sense, which the calibration's search relies on), each code's frequencies and difference, every parameter, the model's
 figures at the default code (f, jitter, first-period terms of the step bench's steps) and the block runs'
 supporting figures. Writes params.json (the parameter set, with the run's record) into $SIGNOFF_DIR.
 Exits non-zero when a simulation fails or a figure cannot be measured.
@@ -89,6 +90,12 @@ def units_err_pct(p):
     return max(abs(a / b - 1) * 100 for a, b in zip(meas, plan))
 
 
+def coarse_step_min_pct(p):
+    """The model's smallest rise of f over the 15 steps of the coarse code (c to c + 1, at every fine
+    code), in %: negative where f falls (the plan's code sense: f rises with both codes)."""
+    return min(100 * (gm.f_hz(p, c + 1, f) / gm.f_hz(p, c, f) - 1) for c in range(15) for f in range(128))
+
+
 def agreement_pct(f_model, f_tran):
     if len(f_model) != len(f_tran) or not f_tran:
         raise BenchError("the model's and the transistors' frequencies do not pair up")
@@ -104,6 +111,7 @@ def figures(p, fig, f_tran):
     f_mod = [gm.f_hz(p, c, f) for c, f in CHECK_CODES]
     out["agree_pct"] = agreement_pct(f_mod, f_tran)
     out["units_err_pct"] = units_err_pct(p)
+    out["coarse_step_min_pct"] = coarse_step_min_pct(p)
     for (c, f), a, b in zip(CHECK_CODES, f_mod, f_tran):
         out[f"f_{c}_{f}_tran_khz"] = b / 1e3
         out[f"f_{c}_{f}_model_khz"] = a / 1e3

@@ -250,22 +250,7 @@ def dc_run(workdir, vdd):
     return rows, [tuple(ac[str(j)]) for j in range(AC_POINTS)]
 
 
-def dc_figures(rows):
-    """R_eff per fine code, the fine segments, the coarse units, from the dc deck's rows."""
-    out = {"r_eff": {}, "i_r": {}, "v_rtop": {}, "i_chg": {}}
-    for key, (vr, ir, ich, vich, vclk) in rows.items():
-        c, f = (int(x) for x in key.split("_"))
-        if not (vr > 0.2 and ir > 2e-9 and ich > 2e-9):
-            raise BlockError(f"dc at ({c},{f}): the bias is not in its non-zero state or no charge current "
-                             f"(V(rtop) {vr:g} V, I_R {ir:g} A, I_chg {ich:g} A)")
-        out["r_eff"][(c, f)] = vr / ir
-        out["i_r"][(c, f)] = ir
-        out["v_rtop"][(c, f)] = vr
-        out["i_chg"][(c, f)] = ich
-    return out
-
-
-# --- 3. loop ----------------------------------------------------------------------------------------
+# --- 2. loop ----------------------------------------------------------------------------------------
 
 def half_periods(t, clk, vdd, after, before):
     """Times between successive full-swing edges of clk (either direction) in [after, before]."""
@@ -302,7 +287,7 @@ def loop_run(workdir, vdd, t_half_guess):
     return out
 
 
-# --- 2. lag -----------------------------------------------------------------------------------------
+# --- 3. lag -----------------------------------------------------------------------------------------
 
 LAG_STEPS = [("coarse", 30e-6, (0, 0), (8, 0)), ("up", 65e-6, (8, 0), (8, 64)),
              ("carry_dn", 100e-6, (8, 64), (8, 63)), ("carry", 135e-6, (8, 63), (8, 64)),
@@ -328,13 +313,21 @@ def lag_run(workdir, vdd):
     t, (ich,) = m.read_wrdata(os.path.join(workdir, "lag.txt"), ncols=1)
     out = {}
     for name, ts, _, _ in LAG_STEPS:
-        i_before = m.average(t, ich, ts - 2.5e-6, ts - 0.5e-6)
-        i_end = m.average(t, ich, ts + LAG_WINDOW - 2e-6, ts + LAG_WINDOW)
-        q = m.average(t, ich, ts, ts + LAG_WINDOW) * LAG_WINDOW
-        if not (i_before > 2e-9 and i_end > 2e-9):
-            raise BlockError(f"lag: no charge current around the {name} step ({i_before:g}, {i_end:g} A)")
-        out[name] = (i_before, i_end, i_end * LAG_WINDOW - q)
+        try:
+            out[name] = charge_deficit(t, ich, ts, LAG_WINDOW)
+        except (BlockError, m.MeasureError) as exc:
+            raise BlockError(f"lag, {name} step: {exc}") from None
     return out
+
+
+def charge_deficit(t, i, ts, window):
+    """(I before, I_end, E) of a current i(t) stepped at ts: its mean over 2.5 to 0.5 us before the step,
+    its mean over the window's last 2 us, and E = integral of (I_end - i) over [ts, ts + window]."""
+    i_before = m.average(t, i, ts - 2.5e-6, ts - 0.5e-6)
+    i_end = m.average(t, i, ts + window - 2e-6, ts + window)
+    if not (i_before > 2e-9 and i_end > 2e-9):
+        raise BlockError(f"no charge current around the step at {ts * 1e6:.4g} us ({i_before:g}, {i_end:g} A)")
+    return i_before, i_end, (i_end - m.average(t, i, ts, ts + window)) * window
 
 
 # --- 4. noise ---------------------------------------------------------------------------------------
@@ -512,6 +505,16 @@ def solve(a, b):
 def fine_coarse(dc):
     """R_fix and the segments from the fine codes at coarse 0; the base and branch units at fine
     COARSE_AT_FINE. A segment is R_eff(0) - R_eff(2^i); R_fix what is left at fine 127 by that sum."""
+    for key, row in dc.items():
+        if len(row) != 5:
+            raise BlockError(f"dc at {key}: {len(row)} values, expected 5")
+        vr, ir, ich = row[:3]
+        if not (vr > 0.2 and ir > 2e-9 and ich > 2e-9):
+            raise BlockError(f"dc at {key}: the bias is not in its non-zero state or there is no charge "
+                             f"current (V(rtop) {vr:g} V, I_R {ir:g} A, I_chg {ich:g} A)")
+    need = [f"0_{f}" for f in FINE_CODES] + [f"{c}_{COARSE_AT_FINE}" for c in COARSE_CODES]
+    if any(k not in dc for k in need):
+        raise BlockError(f"dc: operating points missing: {[k for k in need if k not in dc]}")
     r = {f: dc[f"0_{f}"][0] / dc[f"0_{f}"][1] for f in FINE_CODES}
     seg = [r[0] - r[1 << i] for i in range(7)]
     r_fix = r[0] - sum(seg)
@@ -542,6 +545,31 @@ def lag_fit(lag, k_lag):
     return {"q_inj_c": q_inj, "tau_up_s": tau_up, "tau_down_s": tau_down, "q_off_c": q_off, "q_on_c": q_on}
 
 
+def fit_c_td(points, r_def):
+    """C and t_d,def from half periods at two codes, [(R_eff, k, half)]:
+    half = R_eff C / k + t_d,def R_eff / r_def. Raises unless both come out positive."""
+    if len(points) != 2:
+        raise BlockError(f"the fit takes two codes, got {len(points)}")
+    c_f, td = solve([[r / k, r / r_def] for r, k, _ in points], [h for _, _, h in points])
+    if not (c_f > 0 and td > 0):
+        raise BlockError(f"loop: the fit gives C = {c_f:g} F, t_d = {td:g} s; half periods "
+                         + ", ".join(f"{h * 1e6:.5g} us" for _, _, h in points))
+    return c_f, td
+
+
+def simpson_mean(points):
+    """The mean of y over [x_0, x_n] by Simpson's rule, points [(x, y)] equally spaced, n even."""
+    n = len(points) - 1
+    if n < 2 or n % 2:
+        raise BlockError(f"Simpson's rule needs an odd number of points, at least 3, got {n + 1}")
+    x0, xn = points[0][0], points[-1][0]
+    h = (xn - x0) / n
+    if not h > 0 or any(abs(points[j][0] - (x0 + j * h)) > 1e-9 * abs(h) * n for j in range(n + 1)):
+        raise BlockError("Simpson's rule needs equally spaced, rising points")
+    w = [1] + [4 if j % 2 else 2 for j in range(1, n)] + [1]
+    return sum(wj * y for wj, (_, y) in zip(w, points)) * h / 3 / (xn - x0)
+
+
 CAP_FACTOR = {"high": 1.11, "low": 0.89}
 
 
@@ -558,17 +586,13 @@ def measure_all(workdir):
     (ca, fa), (cb, fb) = LOOP_FIT
     ra = r[0] - sum(s for i, s in enumerate(seg) if (fa >> i) & 1)
     rb = r[0] - sum(s for i, s in enumerate(seg) if (fb >> i) & 1)
-    # the node's capacitance over the ramp (Simpson over the .ac points, 0 to V(rtop))
-    hv = ac[-1][0] / (AC_POINTS - 1)
-    wts = [1] + [4 if j % 2 else 2 for j in range(1, AC_POINTS - 1)] + [1]
-    c_node = sum(w * cj for w, (_, cj) in zip(wts, ac)) * hv / 3 / ac[-1][0]
+    c_node = simpson_mean(ac)
     # segment lengths from a long estimate of the half periods: C high, a generous delay
     c_guess = 1.12e-12 * CAP_FACTOR.get(os.environ.get("SIGNOFF_CAP", ""), 1.0)
     guess = [ra * c_guess / k[ca] + 1.5e-6, rb * c_guess / k[cb] + 1.5e-6]
     ha, hb = loop_run(workdir, vdd, guess)
-    # half = R_eff C / k + t_d,def R_eff / R_eff(default fine): two codes, C and t_d,def
     rdef = r[0] - sum(s for i, s in enumerate(seg) if (gm.DEFAULT_CODE[1] >> i) & 1)
-    c_f, td = solve([[ra / k[ca], ra / rdef], [rb / k[cb], rb / rdef]], [ha, hb])
+    c_f, td = fit_c_td([(ra, k[ca], ha), (rb, k[cb], hb)], rdef)
     lag = lag_run(workdir, vdd)
     lagp = lag_fit(lag, k[LAG_STEPS[0][3][0]])
     v_rtop = ac[-1][0]
