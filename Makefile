@@ -58,7 +58,7 @@ clean:
 #   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges
 #   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
 #                   at the slow corner, on a seed other than CI's
-.PHONY: crossings mc-long
+.PHONY: crossings mc-long model-params
 crossings: layout
 	-$(SIGNOFF) run crossings/gartick.crossings.toml
 	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
@@ -66,3 +66,11 @@ crossings: layout
 mc-long: layout
 	-$(SIGNOFF) run crossings/mc-long.toml --seed 7
 	@echo "table: build/signoff/mc-long/spec/table.md, every sample's figures: spec/values.csv"
+
+# The model's committed parameter sets (model/params/CORNER.json, generated): the model bench at each corner,
+# then each run's parameter set with its record copied by model/write_params.py. MODEL_CONFIG: the
+# configuration that holds the model bench.
+MODEL_CONFIG ?= signoff/gartick.toml
+model-params: layout
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt,slow,fast --out build/model-params
+	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"

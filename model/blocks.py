@@ -558,13 +558,14 @@ def fit_c_td(points, r_def):
 
 
 def simpson_mean(points):
-    """The mean of y over [x_0, x_n] by Simpson's rule, points [(x, y)] equally spaced, n even."""
+    """The mean of y over [x_0, x_n] by Simpson's rule, points [(x, y)] equally spaced (within 0.1 % of the
+    spacing: the deck echoes them to six digits), n even."""
     n = len(points) - 1
     if n < 2 or n % 2:
         raise BlockError(f"Simpson's rule needs an odd number of points, at least 3, got {n + 1}")
     x0, xn = points[0][0], points[-1][0]
     h = (xn - x0) / n
-    if not h > 0 or any(abs(points[j][0] - (x0 + j * h)) > 1e-9 * abs(h) * n for j in range(n + 1)):
+    if not h > 0 or any(abs(points[j][0] - (x0 + j * h)) > 1e-3 * h for j in range(n + 1)):
         raise BlockError("Simpson's rule needs equally spaced, rising points")
     w = [1] + [4 if j % 2 else 2 for j in range(1, n)] + [1]
     return sum(wj * y for wj, (_, y) in zip(w, points)) * h / 3 / (xn - x0)
