@@ -72,5 +72,5 @@ mc-long: layout
 # configuration that holds the model bench.
 MODEL_CONFIG ?= signoff/gartick.toml
 model-params: layout
-	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt,slow,fast --out build/model-params
+	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner tt,slow,fast --out build/model-params
 	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"
