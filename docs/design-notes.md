@@ -479,3 +479,51 @@ signoff/gt_core.toml` for the cross-pair trials; 2026-12-23.
   no longer lengthens a half period); re-centred to (4,79): 31.260 kHz, 0.34 counts (`signoff sim
   signoff/gartick.toml top --corner tt`).
 
+
+## The model (model/gartick_model.py, model/blocks.py, benches/model.py)
+
+Figures of this section: the model bench at tt, slow and fast (`make model-params MODEL_CONFIG=C JOBS=2`,
+C a configuration that includes `signoff/gartick.toml` and adds the model bench, extracted gt_core and
+gt_tcap, the rest schematic, 2026-12-23), and the step bench at tt (`signoff sim signoff/gartick.toml step
+--corner tt`, same day, same netlist), unless a line says otherwise.
+
+- **A delay fixed over the fine codes missed the transistors by up to 0.95 %.** With f = k / (2 R_eff C +
+  2 k t_d), C and t_d fitted at coarse 15 and 0 (fine 64), the model at tt was 0.69 % fast at (2,0) and
+  0.95 % slow at (8,127) (agree_pct 0.95, within 1.5 but the error followed the fine code). Cause: t_d is
+  charge moved by currents mirrored from I_R (the comparator's references, the restorer's tails), so it
+  scales with 1 / I_R, and I_R moves by 27 % over the fine range. A least-squares fit of t_0 + R_eff c_d
+  to the five transistor periods of that run left t_0 = 48 ns of a 1.12 us delay. Fix: t_d(f) = t_d,def
+  R_eff(f) / R_eff(f_def) in the model; agree_pct 0.225 / 0.188 / 0.271 % at tt / slow / fast.
+- **The model's C is below the timing node's.** C from the loop run is 1.044 / 1.171 / 0.921 pF at tt /
+  slow / fast, the node's capacitance over the ramp (.ac at five hold voltages) 1.076 / 1.201 / 0.959 pF:
+  the ramp reaches the trip about 3 % before V(rtop) at every slope. The noise run's static trip (the
+  latch's held side letting go) lies 34.4 / 33.9 / 36.0 mV below V(rtop); what the latch needs after it is
+  in t_d (1.09 / 1.15 / 1.04 us at the default code, 7 % of a half period at tt, above the plan's 5 %).
+- **The first period after a step, model against transistors (tt, counts, 0.1 us / 0.3 us after the
+  edge).** Coarse (0,0) to (8,0): model 2.90 / 5.60, step bench 2.97 / 5.66. Fine MSB up (4,0) to (4,64):
+  13.38 / 14.06 against 14.62 / 15.36. Fine MSB down (4,64) to (4,32): -7.13 / -7.52 against -7.80 / -8.22.
+  Carry (4,63) to (4,64): -2.69 / -2.68 against -2.68 / -2.67. The model is within 1.3 counts, short at the
+  fine MSB: its lag comes from the held loop (c1 held at 0.2 V), where the macro's latch kicks vbp every
+  half period; not traced further. The carry's -2.7 counts is not the lag (one LSB of lag is +0.2): the
+  lag run shows a charge of -0.33 fC per fine switch turned off (k = 1) and -0.06 fC per switch turned on,
+  so a carry that turns six switches off gives the ramp about 3 fC more; the model carries it as its own
+  term.
+- **Jitter estimate of the model's block run, and the noise bench.** 68.2 / 85.0 / 62.2 ns rms at tt /
+  slow / fast (comparator 66.4 / 83.4 / 60.0, charge current 15.1 / 15.8 / 15.9, reset 3.3 / 3.3 / 3.7 ns),
+  against the noise bench's 72.5 and 65.4 ns at tt and fast (CI run of a clean clone, Results of the
+  README), which finds no -3 dB point at slow. The block run finds one at slow (3.76 MHz): it holds c1
+  and vclkb through 1 kOhm, the bench directly; why that moves the .ac's -3 dB point was not traced. The
+  block run falls back to a single-pole estimate from the gain's 0.9 point where the gain turns back up
+  before 3 dB (fc_method 2); no corner needed it here.
+- **Cost.** CPU seconds per corner (block runs + check run), two runs side by side: tt 35.2 + 37.0, slow
+  40.2 + 40.3, fast 27.5 + 28.4; 209 s for the three corners.
+- **Planted fault coarse_branch_half (tests/faults/coarse_branch_half.patch, coarse3 with 4 of its 8
+  units).** At tt: the transistors move ((8,127) from 42.81 to 34.41 kHz) and the block runs measure the
+  short branch (units3 4.015), so the model still agrees (agree_pct 0.218 %, met); the bench's figures of
+  the coarse bank against the plan catch it: units_err_pct 49.8 % (0.45 % without the fault) and
+  coarse_step_min_pct -15.5 % (f falls from code 7 to 8; 3.55 % without it). At slow / fast (same copy,
+  `signoff sim ... model -j 2 --corner slow,fast`): agree_pct 0.185 / 0.250 %, units_err_pct 50.2 / 49.4 %,
+  coarse_step_min_pct -15.7 / -15.3 % (without it 0.48 / 1.24 % and 3.61 / 3.47 %). The model agreement row
+  cannot catch a fault inside a block, since the model is measured from the blocks. By construction (the
+  block runs wire the blocks themselves, the check run takes the top) it sees the top's wiring and what
+  the model's form leaves out; no such fault was run.
