@@ -16,11 +16,13 @@ from 0 to 8, R3 in ``docs/review.md``). A coarse trial near a boundary can there
 dropped on that reading; once a coarse bit is kept wrongly, the fine bits and the five LSB steps cannot
 reach below fine 0, and the search ends more than 5 counts fast.
 
-*Rule for gt_cal (not built yet):* keep a coarse bit only when its count exceeds 1024 by a guard that the
+*Rule for gt_cal:* keep a coarse bit only when its count exceeds 1024 by a guard that the
 fine range's overlap covers (about 20 counts); the cal bench sweeps the part's frequency finely across
 each coarse boundary, not only one default code per corner.
 
-*Status:* not built yet; the rule stands in the pending list under ``gt_cal``.
+*Status:* built: ``rtl/gt_cal.sv`` keeps a coarse bit only above 1024 plus a guard of 20 counts; the cal
+bench sweeps each coarse boundary and the logic bench puts parts on each side of each guard. Figures and
+the calibration error's miss at the fine end of the search: ``docs/review.md`` (C1).
 
 C2. A supply loss with pd low leaves the start-up kick spent
 -------------------------------------------------------------
@@ -46,8 +48,10 @@ C3. An aborted search leaves a trial code in force and reports nothing
 during it) keeps "the last code that gave a valid count", which may be a trial code such as (8, 0), about
 19% fast; gt_cal's only status outputs are busy and done, so the chip cannot tell.
 
-*Rule for gt_cal (not built yet):* an ``err`` output, set by any aborted search; on abort the code
+*Rule for gt_cal:* an ``err`` output, set by any aborted search; on abort the code
 register returns to the code it held before the search started. The logic bench checks both (pd during a
 search, rco stuck low and stuck high).
 
-*Status:* not built yet; the rule stands in the pending list under ``gt_cal``.
+*Status:* built: ``rtl/gt_cal.sv`` sets err and restores the code held before the search on any abort;
+the logic bench's cases with pd during each phase of the search and rco stuck pass (``docs/review.md``,
+C3).
