@@ -592,3 +592,20 @@ gt_tcap, the rest schematic, 2026-12-23), and the step bench at tt (`signoff sim
   cannot catch a fault inside a block, since the model is measured from the blocks. By construction (the
   block runs wire the blocks themselves, the check run takes the top) it sees the top's wiring and what
   the model's form leaves out; no such fault was run.
+
+## Calibration error against the model from block runs (cal bench, first results)
+
+Runs: `python3 benches/cal.py --params model/params/C.json` (C = tt, slow, fast; the committed parameter
+sets of the model bench's block runs) and `signoff sim signoff/gartick.toml cal --corner tt` (its own block
+runs), 2026-12-23.
+
+- **Attempt 1 (the search as built): 5.32 / 5.91 / 5.08 counts at tt / slow / fast against 5.** 1 / 5 / 1
+  of 286 searches a corner over 5 counts; iterations 16 at every corner. 5 of the 7 misses end at fine code
+  32 of a coarse code with the target 3 to 4 LSB higher: the walk met a crossing at its first or second
+  period that one period's jitter made (the model's jitter is 62 to 85 ns rms, 2 to 2.7 counts of one
+  period, against the 40 ns of the stand-in the search was tuned on) and kept the nearer of two codes that
+  both lay below the target. The coarse guard held in every case (no miss at a wrongly kept coarse bit).
+- **Attempt 2, not kept: the walk runs all its periods and decides at the last crossing.** Same runs with
+  the walk going on after a crossing: 5.50 / 6.71 / 5.52 counts, 1 / 5 / 2 misses, and the logic bench
+  failed one case (fine_msb_c1_f53, +5.59 counts): stepping on after a crossing lets a late noisy period
+  move the code away again. RTL left as in attempt 1; calibration_error stays in `signoff/pending`.
