@@ -609,3 +609,11 @@ runs), 2026-12-23.
   the walk going on after a crossing: 5.50 / 6.71 / 5.52 counts, 1 / 5 / 2 misses, and the logic bench
   failed one case (fine_msb_c1_f53, +5.59 counts): stepping on after a crossing lets a late noisy period
   move the code away again. RTL left as in attempt 1; calibration_error stays in `signoff/pending`.
+- **Attempt 3, not kept: a crossing counts only when the count lies more than 2 counts beyond TARGET.**
+  Same runs: 5.50 / 6.71 / 5.52 counts, 2 / 7 / 3 misses, and the same logic bench case failed. Both
+  changes of the walk do worse than the walk as built. **Cause, by analysis:** one period's count carries
+  2 to 2.7 counts rms of jitter (the model's estimate by the noise bench's method, 62 to 85 ns; its
+  comparator term dominates: 71 of 72 ns at tt, noise bench), so a decision between two codes one LSB
+  (1.7 counts) apart on one period each is wrong about one time in four near the target, and the walk has
+  five periods. The row needs the period jitter brought towards the plan's 40 ns (the comparator's noise
+  at its trip point: pending jitter_stretch), or decisions on more than one period within the 16.
