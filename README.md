@@ -52,68 +52,81 @@ loads.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit a51a65d, 2026-12-23 (26 min 30 s on 8 cores, 6,257 CPU seconds). It is
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit 311f10f, 2026-12-23 (19 min 16 s on 8 cores, 3,979 CPU seconds). It is
 that run's `signoff run` of each configuration, tabled from its `spec/values.csv` by
 `tools/results_table.py` (this table is generated). gt_core and gt_tcap are their extracted layouts in
 every bench (DRC clean, LVS matched); gt_bias, gt_fine, gt_coarse and gt_restore are schematics with
-estimated wire loads, and `gartick_wires` holds the routes between the blocks. Corners of the locked table:
+estimated wire loads, and `gartick_wires` holds the routes between the blocks. The model, calibration and
+logic rows judge the Python model (its parameters from block runs on those netlists) with gt_cal in
+Icarus; the flow rows judge gt_cal through the stock OpenROAD flow. Corners of the locked table:
 tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast (ff, 2.0 V, 70 C, R and C low). Where a corner
 has several values (the trim rows at 0 and 70 C, the 20 mismatch samples at 1.6 V, 70 C) the column gives
 the least and the greatest and their count.
 
-Verdicts of that run: `gartick.toml` SIGNOFF OPEN (23 of 33 items passed; every row that failed is on
-the pending list: the model, calibration, logic and flow rows not built yet, and the restorer's
-short-circuit charge at two crossings); `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` SIGNOFF
-PASS; both planted faults caught (the start-up kick not re-armed fails bias_startup; gt_tcap's plates
-swapped fail LVS). Every locked transistor row is met on the extracted core at tt, slow and fast.
+Verdicts of that run: `gartick.toml` SIGNOFF OPEN (34 of 35 spec items passed; the one that failed,
+calibration_error, is on the pending list); `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` SIGNOFF
+PASS; all four planted faults caught (the start-up kick not re-armed fails bias_startup; gt_tcap's plates
+swapped fail LVS; one coarse branch at half its units fails model_code_sense; the calibration walk's step
+turned round fails logic_bench). Every locked transistor row is met on the extracted core at tt, slow and
+fast.
 
 | configuration | row | unit | tt | slow | fast | other |
 |---|---|---|---|---|---|---|
-| gartick | function_tt | counts | 0.7561 | - | - | - |
-| gartick | function | counts | 0.06932 to 0.654 (2) | 0.5597 to 0.8591 (2) | 0.599 to 0.6577 (2) | - |
-| gartick | fine_step | % | 0.1692 to 0.1754 (2) | 0.1305 to 0.2372 (2) | 0.1986 to 0.2092 (2) | - |
-| gartick | nearest_code | % | 0.00677 to 0.06383 (2) | 0.05468 to 0.08396 (2) | 0.05846 to 0.06427 (2) | - |
+| gartick | function_tt | counts | 0.3367 | - | - | - |
+| gartick | function | counts | 0.4588 to 0.6871 (2) | 0.04338 to 0.6743 (2) | 0.4194 to 0.7995 (2) | - |
+| gartick | fine_step | % | 0.1798 to 0.1905 (2) | 0.2058 to 0.2436 (2) | 0.1769 to 0.2213 (2) | - |
+| gartick | nearest_code | % | 0.04478 to 0.06706 (2) | 0.004236 to 0.0659 (2) | 0.04094 to 0.07802 (2) | - |
 | gartick | mc_start | 1 = starts | 1 to 1 (20) | 1 to 1 (20) | - | - |
-| gartick | mc_reach_low | kHz | 18.85 to 21.38 (20) | 15.36 to 17.37 (20) | - | - |
-| gartick | mc_reach_high | kHz | 53.59 to 58.41 (20) | 43.88 to 47.74 (20) | - | - |
-| gartick | startup_pd | us | 36.39 | 63.92 | 27.42 | - |
-| gartick | startup_ramp | us | 45.61 | 64.08 | 33.33 | - |
+| gartick | mc_reach_low | kHz | 18.77 to 21.27 (20) | 15.3 to 17.29 (20) | - | - |
+| gartick | mc_reach_high | kHz | 53.22 to 57.97 (20) | 43.56 to 47.41 (20) | - | - |
+| gartick | startup_pd | us | 36.47 | 63.92 | 27.5 | - |
+| gartick | startup_ramp | us | 45.63 | 64.14 | 33.42 | - |
 | gartick | bias_startup | us | 12.79 | 14 | 10.16 | - |
 | gartick | bias_stability | degrees | 111.8 | 113.8 | 110.8 | - |
-| gartick | power | nW | 274.4 | - | - | - |
-| gartick | supply | %/V | 1.74 | 2.157 | 1.287 | - |
-| gartick | drift | % | 1.939 | 1.858 | 1.964 | - |
-| gartick | drift_stretch | % | 1.939 | 1.858 | 1.964 | - |
-| gartick | restart_after_supply_loss | us | 40.1 | 55.78 | 30.72 | - |
+| gartick | power | nW | 267.4 | - | - | - |
+| gartick | supply | %/V | 1.75 | 2.191 | 1.224 | - |
+| gartick | drift | % | 1.946 | 1.901 | 2.062 | - |
+| gartick | drift_stretch | % | 1.946 | 1.901 | 2.062 | - |
+| gartick | model_agreement | % | 0.2253 | 0.1875 | 0.2708 | - |
+| gartick | calibration_error | counts | 5.32 | 5.914 | 5.077 | - |
+| gartick | calibration_iterations | periods | 16 | 16 | 16 | - |
+| gartick | logic_bench | cases | 0 | - | - | - |
+| gartick | logic_reset | outputs | 0 | - | - | - |
+| gartick | flow_routed | violations | 0 | - | - | - |
+| gartick | flow_setup | ns | 2.367 | - | - | - |
+| gartick | flow_hold | ns | 0.156 | - | - | - |
+| gartick | restart_after_supply_loss | us | 40.19 | 55.82 | 30.8 | - |
 | gartick | bias_restart_after_supply_loss | us | 10.54 | 12.77 | 8.816 | - |
 | gartick | startup_clean | periods | 0 | 0 | 0 | - |
-| gartick | step_first_period | counts | 15.61 | 16.62 | 15.46 | - |
-| gartick | step_second_period | counts | 0.2396 | 0.003217 | 0.4387 | - |
+| gartick | step_first_period | counts | 15.36 | 16.61 | 15.44 | - |
+| gartick | step_second_period | counts | 0.002287 | 0.004171 | 0.004317 | - |
 | gartick | fine_step_rises | % | 0.1652 to 0.1666 (2) | 0.1366 to 0.1666 (2) | 0.1635 to 0.1653 (2) | - |
 | gartick | mc_glitches | runts and glitch periods | 0 to 0 (20) | 0 to 0 (20) | - | - |
-| gartick | restore_edges | ns | 3.577 | 5.066 | 2.71 | - |
-| gartick | restore_short_circuit | pC | 0.1244 | 0.0996 | 0.1651 | - |
+| gartick | model_code_sense | % | 3.55 | 3.607 | 3.468 | - |
+| gartick | model_coarse_units | % | 0.4465 | 0.4771 | 1.236 | - |
+| gartick | restore_edges | ns | 3.405 | 5.266 | 2.577 | - |
+| gartick | restore_short_circuit | pC | 0.0753 | 0.06284 | 0.08291 | - |
 | gartick | restore_clean | 1 = clean | 1 | 1 | 1 | - |
 | gartick | restore_clean_mc | 1 = clean | - | 1 to 1 (20) | - | - |
-| gartick | restore_short_circuit_cold_2v0 | pC | - | - | 0.4583 | - |
-| gartick | restore_short_circuit_hot_2v0 | pC | - | 0.2263 | - | - |
+| gartick | restore_short_circuit_cold_2v0 | pC | - | - | 0.08473 | - |
+| gartick | restore_short_circuit_hot_2v0 | pC | - | 0.08975 | - | - |
 | gt_core | core_delay | us | 0.2193 | 0.2476 | 0.1474 | - |
 | gt_tcap | tcap_charge | % | 1.093 | 0.9166 | 1.267 | - |
-| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.62 to 30.94 (2) |
+| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.54 to 30.83 (2) |
 | crossing_reach | crossing_start | 1 = starts | - | - | - | ss_rclow_cold: 1 to 1 (10) |
 | crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
 
 crossing_reach_low gives the mean less and plus three sigma of its 10 samples (the limit holds the
-latter). The jitter estimate (jitter_stretch, a stretch row) has no line: its bench measured 72.5 ns at tt
-and 65.4 ns at fast and found no figure at slow (pending). The long mismatch run on another seed found a
-double decision on clk in 1 of its 100 samples (docs/crossings.md; pending glitch_mc_long).
+latter). The jitter estimate (jitter_stretch, a stretch row) has no line: its bench measured 72.4 ns at tt
+and 63.9 ns at fast and found no figure at slow (pending).
 
 Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
 `signoff/gartick.toml` and `signoff/gt_*.toml`; stretch rows (drift_stretch, jitter_stretch,
 step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
-figures: the restorer's short-circuit charge at two crossings of 2.0 V with the temperature's ends, and the
-stretch rows step_first_period and jitter_stretch; not built yet: the model, the calibration logic and its
-flow (the next stage). The crossings of the ranges and the long mismatch runs are in `docs/crossings.md`.
+figures: calibration_error (5.32 / 5.91 / 5.08 counts against 5, after three recorded attempts), and the
+stretch rows step_first_period, drift_stretch (at fast) and jitter_stretch; not built yet: the datasheet
+and the long runs of linearity and of a calibration on transistors. The crossings of the ranges and the
+long mismatch runs are in `docs/crossings.md`.
 
 ## Use
 
@@ -164,7 +177,7 @@ prints: the rows not met yet, with their best figures, and the parts not built y
   `make mc-long`, which CI does not run.
 - `gartick/measure.py`: clock measurements; `tools/`: the generators of the README's results table and of
   the CI time table; `tests/`: their tests, the trim search's arithmetic, the power bench's wiring, and the
-  planted faults in `tests/faults/` (a start-up kick not re-armed; gt_tcap's MIM plates swapped).
+  planted faults in `tests/faults/` (a start-up kick not re-armed; gt_tcap's MIM plates swapped; a coarse branch at half its units; the calibration walk's step turned round).
 - `docs/design-notes.md`: every design failure met, its cause and fix; `docs/review.md`: the design
   reviews' findings and what shows each handled; `docs/crossings.md`: the crossings and the long
   mismatch runs; `docs/ci-time.md`: the CI time budget; `doc/design_review.rst`: later review cases.
