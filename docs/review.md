@@ -25,6 +25,10 @@ of a clean clone, 2026-12-23; tt / slow / fast): bias start_us 12.8 / 14.0 / 10.
 the first cut, the coarse bank's dumped current, about 20 nA at the default code, being most of the rise); supply 1.74 / 2.16 / 1.29 %/V; drift 1.94 / 1.86 / 1.96 %;
 restorer edges 3.6 / 5.1 / 2.7 ns, short-circuit 0.12 / 0.10 / 0.17 pC; the jitter estimate 72.5 ns at tt
 and 65.4 at fast, not measured at slow (pending jitter_stretch).
+After the restorer's mend (the completion of the latch's decision and the cut-off of its set/reset latch;
+CI run of a clean clone of 311f10f, 2026-12-23): restorer edges 3.41 / 5.27 / 2.58 ns, short-circuit charge
+0.075 / 0.063 / 0.083 pC (0.085 and 0.090 at the 2.0 V crossings' rows), power 267.4 nW at tt; supply 1.75 /
+2.19 / 1.22 %/V, drift 1.95 / 1.90 / 2.06 %; the jitter estimate 72.4 ns at tt and 63.9 at fast.
 
 R5 (the logic hangs on a stopped oscillator, reset needs the reference) and the cases C1 and C3 of
 `doc/design_review.rst`, against the calibration logic gt_cal (`rtl/gt_cal.sv`); the logic bench's cases
