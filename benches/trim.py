@@ -45,6 +45,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from gartick import measure as m  # noqa: E402
+from gartick import decks  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 31.25e3
@@ -65,34 +66,15 @@ class TrimError(Exception):
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise TrimError(f"{name} is not set: run this through signoff")
-    return v
+    return decks.env(name, TrimError)
 
 
-def bits(code, n):
-    return [(code >> i) & 1 for i in range(n)]
+bits = decks.bits
 
 
 def pin_driver(pin, points, vdd):
-    """A code or pd pin from the always-on logic: a kit CMOS gate on the macro's supply whose input is a
-    PWL through 1 kOhm with 10 ns edges. points: [(time, logic value)], the first at t = 0."""
-    pwl = []
-    for k, (t, val) in enumerate(points):
-        level = (1 - val) * vdd
-        if k == 0:
-            pwl.append(f"0 {level}")
-        else:
-            prev = (1 - points[k - 1][1]) * vdd
-            pwl.append(f"{t:.9g} {prev} {t + 10e-9:.9g} {level}")
-    return "\n".join([
-        f"Vin_{pin} in_{pin} 0 PWL({' '.join(pwl)})",
-        f"Rin_{pin} in_{pin} g_{pin} 1k",
-        f"XP_{pin} {pin} g_{pin} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"XN_{pin} {pin} g_{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"Cw_{pin} {pin} 0 5f",
-    ])
+    """A code or pd pin from the always-on logic (gartick.decks.pin_pwl, every point a step)."""
+    return decks.pin_pwl(pin, points, vdd, flat_steps=True)
 
 
 def code_pins(schedule, vdd):

@@ -53,6 +53,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 
 from gartick import measure as m  # noqa: E402
+from gartick import decks  # noqa: E402
 import gartick_model as gm  # noqa: E402
 
 HOLD_V = 0.2             # V(c1) of the dc and lag decks: the middle of the ramp (0 to about 0.41 V)
@@ -76,14 +77,10 @@ class BlockError(Exception):
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BlockError(f"{name} is not set: run this through signoff")
-    return v
+    return decks.env(name, BlockError)
 
 
-def bits(code, n):
-    return [(code >> i) & 1 for i in range(n)]
+bits = decks.bits
 
 
 # --- decks ------------------------------------------------------------------------------------------
@@ -101,24 +98,8 @@ def pin_dc(pin, value, vdd):
 
 
 def pin_pwl(pin, points, vdd, edge=10e-9):
-    """A pin from the always-on logic: a kit CMOS gate on the macro's supply whose input is a PWL through
-    1 kOhm with 10 ns edges. points: [(time, logic value)], the first at t = 0."""
-    pwl = []
-    for k, (t, val) in enumerate(points):
-        level = (1 - val) * vdd
-        if k == 0:
-            pwl.append(f"0 {level}")
-        else:
-            prev = (1 - points[k - 1][1]) * vdd
-            if prev != level:
-                pwl.append(f"{t:.9g} {prev} {t + edge:.9g} {level}")
-    return "\n".join([
-        f"Vin_{pin} in_{pin} 0 PWL({' '.join(pwl)})",
-        f"Rin_{pin} in_{pin} g_{pin} 1k",
-        f"XP_{pin} {pin} g_{pin} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"XN_{pin} {pin} g_{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"Cw_{pin} {pin} 0 5f",
-    ])
+    """A pin from the always-on logic through a PWL (gartick.decks.pin_pwl)."""
+    return decks.pin_pwl(pin, points, vdd, edge)
 
 
 def code_pwl(schedule, vdd, skew=0.0, coarse="k"):
