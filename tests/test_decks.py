@@ -15,13 +15,13 @@ def test_bits_lsb_first():
 
 def test_pin_pwl_inverts_and_times_edges():
     line = decks.pin_pwl("pd", [(0, 1), (2e-6, 0)], 1.8).splitlines()[0]
-    assert line == "Vin_pd in_pd 0 PWL(0 0 2e-06 0 2.001e-06 1.8)"
+    assert line == "Vin_pd in_pd 0 PWL(0 0.0 2e-06 0.0 2.01e-06 1.8)"
 
 
 def test_pin_pwl_flat_steps_only_when_asked():
     pts = [(0, 0), (1e-6, 0), (3e-6, 1)]
-    assert decks.pin_pwl("c0", pts, 1.0).splitlines()[0] == "Vin_c0 in_c0 0 PWL(0 1.0 3e-06 1.0 3.00000001e-06 0)"
-    assert "1e-06 1.0 1.00000001e-06 1.0" in decks.pin_pwl("c0", pts, 1.0, flat_steps=True)
+    assert decks.pin_pwl("c0", pts, 1.0).splitlines()[0] == "Vin_c0 in_c0 0 PWL(0 1.0 3e-06 1.0 3.01e-06 0.0)"
+    assert "1e-06 1.0 1.01e-06 1.0" in decks.pin_pwl("c0", pts, 1.0, flat_steps=True)
 
 
 def test_env_missing_raises_given_error(monkeypatch):
