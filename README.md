@@ -52,7 +52,7 @@ loads.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit 311f10f, 2026-12-23 (19 min 16 s on 8 cores, 3,979 CPU seconds). It is
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit 311f10f, 2026-12-23 (19 min 16 s on 8 cores, 3,979 CPU seconds); the same run on the final commit cdcc07e (the trim search and the model's block runs sharing their deck helpers, their decks unchanged) gave every figure equal and 4,069 CPU seconds. It is
 that run's `signoff run` of each configuration, tabled from its `spec/values.csv` by
 `tools/results_table.py` (this table is generated). gt_core and gt_tcap are their extracted layouts in
 every bench (DRC clean, LVS matched); gt_bias, gt_fine, gt_coarse and gt_restore are schematics with

@@ -10,7 +10,7 @@ next stage; each ngspice run on one thread; the time step at 20 ns or less.
 with nothing else running beside it: exit 0, 19 min 16 s wall, 65 min 22 s user and 57 s system CPU:
 **3,979 CPU seconds**, within the plan of 7,200 with the model, calibration, logic and flow benches in.
 `make signoff` runs signoff with half the cores (`-j 4` here; see the Makefile). The commits after
-311f10f change docs and the wording of `signoff/pending` only. The previous measure (commit a51a65d,
+311f10f change docs, the wording of `signoff/pending`, and (cdcc07e) the deck helpers that the trim search and the model's block runs share; `bash .ci/run` in a clean clone of cdcc07e, 2026-12-23: exit 0, 19 min 39 s wall, 4,069 CPU s (66 min 53 s user, 56 s system), every figure in spec/values.csv equal to the run of 311f10f. The previous measure (commit a51a65d,
 before these benches) was 6,257 CPU s; the first cut's 19,860.
 
 CPU seconds of each bench, summed over its runs, from that run's folders by `tools/ci_time.py` (each
