@@ -61,9 +61,10 @@ clean:
 
 # Outside CI, recorded in docs/crossings.md with the command and date (failures too):
 #   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges
+#   make linearity  the model at all 2,048 codes of each committed parameter set: docs/linearity.md
 #   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
 #                   at the slow corner, on a seed other than CI's
-.PHONY: crossings mc-long model-params
+.PHONY: crossings mc-long model-params linearity
 crossings: layout
 	-$(SIGNOFF) run crossings/gartick.crossings.toml
 	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
@@ -79,3 +80,9 @@ MODEL_CONFIG ?= signoff/gartick.toml
 model-params: layout
 	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner tt,slow,fast --out build/model-params
 	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"
+
+# Full linearity over all 2,048 codes, from the model at each corner's committed parameter set (generated)
+linearity:
+	$(PYTHON) model/linearity.py model/params/tt.json model/params/slow.json model/params/fast.json >build/linearity.md
+	mv build/linearity.md docs/linearity.md
+	@cat docs/linearity.md
