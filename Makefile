@@ -64,7 +64,7 @@ clean:
 #   make linearity  the model at all 2,048 codes of each committed parameter set: docs/linearity.md
 #   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
 #                   at the slow corner, on a seed other than CI's
-.PHONY: crossings mc-long model-params linearity
+.PHONY: crossings mc-long model-params linearity datasheet
 crossings: layout
 	-$(SIGNOFF) run crossings/gartick.crossings.toml
 	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
@@ -86,3 +86,11 @@ linearity:
 	$(PYTHON) model/linearity.py model/params/tt.json model/params/slow.json model/params/fast.json >build/linearity.md
 	mv build/linearity.md docs/linearity.md
 	@cat docs/linearity.md
+
+# The datasheet's table of rows and its copy of the pending list (docs/datasheet.md, between its marks),
+# from the run folders of `signoff run` (RUNS: folder of each configuration; RUN_LABEL names the run)
+RUN_LABEL ?= the run folders in build/signoff of `make signoff`
+DS_RUNS ?= signoff/gartick.toml:build/signoff/gartick signoff/gt_core.toml:build/signoff/gt_core \
+           signoff/gt_tcap.toml:build/signoff/gt_tcap signoff/crossing_reach.toml:build/signoff/crossing_reach
+datasheet:
+	$(PYTHON) tools/datasheet_table.py --into docs/datasheet.md "$(RUN_LABEL)" $(DS_RUNS)
