@@ -68,18 +68,22 @@
 //         wrong decision leaves the search at the boundary of that bit, at most that many LSB from the
 //         target, which the closing steps walk back.
 //   12-16 the walk: period 12 times the trial of fine bit 0 (P + 1). At the end of each of these
-//         periods the code takes one LSB step towards TARGET (down when the count is under TARGET, up
-//         when it is TARGET or over): the first step is bit 0's decision, and up to four more one-LSB
-//         steps follow, each costing a period. When a count falls on the other side of TARGET from the
-//         one before, the code has crossed the target: of the last two codes the one whose count is
-//         nearer TARGET is kept, and the search ends. A count of exactly TARGET does not end the walk (a
-//         single period is uncertain by a count or two: a stop there left a code 4.0 counts off in a sweep
-//         of 572 parts, design notes); a step that would leave the fine range does (beyond the reach).
-//         After period 16 the last step is taken without a period to check it: the walk had moved one way
-//         all along. The walk undoes a decision taken on an unsettled or noisy period of up to five LSB.
-//   So a search takes 13 periods when every decision was right (12 when bit 0's trial already asks for a
-//   step out of the fine range), and 16 at most. The code after the last decision is in force from the
-//   same clock edge; done rises on it.
+//         periods but the last the code takes one LSB step towards TARGET (down when the count is under
+//         TARGET, up when it is TARGET or over; a step that would leave the fine range is not taken), so
+//         the walk's periods lie about the target.
+//   The final fine code is not one period's decision but the average of the last AVG_N periods' own
+//   estimates of the target code: the trials of fine bits 2 and 1 and the WALK walk periods (7 with the
+//   defaults). A period timed at fine code n with count N estimates the target at n + (N - TARGET) / S,
+//   S = LSB_COUNTS counts per fine LSB (the count falls as the code rises); the final code is
+//       fine = round( sum(S n_i + N_i - TARGET) / (S AVG_N) ),   clamped to 0..127,
+//   put in force one reference cycle after the last period's edge, when done rises. One period's count
+//   carries the period jitter (the model's estimate: 62 to 85 ns rms, 2 to 2.7 counts), so a decision on
+//   one period between two codes 1.7 counts apart is wrong about one time in four near the target;
+//   the average of 7 divides that noise by 2.6. S = 2: the count per LSB at the target is 1.6 to 2.4 over
+//   the corners and the fine range (model/params), and the periods lie within a few LSB of the target,
+//   so an S off by 20 % moves the estimate by a fraction of an LSB. The bit-2 and bit-1 trials carry a
+//   first-period error of about 0.6 and 0.3 LSB, small against the noise that they average out.
+//   So a search takes 16 periods (MAX_PERIODS), every time.
 //
 //   SETTLE_BITS trades the walk for settling: with 2 the trials of fine bits 6 and 5 each get a settling
 //   period (bit 4's error, 2.2 LSB, is then the largest) and the walk has four periods.
@@ -91,7 +95,9 @@ module gt_cal #(
     parameter int unsigned GUARD        = 20,    // counts above TARGET that a coarse trial must exceed
     parameter int unsigned MIN_COUNT    = 256,   // an rco edge sooner than this after the last is a glitch
     parameter int unsigned SETTLE_BITS  = 1,     // top fine bits whose trial gets a settling period (0..2)
-    parameter int unsigned MAX_PERIODS  = 16,    // rco periods of a search, at most
+    parameter int unsigned MAX_PERIODS  = 16,    // rco periods of a search
+    parameter int unsigned AVG_BITS     = 2,     // fine bits whose trial periods join the final average
+    parameter int unsigned LSB_COUNTS   = 2,     // counts per fine LSB taken by the final average
     parameter logic [3:0]  COARSE_RESET = 4'd4,  // the default code: nearest 31.25 kHz at tt (top bench)
     parameter logic [6:0]  FINE_RESET   = 7'd79
 ) (
@@ -114,8 +120,14 @@ module gt_cal #(
     // walk periods: what the 4 coarse, SETTLE_BITS settling and 6 fine periods (bits 6..1) leave
     localparam int unsigned WALK = MAX_PERIODS - 4 - SETTLE_BITS - 6;
     localparam logic [2:0] WALK_N = 3'(WALK);
+    localparam int unsigned AVG_N = WALK + AVG_BITS;               // periods averaged for the final code
+    localparam int unsigned DIV = LSB_COUNTS * AVG_N;
+    localparam int unsigned AW = 16;                               // the average's sum, signed
     if (SETTLE_BITS > 2 || MAX_PERIODS < 11 + SETTLE_BITS || MAX_PERIODS > 17 + SETTLE_BITS) begin : g_check
         $error("gt_cal: SETTLE_BITS must be 0 to 2 and leave 1 to 7 walk periods in MAX_PERIODS");
+    end
+    if (AVG_BITS > 6 - SETTLE_BITS || LSB_COUNTS < 1 || LSB_COUNTS > 4) begin : g_check_avg
+        $error("gt_cal: AVG_BITS must leave the settled fine bits out, LSB_COUNTS 1 to 4");
     end
 
     // ---- reset: asserted asynchronously, released on the second clk_ref edge ----------------------
@@ -143,15 +155,13 @@ module gt_cal #(
     wire start_rise = start & ~start_last;
 
     // ---- search state ------------------------------------------------------------------------------
-    typedef enum logic [2:0] {IDLE, WAIT, COARSE, SETTLE, FINE, WALK_S} state_t;
+    typedef enum logic [2:0] {IDLE, WAIT, COARSE, SETTLE, FINE, WALK_S, FINISH} state_t;
     state_t          state;
     logic [CW-1:0]   count;        // reference cycles since the last accepted edge (or since start)
     logic [1:0]      bit_i;        // coarse bit under trial
     logic [2:0]      fbit;         // fine bit under trial (6..1)
     logic [2:0]      walk_left;    // walk periods left
-    logic            walk_first;   // the next walk count is the first (bit 0's trial)
-    logic            last_slow;    // the walk's last count was over TARGET
-    logic [CW-1:0]   last_off;    // its distance from TARGET
+    logic signed [AW-1:0] acc;     // sum of S n + N - TARGET over the averaged periods so far
     logic [3:0]      saved_coarse; // the code held when the search started
     logic [6:0]      saved_fine;
 
@@ -163,20 +173,23 @@ module gt_cal #(
 
     // Comparisons of the count that just ended (valid at an accepted edge)
     wire           slow       = (count >= TGT);                    // period long: frequency at or under target
-    wire [CW-1:0]  off_tgt    = slow ? (count - TGT) : (TGT - count);
     wire           keep_c     = (count > KEEP_COARSE);
     wire           keep_f     = (count >= TGT);
     wire [3:0]     c_bit      = 4'b0001 << bit_i;
     wire [6:0]     f_bit      = 7'b0000001 << fbit;
 
-    // The walk's decisions at an accepted edge: the count lies on the other side of TARGET from the walk's
-    // last count (the code crossed the target); the step it asks for would leave the fine range; or the
-    // step is the walk's last (taken unchecked). Each ends the search. A count of exactly TARGET counts as
-    // slow, as for a fine bit: one period's count is uncertain by a count or two, so the walk does not stop
-    // on it but goes on to the crossing.
-    wire crossed   = !walk_first && (slow != last_slow);
-    wire at_end    = (slow && fine == 7'd127) || (!slow && fine == 7'd0);
-    wire walk_end  = crossed || at_end || (walk_left == 3'd1);
+    // The period that just ended, as its estimate of the target code (times S, less S times nothing):
+    // S n + N - TARGET, with n the fine code that was in force during it (the code register).
+    wire signed [AW-1:0] term    = $signed(AW'(LSB_COUNTS) * AW'(fine)) + $signed(AW'(count)) - $signed(AW'(TARGET));
+    wire signed [AW-1:0] acc_new = acc + term;
+    wire           averaged   = (state == FINE && 32'(fbit) <= AVG_BITS) || (state == WALK_S);
+    wire           at_end     = (slow && fine == 7'd127) || (!slow && fine == 7'd0);
+
+    // The final code from the sum: round(acc / DIV) clamped to 0..127 (acc + DIV/2 floored by DIV).
+    wire signed [AW-1:0] acc_r  = acc + $signed(AW'(DIV / 2));
+    localparam int unsigned TOP = DIV * 128;
+    wire [AW-1:0]  acc_c      = acc_r[AW-1] ? '0 : (acc_r >= $signed(AW'(TOP)) ? AW'(TOP - 1) : acc_r);
+    wire [6:0]     fine_avg   = 7'(acc_c / AW'(DIV));           // under 128: acc_c < DIV * 128
 
     // ---- period counter ----------------------------------------------------------------------------
     // Held while idle; restarted at start and at every accepted edge; saturates at CNT_MAX.
@@ -200,9 +213,7 @@ module gt_cal #(
             bit_i        <= 2'd3;
             fbit         <= 3'd6;
             walk_left    <= WALK_N;
-            walk_first   <= 1'b1;
-            last_slow    <= 1'b0;
-            last_off    <= '0;
+            acc          <= '0;
         end else if (state == IDLE) begin
             if (start_rise) begin
                 state        <= WAIT;
@@ -211,7 +222,14 @@ module gt_cal #(
                 busy         <= 1'b1;
                 done         <= 1'b0;
                 err          <= 1'b0;
+                acc          <= '0;
             end
+        end else if (state == FINISH) begin
+            // one cycle after the last period's edge: the average's code in force, the search ends
+            fine  <= fine_avg;
+            state <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
         end else if (abort) begin
             // no accepted edge for 4095 cycles, or a saturated period: the code held before the search
             state  <= IDLE;
@@ -249,29 +267,21 @@ module gt_cal #(
                     // the trial with fine bit fbit set has been timed; the next bit's trial goes in
                     fine <= (keep_f ? fine : (fine & ~f_bit)) | (f_bit >> 1);
                     fbit <= fbit - 3'd1;
+                    if (averaged) acc <= acc_new;
                     if (fbit == 3'd1) begin
                         state      <= WALK_S;   // bit 0's trial is the walk's first period
                         walk_left  <= WALK_N;
-                        walk_first <= 1'b1;
                     end else if (32'(fbit) - 1 >= 7 - SETTLE_BITS) begin
                         state <= SETTLE;
                     end
                 end
                 WALK_S: begin
-                    if (crossed) begin
-                        // keep the nearer of the last two codes
-                        if (off_tgt > last_off) fine <= last_slow ? fine - 7'd1 : fine + 7'd1;
-                    end else if (!at_end) begin
-                        fine       <= slow ? fine + 7'd1 : fine - 7'd1;
-                        last_slow  <= slow;
-                        last_off  <= off_tgt;
-                        walk_first <= 1'b0;
-                        walk_left  <= walk_left - 3'd1;
-                    end
-                    if (walk_end) begin
-                        state <= IDLE;
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
+                    acc <= acc_new;
+                    if (walk_left == 3'd1) begin
+                        state <= FINISH;        // the last period: no step, the average next cycle
+                    end else begin
+                        if (!at_end) fine <= slow ? fine + 7'd1 : fine - 7'd1;
+                        walk_left <= walk_left - 3'd1;
                     end
                 end
                 default: state <= IDLE;

@@ -617,3 +617,22 @@ runs), 2026-12-23.
   (1.7 counts) apart on one period each is wrong about one time in four near the target, and the walk has
   five periods. The row needs the period jitter brought towards the plan's 40 ns (the comparator's noise
   at its trip point: pending jitter_stretch), or decisions on more than one period within the 16.
+- **Attempt 4, kept: the final code is the average of seven periods' estimates.** The walk steps one LSB
+  towards 1024 on each of its five periods and never stops early; every period from fine bit 2's trial on
+  (7 periods) gives its own estimate of the target code, n + (N - 1024) / 2 (n the code in force, N its
+  count, 2 counts per LSB), and the final fine code is their rounded mean, clamped to 0..127, in force one
+  reference cycle after the last edge (rtl/gt_cal.sv, AVG_BITS = 2, LSB_COUNTS = 2). Same runs (cal bench
+  on the committed parameter sets, 2026-12-23): 3.04 / 3.62 / 3.05 counts at tt / slow / fast, no search
+  over 5 counts; iterations 16 (now every search); logic bench 0 failures of 114; the flow: 0 route
+  violations, setup +2.32 ns, hold +0.116 ns (flow/run.sh, same day). Chosen on a scratch Python copy of
+  the search on the same model (not committed; 10 seeds of the cal bench's 286 parts a corner): the walk as
+  built left 8 / 23 / 2 of 2,860 searches over 5 counts, the average 0 / 0 / 0 (worst 3.92 / 4.42 / 3.92);
+  with 1.75 and 2.25 counts per LSB the worst stayed at 4.42, with the mean of 4 or 5 periods it rose over 5
+  at slow. The count per LSB at the target is 1.6 to 2.4 over the corners and the fine range
+  (model/params); the periods lie within a few LSB of the target, so the slope's error moves the mean by a
+  fraction of an LSB.
+- **The planted logic fault had to change with it.** The walk's step turned round (walk_step_sign) no
+  longer moves the final code: the walk's periods then lie on one side of the target, but each still
+  estimates the target (logic bench on the patched copy: 0 failures). The design is not made weaker for
+  it; the planted logic fault is now the fine bits' comparison turned round (fine_keep_sign: a bit kept
+  when the count reads 1024 or fewer), 99 failures of the logic bench's cases on the patched copy.
