@@ -3,6 +3,7 @@
 #   make test   the tests: unit tests, then `signoff run` on each configuration in signoff/, then the pending list
 #   make layout the drawn cells: each layout/CELL.tcl run in batch Magic writes build/layout/CELL.gds
 #   make flow   the calibration logic through the stock OpenROAD flow (flow/run.sh, the flow bench's script)
+#   make datasheet-plots  the datasheet's curves (docs/datasheet/*.png) from a run folder of signoff/gartick.toml
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -25,7 +26,7 @@ demo: layout
 	$(SIGNOFF) sim signoff/gartick.toml top --corner tt
 	$(SIGNOFF) sim signoff/gartick.toml power --corner tt
 
-# the pinned Python packages the project imports (pytest)
+# the pinned Python packages the project imports (pytest, cocotb, matplotlib, Pillow)
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
@@ -79,3 +80,13 @@ MODEL_CONFIG ?= signoff/gartick.toml
 model-params: layout
 	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner tt,slow,fast --out build/model-params
 	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"
+
+# The datasheet's curves, generated (docs/datasheet/*.png, by tools/datasheet_plots.py): drawn from the run
+# folder RUN of `signoff run signoff/gartick.toml` (every run empties its own folder: draw from a copy to keep
+# it) and from the model's committed parameter sets. LABEL names the run in every figure (sources commit,
+# start time); docs/datasheet/README.md names the run of the committed PNGs.
+.PHONY: datasheet-plots
+RUN   ?= build/signoff/gartick
+LABEL ?=
+datasheet-plots: deps
+	$(PYTHON) tools/datasheet_plots.py $(RUN) docs/datasheet $(if $(LABEL),--label "$(LABEL)")
