@@ -62,7 +62,6 @@ COLOURS = {"tt": "#1f77b4", "slow": "#2ca02c", "fast": "#d62728"}
 DPI = 100
 PNG_COLOURS = 64                     # palette of the written PNGs: about a quarter of the RGBA file's size
 WAVE_POINTS = 1500                   # min/max pairs a waveform keeps for drawing (edges stay vertical)
-PNG_NAMES = ("f_vs_code.png", "f_vs_temp_supply.png", "startup.png", "cal_searches.png")
 
 
 class PlotError(Exception):
@@ -299,7 +298,7 @@ class RunData:
     trim: dict             # (corner, temp): ((c, f), Hz)
     drift: dict            # corner: (the corner's vdd, {temp: kHz}, max_pct)
     supply: dict           # corner: (the corner's temperature, {vdd: kHz}, sens_pct_per_v)
-    startup: dict          # corner: {pd: (t, clk, vdd, pd), ramp: (t, clk, vdd), figs: {...}, rel, ramps}
+    startup: dict          # corner: {pd: (t, [clk, vdd, pd]), ramp: (t, [clk, vdd]), figs, releases, ramps}
     cal: dict              # corner: [search]
 
 
@@ -331,22 +330,21 @@ def collect(run, label=None):
         same[c] = dataclasses.asdict(p_run) == dataclasses.asdict(model[c])
     if len(netlists) != 1:
         raise PlotError(f"the model bench's corners ran on different netlists: {sorted(netlists)}")
-    top = bench_figures("top", folder(run, "top", "tt"))
+    top_dir = folder(run, "top", "tt")
+    (f_top,) = need(bench_figures("top", top_dir), ("f_khz",), top_dir)
     trim = {(c, tc): trim_point(folder(run, "trim", f"{c}_temp_{tc}")) for c in CORNERS for tc in TRIM_TEMPS}
     drift, supply, startup, cal = {}, {}, {}, {}
     for c in CORNERS:
         d = folder(run, "drift", c)
-        fd = bench_figures("drift", d)
-        drift[c] = (setting[c][0],
-                    dict(zip((0, 27, 70), need(fd, ("f_0c_khz", "f_27c_khz", "f_70c_khz"), d))), fd["max_pct"])
+        *fd, mx = need(bench_figures("drift", d), ("f_0c_khz", "f_27c_khz", "f_70c_khz", "max_pct"), d)
+        drift[c] = (setting[c][0], dict(zip((0, 27, 70), fd)), mx)
         s = folder(run, "supply", c)
-        fs = bench_figures("supply", s)
-        supply[c] = (setting[c][1], dict(zip((1.6, 1.8, 2.0), need(fs, ("f_16v_khz", "f_18v_khz", "f_20v_khz"), s))),
-                     fs["sens_pct_per_v"])
+        *fs, sens = need(bench_figures("supply", s), ("f_16v_khz", "f_18v_khz", "f_20v_khz", "sens_pct_per_v"), s)
+        supply[c] = (setting[c][1], dict(zip((1.6, 1.8, 2.0), fs)), sens)
         startup[c] = startup_data(folder(run, "startup", c))
         cal[c] = cal_searches(os.path.join(folder(run, "cal", c), "cal.jsonl"))
     return RunData(label=label, netlist=netlists.pop(), model=model, model_same=same, check=check,
-                   top=(gm.DEFAULT_CODE, top["f_khz"] * 1e3), trim=trim, drift=drift, supply=supply,
+                   top=(gm.DEFAULT_CODE, f_top * 1e3), trim=trim, drift=drift, supply=supply,
                    startup=startup, cal=cal)
 
 
@@ -406,7 +404,7 @@ def draw_f_vs_code(d):
     _grid(ax)
     handles = [Line2D([], [], color=COLOURS[c], lw=1.2, label="model, " + _corner_name(c, d.model[c]))
                for c in CORNERS]
-    for marker, what in (("o", "model bench's check codes"), ("s", "top bench, default code (4, 79)"),
+    for marker, what in (("o", "model bench's check codes"), ("s", f"top bench, default code {gm.DEFAULT_CODE}"),
                          ("^", "trim search's nearest code, at 0 and 70 C")):
         handles.append(Line2D([], [], ls="", marker=marker, mfc="none", mec="k",
                               label=f"transistor (extracted core): {what}"))
@@ -421,7 +419,7 @@ def draw_f_vs_code(d):
 
 
 def draw_f_vs_temp_supply(d):
-    title = "Frequency at the default code (4, 79) against temperature and supply: macro on transistors"
+    title = f"Frequency at the default code {gm.DEFAULT_CODE} against temperature and supply: macro on transistors"
     fig = Figure(figsize=(7.6, 3.8))
     a1, a2 = fig.add_subplot(1, 2, 1), fig.add_subplot(1, 2, 2)
     for c in CORNERS:
@@ -533,8 +531,8 @@ def draw_cal(d):
     fig.legend(handles=handles, fontsize=6.5, frameon=False, loc="upper center", bbox_to_anchor=(0.53, 0.955))
     fig.suptitle(title, fontsize=10)
     _footer(fig, d, "gt_cal (RTL) in Icarus around the model at each corner's block-run parameters, every search "
-                    "from reset (code (4, 79)); error: the model's count at the final code less 1024; band: "
-                    "5 counts; limit: 16 periods. The bench records each search's end, not its trial codes.")
+                    f"from reset (code {gm.DEFAULT_CODE}); error: the model's count at the final code less 1024; "
+                    "band: 5 counts; limit: 16 periods. The bench records each search's end, not its trial codes.")
     fig.subplots_adjust(left=0.09, right=0.99, top=0.83, bottom=0.17, hspace=0.08)
     return fig, title
 
