@@ -236,6 +236,28 @@ def whole_periods(rises, t_start, t_done):
     return max(n - 1, 0)
 
 
+def period_trace(events, rises, t_start, t_done):
+    """The search period by period: for each whole period from the first rco rising edge after t_start
+    to done, [coarse, fine, counts]: the code in force over the period (the last code that events, a
+    list of (time ps, code, ...) in time order, gives before the period's end; gt_cal sets it just after
+    the period's first edge) and the period's length in reference cycles (32 MHz). Fails on events out of
+    order or a period with no code."""
+    times = [e[0] for e in events]
+    if times != sorted(times):
+        raise CalSimError("period_trace: events out of time order")
+    edges = [r for r in rises if t_start < r <= t_done]
+    out = []
+    for a, b in zip(edges, edges[1:]):
+        code = None
+        for e in events:
+            if e[0] < b:
+                code = e[1]
+        if code is None:
+            raise CalSimError(f"period_trace: no code in force over the period from {a} ps")
+        out.append([code[0], code[1], round((b - a) / T_REF_PS, 3)])
+    return out
+
+
 def away_from_edges(changes, rises, window_ps):
     """The (time, code) changes that did not come within window_ps after a rising edge (0 < t - r <=
     window_ps): gt_cal changes its code only on the clock edge that takes an rco edge."""

@@ -192,3 +192,24 @@ def test_logic_and_cal_modules_exist():
     for f in ("drive.py", "logic_cases.py", "cal_cases.py", "tb_gt_cal.sv"):
         assert os.path.isfile(os.path.join(cs.LOGIC_DIR, f)), f
     assert os.path.isfile(cs.RTL)
+
+
+def test_period_trace_known_answer():
+    t = cs.T_REF_PS
+    # start at 0; rco edges at 10, 1034, 2050 cycles (+1 ps); the code changes 3 cycles after each edge
+    rises = [10 * t, 1034 * t, 2050 * t + 1]
+    events = [(0, (4, 79), 0, 0, 0), (13 * t, (8, 0), 1, 0, 0), (1037 * t, (4, 0), 1, 0, 0),
+              (2053 * t, (4, 64), 1, 0, 0)]
+    tr = cs.period_trace(events, rises, 0, 2050 * t + 1)
+    # the first period holds (8, 0) for 1024 cycles, the second (4, 0) for 1016 (and 1 ps)
+    assert tr == [[8, 0, 1024.0], [4, 0, 1016.0]]
+    # done before the last edge: one period
+    assert cs.period_trace(events, rises, 0, 1040 * t) == [[8, 0, 1024.0]]
+
+
+def test_period_trace_garbled_fails():
+    t = cs.T_REF_PS
+    with pytest.raises(cs.CalSimError):
+        cs.period_trace([(5 * t, (1, 1)), (1 * t, (2, 2))], [10 * t, 20 * t], 0, 20 * t)
+    with pytest.raises(cs.CalSimError):
+        cs.period_trace([(30 * t, (1, 1))], [10 * t, 20 * t], 0, 20 * t)

@@ -99,11 +99,13 @@ def test_cal_searches_known_answer(tmp_path):
     p = tmp_path / "cal.jsonl"
     p.write_text(cal_records([
         {"name": "c3_at1020", "final": [2, 100], "iterations": 16, "err_counts": -4.5},
-        {"name": "corner", "final": [6, 13], "iterations": 13, "err_counts": 0.46},
+        {"name": "corner", "final": [6, 13], "iterations": 2, "err_counts": 0.46,
+         "trace": [[8, 0, 961.5], [4, 0, 1070.0]]},
     ]))
     s = dp.cal_searches(str(p))
+    assert s[0]["trace"][1] == [4, 0, 1070.0]
     assert [x["name"] for x in s] == ["corner", "c3_at1020"]      # the corner's own part first
-    assert s[0]["final"] == (6, 13) and s[0]["err_counts"] == 0.46 and s[0]["iterations"] == 13
+    assert s[0]["final"] == (6, 13) and s[0]["err_counts"] == 0.46 and s[0]["iterations"] == 2
     assert s[1]["err_counts"] == -4.5 and s[1]["iterations"] == 16
 
 
@@ -118,6 +120,10 @@ def test_cal_searches_refuse_a_partial_run_or_a_search_without_result(tmp_path):
         dp.cal_searches(str(p))
     p.write_text(cal_records([{"name": "c1_at1020", "final": [0, 44], "iterations": 13, "err_counts": 2.5}]))
     with pytest.raises(dp.PlotError):              # no search of the corner's own part
+        dp.cal_searches(str(p))
+    p.write_text(cal_records([{"name": "corner", "final": [6, 13], "iterations": 3, "err_counts": 0.4,
+                               "trace": [[8, 0, 961.5], [4, 0, 1070.0]]}]))
+    with pytest.raises(dp.PlotError):              # a trace shorter than the search
         dp.cal_searches(str(p))
     p.write_text('{"kind": "plan", "cases": ["corner"]}\n{"kind": "case", "name": "corner", "ok": tr\n')
     with pytest.raises(dp.PlotError):

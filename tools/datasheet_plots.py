@@ -18,9 +18,10 @@ the folder, the configuration and its verdict. Generated files, each drawn here 
   startup.png           the start-up bench's waveforms (clk, supply, pd) at tt, slow and fast: two pd
                         releases, and a fresh supply ramp with a ramp after a supply loss
   cal_searches.png      the cal bench (gt_cal in Icarus around the model): the final code's error and the
-                        periods of every search at each corner, the 5-count band and the 16-period limit.
-                        The cal bench records each search's end only (final code, error, periods), not its
-                        trial codes period by period, so no trace is drawn.
+                        periods of every search at each corner, the 5-count band and the 16-period limit
+  cal_trace.png         the cal bench's search of each corner's own part, period by period: the code in
+                        force and the period's count of reference cycles (with its jitter), and the final
+                        code's true count
 
 Every input is read and measured before anything is drawn, with the benches' own readers
 (benches/figures.py, gartick/measure.py, gartick/calsim.py): a missing or garbled file stops the script
@@ -240,10 +241,14 @@ def cal_searches(path):
         if not c.get("finished") or not nums or not (isinstance(fin, list) and len(fin) == 2):
             raise PlotError(f"{path}: case {c['name']}: the search gave no result ({c['why'] or 'no figures'})")
         out.append({"name": c["name"], "scale": c.get("scale"), "final": tuple(fin), "err_counts": float(e),
-                    "iterations": int(n), "ok": c["ok"]})
+                    "iterations": int(n), "ok": c["ok"], "trace": c.get("trace")})
     own = [c for c in out if c["name"] == "corner"]
     if len(own) != 1:
         raise PlotError(f"{path}: no search of the corner's own part (case `corner`)")
+    tr = own[0]["trace"]
+    if not (isinstance(tr, list) and len(tr) == own[0]["iterations"] and all(
+            isinstance(x, list) and len(x) == 3 and all(isinstance(v, (int, float)) for v in x) for x in tr)):
+        raise PlotError(f"{path}: the corner's own search has no period trace of {own[0]['iterations']} periods")
     return own + [c for c in out if c["name"] != "corner"]
 
 
@@ -532,13 +537,45 @@ def draw_cal(d):
     fig.suptitle(title, fontsize=10)
     _footer(fig, d, "gt_cal (RTL) in Icarus around the model at each corner's block-run parameters, every search "
                     f"from reset (code {gm.DEFAULT_CODE}); error: the model's count at the final code less 1024; "
-                    "band: 5 counts; limit: 16 periods. The bench records each search's end, not its trial codes.")
+                    "band: 5 counts; limit: 16 periods.")
     fig.subplots_adjust(left=0.09, right=0.99, top=0.83, bottom=0.17, hspace=0.08)
     return fig, title
 
 
+def draw_cal_trace(d):
+    title = "A calibration, period by period: gt_cal around the model, each corner's own part"
+    fig = Figure(figsize=(7.6, 5.0))
+    a1, a2 = fig.subplots(2, 1, sharex=True)
+    a1.axhspan(1024 - CAL_BAND_COUNTS, 1024 + CAL_BAND_COUNTS, color="0.92", lw=0)
+    for c in CORNERS:
+        own = d.cal[c][0]
+        tr = own["trace"]
+        n = list(range(1, len(tr) + 1))
+        a1.plot(n, [x[2] for x in tr], "o-", ms=3, lw=0.8, color=COLOURS[c],
+                label=f"{c}: final {own['final']}, true error {own['err_counts']:+.2f} counts")
+        a1.plot([len(tr) + 1], [1024 + own["err_counts"]], "*", ms=9, color=COLOURS[c])
+        a2.step(n + [len(tr) + 1], [x[0] * 128 + x[1] for x in tr] + [own["final"][0] * 128 + own["final"][1]],
+                where="post", lw=1.0, color=COLOURS[c])
+    a1.axhline(1024, color="0.3", lw=0.8, ls="--")
+    a1.set_ylim(900, 1160)
+    a1.set_ylabel("period (reference cycles)")
+    a2.set_ylabel("code in force (c*128 + f)")
+    a2.set_xlabel("period of the search (1-4 coarse bits, 5 settling, 6-11 fine bits 6..1, 12-16 walk); "
+                  "star: the final code's true count", fontsize=7.5)
+    a2.set_xticks(range(1, 18))
+    for ax in (a1, a2):
+        _grid(ax)
+    a1.legend(fontsize=7, frameon=False, loc="upper right")
+    fig.suptitle(title, fontsize=10)
+    _footer(fig, d, "gt_cal (RTL) in Icarus around the model at each corner's block-run parameters, from reset "
+                    f"(code {gm.DEFAULT_CODE}); each period's count carries the model's jitter (fixed seed) and "
+                    "first-period error; counts outside 900-1160 are off the plot (coarse trials).")
+    fig.subplots_adjust(left=0.1, right=0.99, top=0.9, bottom=0.17, hspace=0.08)
+    return fig, title
+
+
 DRAWERS = {"f_vs_code.png": draw_f_vs_code, "f_vs_temp_supply.png": draw_f_vs_temp_supply,
-           "startup.png": draw_startup, "cal_searches.png": draw_cal}
+           "startup.png": draw_startup, "cal_searches.png": draw_cal, "cal_trace.png": draw_cal_trace}
 
 
 def main(argv=None):

@@ -2,7 +2,8 @@
 from reset (the default code). The cases, each a name and a scale of the part's frequency, come from
 $GT_CASES (written by benches/cal.py); the records go to $GT_RESULTS (drive.Results). Each record holds
 the final code, its true error from 1024 counts (the model's period at that code, not gt_cal's count),
-and the whole rco periods from the first edge after start to done.
+and the whole rco periods from the first edge after start to done; the corner's own part's record also
+holds the search period by period (code in force, period in reference cycles: calsim.period_trace).
 """
 
 import json
@@ -40,5 +41,6 @@ async def cal(dut):
             why.append(f"{s.iterations} periods")
         res.case(c["name"], finished and not why, "; ".join(why), finished=finished, scale=c["scale"],
                  final=list(s.final) if s.final else None, iterations=s.iterations,
-                 err_counts=None if e is None else round(e, 4))
+                 err_counts=None if e is None else round(e, 4),
+                 trace=s.trace if c["name"] == "corner" else None)
     res.end()

@@ -20,7 +20,8 @@ import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from gartick.calsim import LATE_CYCLES, T_REF_PS, Part, Results, away_from_edges, whole_periods  # noqa: F401
+from gartick.calsim import (LATE_CYCLES, T_REF_PS, CalSimError, Part, Results, away_from_edges,  # noqa: F401
+                            period_trace, whole_periods)
 
 LATENCY_PS = 500_000             # a code change this soon after an rco rising edge belongs to that edge
 RESET_CODE = (4, 79)             # gt_cal's reset code (its parameters' defaults)
@@ -242,6 +243,7 @@ class Search:
         self.iterations = None     # whole rco periods from the first edge after start to done
         self.late_changes = []     # code changes not 2 to 3 cycles after an rco rising edge
         self.held = True           # code, done and err held for the periods after done
+        self.trace = None          # [coarse, fine, counts] of each whole period up to done
         self.notes = []
 
     def problems(self):
@@ -284,6 +286,10 @@ async def run_search(dut, part, seed, timeout_periods=24, after_periods=3, glitc
         s.flags = tuple(int(x.value) if x.value.is_resolvable else None for x in (dut.busy, dut.done, dut.err))
         await Timer(1, unit="ps")
         s.iterations = whole_periods(rco.rises, s.t_start, s.t_done)
+        try:
+            s.trace = period_trace(log.events, rco.rises, s.t_start, s.t_done)
+        except (CalSimError, TypeError) as exc:   # a code unknown over a period: no trace, a problem
+            s.notes.append(f"no period trace: {exc}")
         n0 = len(rco.rises)
         while len(rco.rises) < n0 + after_periods and rco.task is not None:
             await RisingEdge(dut.rco)
