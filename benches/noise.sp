@@ -27,7 +27,8 @@ Gartick noise: rms period jitter at the default code, an ESTIMATE from .noise (n
 *  comp_ns: the comparator. .noise of i(Vb) referred to c1 (V/rtHz at the sense gate: the sense device, the
 *    clamp, the reference mirror with the bias loop's noise on vbp, the held side's devices), integrated
 *    from f_lo to the noise bandwidth B = (pi/2) f_c, f_c the -3 dB frequency of the gain from c1 to i(Vb)
-*    (.ac, the vclk node's pole); over the ramp slope ichg/C at the trip; the two trips (MN4, PR1, MC1
+*    (.ac, the vclk node's pole; where the gain turns back up before -3 dB, the single-pole estimate
+*    from its 0.9 point, fc_method 2); over the ramp slope ichg/C at the trip; the two trips (MN4, PR1, MC1
 *    and MN9, PR2, MC2) in power. A static bandwidth: the latch decides over the ramp's passage from the
 *    static trip to the crossing of vclk and vclkb (about 0.8 us at tt), a narrower band, so this is the
 *    larger figure.
@@ -210,12 +211,51 @@ if ok > 0
   let gmag = mag(i(vb))
   let g1k = gmag[0]
   let g3 = g1k/sqrt(2)
-  meas ac fc3 when gmag=$&g3 fall=1
+  let fr = real(frequency)
+  let nf = length(gmag)
+  let fc3 = 0
+  let meth = 0
+  * f_c: the first fall of the gain through g3 = g(1 kHz)/sqrt(2), interpolated on the log grid; where
+  * the gain turns back up before it falls so far (feedthrough from c1 past the vclk node's pole, seen at
+  * the slow corner), the pole of a single-pole roll-off through the point where it has fallen to 0.9 of
+  * g(1 kHz): f(0.9) / sqrt(1/0.81 - 1). fc_method: 1 or 2. (The model's block run does the same:
+  * model/blocks.py, bandwidth_hz.)
+  let gthr = g3
+  let pass = 1
+  while pass < 3 and meth = 0
+    let k = 1
+    let done = 0
+    while k < nf and done = 0
+      let ga = gmag[k-1]
+      let gb = gmag[k]
+      if gb > ga and ga > gthr
+        let done = 1
+      else
+        if gb < gthr
+          let fa = fr[k-1]
+          let fb = fr[k]
+          let fx = fa*exp(ln(fb/fa)*(ga - gthr)/(ga - gb))
+          if pass = 1
+            let fc3 = fx
+          else
+            let fc3 = fx/sqrt(1/0.81 - 1)
+          end
+          let meth = pass
+          let done = 1
+        end
+      end
+      let k = k + 1
+    end
+    let gthr = 0.9*g1k
+    let pass = pass + 1
+  end
   set pl = $curplot
   setplot const
   let ceff = {$pl}.c10k
   let g0 = {$pl}.g1k
   let fc = {$pl}.fc3
+  let fcm = {$pl}.meth
+  echo "fc_method = $&fcm"
   if ceff < 0.3p or ceff > 3p or g0 <= 0 or fc <= 0
     echo "error: .ac gave C = $&ceff F, gain $&g0 S, f_c = $&fc Hz"
     let ok = 0
