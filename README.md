@@ -19,7 +19,8 @@ the blocks are estimated loads in the top (`gartick_wires`). The calibration log
 (`rtl/gt_cal.sv`) times each period of clk against a 32 MHz reference and searches the code; a Python model
 of frequency against code (`model/`), fitted from short block runs at each corner, carries it in the
 calibration and logic benches (cocotb in Icarus), and `flow/run.sh` takes gt_cal through the stock
-OpenROAD flow on sky130hd. The datasheet is not written yet (see `signoff/pending`).
+OpenROAD flow on sky130hd. The datasheet is `docs/datasheet.md` (pins, block diagram, calibration
+procedure, every row with its figures, curves in `docs/datasheet/`).
 
 ## Block diagram
 
@@ -45,7 +46,7 @@ OpenROAD flow on sky130hd. The datasheet is not written yet (see `signoff/pendin
 ```
 
 Ports of the macro (`spice/gartick.spice`): `vdd vss pd coarse0..3 fine0..6 clk`. pd = 1 powers down
-(clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 77.
+(clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 79.
 [drawn]: the cell is a Magic layout (`layout/CELL.tcl`, pictures `docs/gt_core.png` and `docs/gt_tcap.png`,
 made by `layout/png.py`), simulated as its extraction; the other blocks are schematics with estimated wire
 loads.
@@ -66,8 +67,8 @@ the least and the greatest and their count.
 Verdicts of that run: `gartick.toml` SIGNOFF OPEN (34 of 35 spec items passed; the one that failed,
 calibration_error, is on the pending list); `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` SIGNOFF
 PASS; all four planted faults caught (the start-up kick not re-armed fails bias_startup; gt_tcap's plates
-swapped fail LVS; one coarse branch at half its units fails model_code_sense; the calibration walk's step
-turned round fails logic_bench). Every locked transistor row is met on the extracted core at tt, slow and
+swapped fail LVS; one coarse branch at half its units fails model_code_sense; the fine bits' comparison of the
+count turned round fails logic_bench). Every locked transistor row is met on the extracted core at tt, slow and
 fast.
 
 | configuration | row | unit | tt | slow | fast | other |
@@ -139,7 +140,10 @@ bash .ci/run   # the tests: installs what is missing, runs the unit tests, signo
 
 Other targets: `make layout` (batch Magic runs each `layout/CELL.tcl` into `build/layout/CELL.gds`),
 `make crossings` and `make mc-long` (runs outside CI at the crossings of the ranges and long mismatch
-runs, recorded in `docs/crossings.md`).
+runs, recorded in `docs/crossings.md`), `make linearity` (the model at all 2,048 codes,
+`docs/linearity.md`), `make cosim` (a whole calibration on transistors with gt_cal in ngspice's d_cosim,
+`docs/cosim.md`), `make datasheet-plots` and `make datasheet` (the datasheet's curves and its table of rows
+from a run folder).
 
 `bash .ci/run` installs make, ngspice, python3, Magic, Netgen, KLayout and Icarus Verilog where missing
 and the pinned Python packages (pytest, cocotb), checks that Yosys, OpenROAD and OpenROAD-flow-scripts
@@ -175,9 +179,9 @@ prints: the rows not met yet, with their best figures, and the parts not built y
   benches around the model (cases in `tests/logic/`).
 - `signoff/`: the configurations CI runs; `crossings/`: the configurations of `make crossings` and
   `make mc-long`, which CI does not run.
-- `gartick/measure.py`: clock measurements; `tools/`: the generators of the README's results table and of
-  the CI time table; `tests/`: their tests, the trim search's arithmetic, the power bench's wiring, and the
-  planted faults in `tests/faults/` (a start-up kick not re-armed; gt_tcap's MIM plates swapped; a coarse branch at half its units; the calibration walk's step turned round).
+- `gartick/measure.py`: clock measurements; `tools/`: the generators of the README's results table, the CI time
+  table and the datasheet's table and curves; `tests/`: their tests, the trim search's arithmetic, the power bench's wiring, and the
+  planted faults in `tests/faults/` (a start-up kick not re-armed; gt_tcap's MIM plates swapped; a coarse branch at half its units; the fine bits' comparison of the count turned round).
 - `docs/design-notes.md`: every design failure met, its cause and fix; `docs/review.md`: the design
   reviews' findings and what shows each handled; `docs/crossings.md`: the crossings and the long
   mismatch runs; `docs/ci-time.md`: the CI time budget; `doc/design_review.rst`: later review cases.

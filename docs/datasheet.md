@@ -92,10 +92,17 @@ half period is R C / k plus a small delay t_d of the clamped latch and the resto
    period is one iteration; the code changes 2 to 3 reference cycles (about 0.1 us) after an accepted rco
    edge, and the period that follows is counted in reference cycles (12-bit, saturating at 4095; a period
    of 32 us reads 1024).
-3. The search (`rtl/gt_cal.sv`, header): coarse bits 3..0 on one period each (fine at 0), a coarse bit
-   kept only when its count exceeds 1024 by the guard of 20 counts (design review C1); one settling period
-   after the fine MSB's step; fine bits 6..1 on one period each; then up to five one-LSB steps towards
-   1024. At most 16 periods (512 us at 31.25 kHz), then done rises with the final code in force.
+3. The search (`rtl/gt_cal.sv`, header), 16 periods (512 us at 31.25 kHz):
+   - periods 1-4: coarse bits 3..0 on one period each (fine at 0); a coarse bit is kept only when its
+     count exceeds 1024 by the guard of 20 counts (design review C1);
+   - period 5: the first fine trial (c, 64) settles (the bias loop's lag after the fine MSB's step);
+   - periods 6-11: fine bits 6..1 on one period each (kept when the count is 1024 or more);
+   - periods 12-16: a walk of one-LSB steps towards 1024;
+   - the final fine code is the rounded mean of the last seven periods' estimates of the target code,
+     n + (N - 1024) / 2 for a period at fine code n with count N (the trials of fine bits 2 and 1 and the
+     five walk periods): one period's count carries 2 to 2.7 counts rms of jitter (the model), and the mean
+     of seven brings the search within 5 counts (row calibration_error). It is in force one reference
+     cycle after the last period's edge, when done rises and busy falls.
 4. An rco edge sooner than 256 reference cycles after the last accepted one is a glitch, not a period. No
    accepted edge for 4095 cycles, or a saturated period, aborts the search: err and done rise and the code
    held before the search returns (rows logic_bench; design review R5, C3).
