@@ -12,6 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from gartick import calsim  # noqa: E402
 from gartick import measure as m  # noqa: E402
 
 
@@ -301,8 +302,100 @@ def reach():
     return out
 
 
+# The cosim bench (benches/cosim.sp): gt_cal's reset code, from which the search starts, and the least
+# number of whole periods after done that time the final code.
+COSIM_RESET_CODE = (4, 79)
+COSIM_MIN_PERIODS = 4
+
+
+def pin_code(pins, i, v):
+    """The code (coarse, fine) on the 11 pins (c0..c3, f0..f6) at sample i. Every pin must be at a rail
+    (under 0.1 v or over 0.9 v): a pin in mid-swing has no logic value."""
+    bits = []
+    for k, p in enumerate(pins):
+        x = p[i]
+        if 0.1 * v < x < 0.9 * v:
+            raise m.MeasureError(f"code pin {k} at {x:.3g} V, between the rails, at sample {i}")
+        bits.append(1 if x >= 0.9 * v else 0)
+    return (sum(b << k for k, b in enumerate(bits[:4])), sum(b << k for k, b in enumerate(bits[4:])))
+
+
+def code_at(t, pins, v, x):
+    """The code on the pins at time x (the last sample at or before x)."""
+    if not t[0] <= x <= t[-1]:
+        raise m.MeasureError(f"no pin sample at {x * 1e6:.4g} us")
+    return pin_code(pins, bisect.bisect_right(t, x) - 1, v)
+
+
+def flag_rises(t, flag, v, name):
+    """Rising edges of a logic flag (busy, done) at v/2; the flag must end at a rail."""
+    if 0.1 * v < flag[-1] < 0.9 * v:
+        raise m.MeasureError(f"{name} ends at {flag[-1]:.3g} V, between the rails")
+    return event_times(t, flag, 0.5 * v, rising=True)
+
+
+def cosim_figures(tc, clk, vdd, tp, pins, busy, done, err):
+    """A whole calibration from the cosim bench's waveforms: clk and vdd on the simulator's time points
+    (tc); the 11 code pins and gt_cal's busy, done and err on the pins' grid (tp). Returns (figures,
+    trials): coarse and fine (the code on the pins at the end), iterations (whole rco periods from the
+    first full-swing rising edge of clk after busy rose to done, as the cal bench counts them), err (0/1
+    at the end), err_counts = abs(32 MHz / f - 1024) with f the mean over the whole periods after done
+    (COSIM_MIN_PERIODS at least; a runt or glitch period among them fails it), glitches (runts and glitch
+    periods of clk over the run); and a list of (rising edge, period, code) for every period from the
+    first edge after busy rose to the end, the code read at the middle of the period."""
+    v = max(vdd)
+    if len(pins) != 11:
+        raise m.MeasureError(f"expected 11 code pins, got {len(pins)}")
+    if tp[-1] > tc[-1]:
+        raise m.MeasureError(f"the pins run to {tp[-1] * 1e6:.6g} us, past the simulation's end at "
+                             f"{tc[-1] * 1e6:.6g} us")
+    b = flag_rises(tp, busy, v, "busy")
+    if len(b) != 1:
+        raise m.MeasureError(f"busy rose {len(b)} times, expected once (one search)")
+    d = [x for x in flag_rises(tp, done, v, "done") if x > b[0]]
+    if len(d) != 1:
+        raise m.MeasureError(f"done rose {len(d)} times after busy, expected once: the search did not end"
+                             if not d else f"done rose {len(d)} times after busy, expected once")
+    t_busy, t_done = b[0], d[0]
+    if busy[-1] > 0.5 * v:
+        raise m.MeasureError("busy still high at the end")
+    if 0.1 * v < err[-1] < 0.9 * v:
+        raise m.MeasureError(f"err ends at {err[-1]:.3g} V, between the rails")
+    start = code_at(tp, pins, v, t_busy)
+    if start != COSIM_RESET_CODE:
+        raise m.MeasureError(f"code {start} when the search began, not the reset code {COSIM_RESET_CODE}")
+    final = pin_code(pins, len(tp) - 1, v)
+    # the code register holds its code after done: a change on the pins after done (a step's pins have
+    # settled within 1 us) would mix codes in the final code's window
+    moved = [x for x in tp if x > t_done + 1e-6 and code_at(tp, pins, v, x) != final]
+    if moved:
+        raise m.MeasureError(f"the code on the pins moved after done (at {moved[0] * 1e6:.4g} us)")
+    r = m.rising_edges(tc, clk, v)
+    iterations = calsim.whole_periods(r, t_busy, t_done)
+    f = m.frequency(tc, clk, v, after=t_done, min_periods=COSIM_MIN_PERIODS)
+    after_busy = [x for x in r if x > t_busy]
+    trials = [(a, b_ - a, code_at(tp, pins, v, 0.5 * (a + b_))) for a, b_ in zip(after_busy, after_busy[1:])]
+    figs = {"coarse": final[0], "fine": final[1], "iterations": iterations,
+            "err": 1 if err[-1] >= 0.9 * v else 0, "err_counts": m.count_error(f),
+            "f_khz": f / 1e3, "glitches": m.glitches(tc, clk, v)}
+    return figs, trials
+
+
+def cosim():
+    """The cosim bench's figures (cosim_figures); the trial codes period by period go to cosim_trials.txt
+    in the run folder."""
+    tc, (clk, vdd) = _read("cosim_clk.txt", 2)
+    tp, cols = _read("cosim_pins.txt", 14)
+    figs, trials = cosim_figures(tc, clk, vdd, tp, cols[:11], cols[11], cols[12], cols[13])
+    with open(os.path.join(_dir(), "cosim_trials.txt"), "w") as fh:
+        fh.write("# period, its rising edge (us), length (us), count (32 MHz cycles), code on the pins at its middle\n")
+        for k, (a, p, code) in enumerate(trials, 1):
+            fh.write(f"{k} {a * 1e6:.4f} {p * 1e6:.4f} {p * m.F_REF_HZ:.2f} {code[0]} {code[1]}\n")
+    return figs
+
+
 BENCHES = {"reach": reach, "top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
-           "step": step, "mc": mc}
+           "step": step, "mc": mc, "cosim": cosim}
 
 
 def main(argv):

@@ -214,3 +214,112 @@ def test_reach_known_answer_dead_clock_and_glitch(tmp_path, monkeypatch, capsys)
     t, v = clock([35e-6, 35e-6, 34.9e-6, 0.1e-6, 35e-6, 35e-6])   # a 0.1 us period among 35 us ones
     write(t, v)
     assert F.main(["figures.py", "reach"]) == 1
+
+
+# ---- the cosim bench ------------------------------------------------------------------------------------
+
+COSIM_TRIALS = [(8, 0), (4, 0), (6, 0), (5, 0), (5, 64), (5, 64), (5, 32), (5, 48), (5, 40), (5, 44),
+                (5, 42), (5, 43), (5, 42)]
+
+
+def cosim_run(trials=COSIM_TRIALS, final=(5, 42), p_after=31.9e-6, n_after=5, err=0, t0=10e-6,
+              start=(4, 79), late_change=None):
+    """A calibration as the cosim bench writes it: clk (10 ns edges, first rising edge at t0 + 5 ns) with
+    three periods of 32 us at the start code, busy rising in the middle of the third; from the next edge
+    one period of 30 us at each trial code, done 0.1 us after the edge that puts the final code in force,
+    then periods of p_after up to the n_after-th rising edge after done (n_after - 1 whole periods after
+    done; the bench stops at the 6th edge). The code on the pins changes 0.1 us after each edge. Returns the
+    clk file's (t, clk, vdd) and the pins file's (t, pins, busy, done, err) on a 20 ns grid."""
+    periods = [32e-6] * 3 + [30e-6] * len(trials) + [p_after] * (n_after + 1)
+    tc, clk = clock(periods, t0=t0)
+    edges = [t0 + 5e-9 + sum(periods[:k]) for k in range(len(periods) + 1)]
+    t_busy = edges[2] + 16e-6
+    changes = [(edges[3 + k] + 0.1e-6, c) for k, c in enumerate(list(trials) + [final])]
+    t_done = changes[-1][0]
+    if late_change:
+        changes.append(late_change)
+    n = int(tc[-1] / 20e-9)                      # the grid ends within the simulation, as linearize does
+    tp = [k * 20e-9 for k in range(n + 1)]
+    pins = [[] for _ in range(11)]
+    flags = [[], [], []]
+    for x in tp:
+        code = start
+        for tx, c in changes:
+            if x >= tx:
+                code = c
+        for k, bit in enumerate(bits(code)):
+            pins[k].append(bit * VDD)
+        flags[0].append(VDD if t_busy <= x < t_done else 0.0)
+        flags[1].append(VDD if x >= t_done else 0.0)
+        flags[2].append(VDD if (err and x >= t_done) else 0.0)
+    return (tc, clk, [VDD] * len(tc)), (tp, pins, *flags)
+
+
+def cosim_figures(run):
+    (tc, clk, vdd), (tp, pins, busy, done, err) = run
+    return F.cosim_figures(tc, clk, vdd, tp, pins, busy, done, err)
+
+
+def test_cosim_known_answer():
+    figs, trials = cosim_figures(cosim_run())
+    assert (figs["coarse"], figs["fine"]) == (5, 42)
+    assert figs["iterations"] == 13              # the periods of the 13 trial codes: edges 3..16
+    assert figs["err"] == 0
+    assert figs["err_counts"] == pytest.approx(1024 - 31.9e-6 * 32e6, abs=1e-3)   # 3.2 counts, fast
+    assert figs["f_khz"] == pytest.approx(1e3 / 31.9, rel=1e-6)
+    assert figs["glitches"] == 0
+    assert [c for _, _, c in trials] == COSIM_TRIALS + [(5, 42)] * 5
+    assert trials[0][1] == pytest.approx(30e-6, rel=1e-9) and trials[-1][1] == pytest.approx(31.9e-6, rel=1e-9)
+    # a slow final code reads as the same magnitude; fewer trials, fewer iterations
+    figs, _ = cosim_figures(cosim_run(trials=COSIM_TRIALS[:12], p_after=32.1e-6))
+    assert figs["iterations"] == 12
+    assert figs["err_counts"] == pytest.approx(3.2, abs=1e-3)
+
+
+def test_cosim_err_and_a_search_that_did_not_end():
+    figs, _ = cosim_figures(cosim_run(err=1, final=(4, 79)))
+    assert figs["err"] == 1 and (figs["coarse"], figs["fine"]) == (4, 79)
+    (tc, clk, vdd), (tp, pins, busy, done, err) = cosim_run()
+    with pytest.raises(m.MeasureError, match="did not end"):
+        F.cosim_figures(tc, clk, vdd, tp, pins, busy, [0.0] * len(tp), err)
+
+
+def test_cosim_refuses_a_short_window_a_glitch_a_moved_code_or_a_wrong_start():
+    with pytest.raises(m.MeasureError):                      # 3 whole periods after done, need 4
+        cosim_figures(cosim_run(n_after=4))
+    assert cosim_figures(cosim_run(n_after=5))[0]["iterations"] == 13   # 4 whole periods: enough
+    (tc, clk, vdd), (tp, *rest) = cosim_run()             # pins past the simulation's end
+    with pytest.raises(m.MeasureError, match="past"):
+        cosim_figures(((tc[:-8], clk[:-8], vdd[:-8]), (tp, *rest)))
+    with pytest.raises(m.MeasureError):                      # the search did not start at the reset code
+        cosim_figures(cosim_run(start=(4, 78)))
+    run = cosim_run()
+    with pytest.raises(m.MeasureError, match="moved"):      # a code change after done
+        cosim_figures(cosim_run(late_change=(run[0][0][-1] - 40e-6, (5, 43))))
+    # a 1.5 ns full-swing pulse 20 ns before a rising edge after done: no frequency
+    (tc, clk, vdd), pins = run
+    x = tc[-1] - 2 * 31.9e-6 - 21.5e-9
+    pts = sorted([(a, b) for a, b in zip(tc, clk) if not x <= a <= x + 2e-9]
+                 + [(x, 0.0), (x + 0.1e-9, VDD), (x + 1.6e-9, VDD), (x + 1.7e-9, 0.0)])
+    with pytest.raises(m.MeasureError, match="glitch"):
+        cosim_figures(((([a for a, _ in pts]), [b for _, b in pts], [VDD] * len(pts)), pins))
+
+
+def test_cosim_fails_without_or_with_garbled_waveforms(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert F.main(["figures.py", "cosim"]) == 1              # no files
+    (tc, clk, vdd), (tp, pins, busy, done, err) = cosim_run()
+    rows = [f"{a:.12e} {b:.6e} {a:.12e} {c:.6e}" for a, b, c in zip(tc, clk, vdd)]
+    (tmp_path / "cosim_clk.txt").write_text("\n".join(rows) + "\n")
+    cols = pins + [busy, done, err]
+    prow = [" ".join(f"{x:.12e} {c[i]:.6e}" for c in cols) for i, x in enumerate(tp)]
+    (tmp_path / "cosim_pins.txt").write_text("\n".join(prow) + "\n")
+    assert F.main(["figures.py", "cosim"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert (float(out["coarse"]), float(out["fine"]), float(out["iterations"])) == (5, 42, 13)
+    assert float(out["err_counts"]) == pytest.approx(3.2, abs=1e-3)
+    lines = (tmp_path / "cosim_trials.txt").read_text().splitlines()
+    assert lines[1].split()[4:] == ["8", "0"] and len(lines) == 1 + 18
+    (tmp_path / "cosim_pins.txt").write_text("\n".join(prow[:50] + ["1e-6 garbled"] + prow[50:]) + "\n")
+    assert F.main(["figures.py", "cosim"]) == 1
+    assert "cannot measure" in capsys.readouterr().err
