@@ -63,7 +63,9 @@ clean:
 #   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges
 #   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
 #                   at the slow corner, on a seed other than CI's
-.PHONY: crossings mc-long model-params
+#   make cosim      a whole calibration on transistors at tt: gt_cal (Icarus, through ngspice's d_cosim)
+#                   searches the macro's code from the default code (docs/cosim.md)
+.PHONY: crossings mc-long model-params cosim
 crossings: layout
 	-$(SIGNOFF) run crossings/gartick.crossings.toml
 	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
@@ -71,6 +73,10 @@ crossings: layout
 mc-long: layout
 	-$(SIGNOFF) run crossings/mc-long.toml --seed 7
 	@echo "table: build/signoff/mc-long/spec/table.md, every sample's figures: spec/values.csv"
+
+cosim: layout
+	-$(SIGNOFF) run crossings/cosim.toml
+	@echo "table: build/signoff/cosim/spec/table.md, figures: spec/values.csv, trial codes period by period: spec/cosim/tt/cosim_trials.txt"
 
 # The model's committed parameter sets (model/params/CORNER.json, generated): the model bench at each corner,
 # then each run's parameter set with its record copied by model/write_params.py. MODEL_CONFIG: the
