@@ -14,8 +14,9 @@ Gartick cosim: a whole calibration, gt_cal (rtl/gt_cal.sv in Icarus through d_co
 * and step benches: an inverter, a dac_bridge (10 ns edges), then gt_dpin (the always-on logic's CMOS gate
 * through 1 kOhm). busy, done and err go through a dac_bridge to bench nodes that only the figures read.
 * The transient stops when the stop counter (XSPICE d_state, table benches/lib/cosim.states) has seen the
-* 6th rising edge of clk after done (5 whole periods at the final code), at most at 1100 us (23 periods of
-* the slowest code at tt after start).
+* 6th rising edge of clk after done (5 whole periods at the final code), at most at 1250 us: after start,
+* 23 periods (the wait for the first edge, 16, and 6 after done) of the slowest code, (0,0), 49 us at tt
+* by the model.
 * Figures (benches/figures.py cosim): coarse, fine (the final code, from the pins at the end), iterations
 * (rco periods from the first rising edge after busy rose to done, as the cal bench counts them), err (0/1
 * at the end), err_counts = abs(32 MHz / f - 1024) with f the mean over the whole periods after done, and
@@ -82,9 +83,9 @@ shell rm -f gt_cal_cosim.vvp
 shell iverilog -g2012 -o gt_cal_cosim.vvp $ROOT/benches/lib/gt_cal_cosim.sv $ROOT/rtl/gt_cal.sv
 save v(clk) v(vdd) v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(busy) v(done) v(err) v(fin)
 stop when v(fin) > 0.5
-tran 20n 1100u
+tran 20n 1250u
 wrdata cosim_clk.txt v(clk) v(vdd)
-* the pins' grid ends where the transient stopped (linearize would otherwise run on to 1100 us)
+* the pins' grid ends where the transient stopped (linearize would otherwise run on to the transient's end time)
 let lin-tstop = time[length(time)-1]
 linearize v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(busy) v(done) v(err)
 wrdata cosim_pins.txt v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(busy) v(done) v(err)

@@ -282,6 +282,10 @@ def test_cosim_err_and_a_search_that_did_not_end():
     (tc, clk, vdd), (tp, pins, busy, done, err) = cosim_run()
     with pytest.raises(m.MeasureError, match="did not end"):
         F.cosim_figures(tc, clk, vdd, tp, pins, busy, [0.0] * len(tp), err)
+    # gt_cal never ran (d_cosim found no compiled design, and its outputs stay at 0): no search, no figure
+    zero = [0.0] * len(tp)
+    with pytest.raises(m.MeasureError, match="busy rose 0 times"):
+        F.cosim_figures(tc, clk, vdd, tp, [zero] * 11, zero, zero, zero)
 
 
 def test_cosim_refuses_a_short_window_a_glitch_a_moved_code_or_a_wrong_start():

@@ -617,3 +617,20 @@ runs), 2026-12-23.
   (1.7 counts) apart on one period each is wrong about one time in four near the target, and the walk has
   five periods. The row needs the period jitter brought towards the plan's 40 ns (the comparator's noise
   at its trip point: pending jitter_stretch), or decisions on more than one period within the 16.
+
+## Calibration on transistors (cosim bench)
+
+Runs: `signoff sim crossings/cosim.toml cosim --corner tt`, a digital-only deck of gt_cal in d_cosim with
+a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
+
+- **Each clk_ref edge counted twice, every rco edge lost.** The first cut put gt_cal's inputs through an
+  adc_bridge with the band of the mc bench's clock (0.3/0.7 vdd). Between two thresholds the bridge gives
+  the unknown state, and Verilog takes 0 to x and x to 1 as two rising edges: the period counter read 704
+  cycles 11 us after start (352 due), and the synchroniser, sampling x, never made a clean rising edge, so
+  the search never saw its first rco edge and aborted 64 us after start. Fix: one threshold at vdd/2 (a
+  CMOS gate's switching point) for the four inputs; a runt on clk is then an edge to gt_cal, as to a real
+  synchroniser, and the bench's glitches row fails on one.
+- **The pins' file ran past the stop.** `linearize` took the transient's tstop (1100 us), not the time at
+  which `stop when` ended it (674 us), and filled the rest with zeros and a last sample: done seemed to
+  rise twice and the figures failed, as they must. Fix: `lin-tstop` set to the last time point before
+  `linearize`; the figures refuse a pins' file that runs past the clk waveform's end.
