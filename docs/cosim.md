@@ -16,7 +16,9 @@ with 1.5 ns edges; rst_n, released at 258 ns (8 reference cycles, mid-cycle); st
 cycles at 60.008 us; rco, the macro's clk. Its code outputs reach the 11 code pins through an inverter, a
 dac_bridge with 10 ns edges and `gt_dpin` (the always-on logic's CMOS gate through 1 kOhm), as in the mc
 and step benches: the pins had crossed 0.9 vdd 0.09 to 0.12 us after the rising edge of clk that moved the
-code. The transient stops at the 6th rising edge of clk after done (a d_state counter), or at 1100 us.
+code. The transient stops at the 6th rising edge of clk after done (a d_state counter), or at 1250 us
+(1100 us in the run of record, which stopped at 674 us: the cap was raised afterwards to 23 periods of
+the slowest code, 49 us at tt by the model, after start).
 One ngspice thread.
 
 The four inputs cross into gt_cal through an adc_bridge with one threshold at vdd/2, a CMOS gate's
