@@ -40,8 +40,8 @@ when a pin is between the rails where it is read.
 ## Run of record
 
 Command: `make cosim` (that is `make layout`, then `signoff run crossings/cosim.toml`), 2026-12-23, on the
-sources of commit 3a3e9c1 (bench, figures, configuration; the later commits of this file's branch add the
-comparison tool, tests and docs only), under `/usr/bin/time`: **762 CPU seconds** (750 s user, 12 s
+sources of commit 3a3e9c1 (bench, figures, configuration; the later commits add the comparison tool,
+tests, docs and a higher time cap), under `/usr/bin/time`: **762 CPU seconds** (750 s user, 12 s
 system; one ngspice thread, so nearly all of it the transient), 12 min 49 s wall, with other runs on the
 machine beside it. The transient stopped at 674 us: 1.13 CPU s per simulated
 us, about 14 times the top bench's rate (17 s for 205 us), the 32 MHz clock's edges setting the time step.
