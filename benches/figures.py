@@ -198,7 +198,9 @@ def decode_steps(t, pins, v):
 def step_periods(t, clk, v, steps, counts):
     """For each step time: counts[k] whole periods from the last rising edge before the step (the period
     that holds the step first). The step must lie within a tenth of a period after that edge, and those
-    periods must end before the next step."""
+    periods must end before the next step. The periods run between full-swing rising edges; a runt or a
+    glitch period of clk among them (gartick.measure.glitches, as every other whole-macro figure takes it)
+    fails the step: what a synchroniser would count as an edge is never hidden inside a longer period."""
     r = m.edges(t, clk, v, True)
     out = []
     for k, (ts, n) in enumerate(zip(steps, counts)):
@@ -214,6 +216,10 @@ def step_periods(t, clk, v, steps, counts):
                                  "rising edge, not just after it")
         if k + 1 < len(steps) and r[i0 + n] > steps[k + 1]:
             raise m.MeasureError(f"the step at {ts * 1e6:.4g} us is followed by the next before {n} periods")
+        g = m.glitches(t, clk, v, after=r[i0], before=r[i0 + n])
+        if g:
+            raise m.MeasureError(f"{g} runt(s) or glitch period(s) on clk within the {n} periods after the "
+                                 f"step at {ts * 1e6:.4g} us")
         out.append(ps)
     return out
 
@@ -346,7 +352,9 @@ def cosim_figures(tc, clk, vdd, tp, pins, busy, done, err):
     v = max(vdd)
     if len(pins) != 11:
         raise m.MeasureError(f"expected 11 code pins, got {len(pins)}")
-    if tp[-1] > tc[-1]:
+    # linearize ends its grid on the first grid point at or after the stop (one step of the grid at most):
+    # further than that, the pins were filled in past the transient's end
+    if len(tp) < 2 or tp[-1] > tc[-1] + (tp[-1] - tp[-2]):
         raise m.MeasureError(f"the pins run to {tp[-1] * 1e6:.6g} us, past the simulation's end at "
                              f"{tc[-1] * 1e6:.6g} us")
     b = flag_rises(tp, busy, v, "busy")

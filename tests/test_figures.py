@@ -295,6 +295,11 @@ def test_cosim_refuses_a_short_window_a_glitch_a_moved_code_or_a_wrong_start():
     (tc, clk, vdd), (tp, *rest) = cosim_run()             # pins past the simulation's end
     with pytest.raises(m.MeasureError, match="past"):
         cosim_figures(((tc[:-8], clk[:-8], vdd[:-8]), (tp, *rest)))
+    # the pins' grid one step short of a grid point past the end (linearize's round-up): accepted
+    step = tp[-1] - tp[-2]
+    late = list(tp[:-1]) + [tp[-1]]
+    tc2 = list(tc[:-1]) + [tp[-1] - 0.9 * step]
+    assert cosim_figures(((tc2, clk, vdd), (late, *rest)))[0]["iterations"] == 13
     with pytest.raises(m.MeasureError):                      # the search did not start at the reset code
         cosim_figures(cosim_run(start=(4, 78)))
     run = cosim_run()
@@ -327,3 +332,29 @@ def test_cosim_fails_without_or_with_garbled_waveforms(tmp_path, monkeypatch, ca
     (tmp_path / "cosim_pins.txt").write_text("\n".join(prow[:50] + ["1e-6 garbled"] + prow[50:]) + "\n")
     assert F.main(["figures.py", "cosim"]) == 1
     assert "cannot measure" in capsys.readouterr().err
+
+
+def with_runt(run, at, peak=0.7):
+    """The run with a runt on clk at time `at` (clk low there): up to peak * VDD and back in 50 ns."""
+    t, clk, v, pins = run
+    add = [at, at + 5e-9, at + 45e-9, at + 50e-9]
+    tt = sorted(set(t + add))
+    import numpy as np
+    ck = list(np.interp(tt, t, clk))
+    for x, y in zip(add, [0.0, peak * VDD, peak * VDD, 0.0]):
+        ck[tt.index(x)] = y
+    idx = np.searchsorted(t, tt, side="right") - 1
+    return tt, ck, v, [[p[i] for i in idx] for p in pins]
+
+
+def test_step_figures_refuse_a_runt_inside_a_step_window():
+    segs = segments()
+    clean = step_run(segs)
+    # the first step's first period starts at 1 us + 5 ns + 3 x 40 us (three periods at (0,0)); its low
+    # half is from 12.5 us on
+    at = 1e-6 + 5e-9 + 3 * 40e-6 + 20e-6
+    assert F.step_figures({"100ns": clean, "300ns": step_run(segs, lat=0.3e-6)})["err1_counts"] < 1
+    with pytest.raises(m.MeasureError, match="runt"):
+        F.step_figures({"100ns": with_runt(clean, at), "300ns": step_run(segs, lat=0.3e-6)})
+    # the same runt between the windows (in the periods at (0,0) before the first step) is not in a step
+    F.step_figures({"100ns": with_runt(clean, 1e-6 + 5e-9 + 40e-6 + 30e-6), "300ns": step_run(segs, lat=0.3e-6)})
