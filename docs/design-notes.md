@@ -653,3 +653,18 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   which `stop when` ended it (674 us), and filled the rest with zeros and a last sample: done seemed to
   rise twice and the figures failed, as they must. Fix: `lin-tstop` set to the last time point before
   `linearize`; the figures refuse a pins' file that runs past the clk waveform's end.
+- **The pins' grid one point past the stop.** The first `make cosim` on the search with the final average
+  (sources 3410e79 plus the cosim merge, 2026-12-23) stopped at 769.896 us and linearize's grid ended on
+  its next point, 769.900 us; the figures refused the pins as running past the transient's end (the check
+  that caught the earlier fault of 1100 us against 674). Fix: the figures allow linearize's last grid point
+  up to one grid step past the end, and still refuse more (tests in tests/test_figures.py).
+
+## The step bench's windows (design review S3)
+
+- **A runt inside a step's periods went uncounted.** The step bench timed its periods between full-swing
+  rising edges only, so a runt or a glitch period inside a step's window did not fail it, where every other
+  whole-macro figure fails on one. Fix: `step_periods` counts runts and glitch periods
+  (gartick.measure.glitches) over each step's periods and fails the step on one (test with a runt of 0.7
+  vdd planted in a step's window, and the same runt outside every window, which passes). The step bench at
+  tt (`signoff sim signoff/gartick.toml step --corner tt`, 2026-12-23): no runt, err1 15.36 counts as
+  before.

@@ -50,7 +50,7 @@ every other block on its schematic and the routes between the blocks in `gartick
 |---|---|---|---|---|
 | S1 | The step bench never steps the bias current | step bench: one macro under a bench state machine that steps what the search steps, (0,0) to (8,0), fine MSB up (4,0) to (4,64) and down (4,64) to (4,32), the carry (4,63) to (4,64) with skewed bits, each 0.1 us and 0.3 us after a rising edge of clk, each printed under its own name | first period after the step, counts, worst of 0.1 and 0.3 us, tt / slow / fast (CI run of a clean clone, 2026-12-23): fine MSB up +15.6 / +16.6 / +15.5, down -8.2 / -9.2 / -7.9, carry -2.4 / -2.4 / -3.2; second period within 0.44 everywhere | measured; the fine MSB's first period is far over the own stretch row of 4 counts (pending `step_first_period`), for the model and the search to carry (next stage) |
 | S2 | The coarse step's first-period error is understated and its cause unknown | cause measured on the coarse bench: an off unit's drain rose to vdd, and when its bit turned on the drain fell about 1 V, its junction and gate-drain charge going into ichg and vbp (5.1 fC, a 4.8 mV vbp kick, first cut at tt); fix at the cause: off units steered to a dump node held near V(ichg) (design notes, "Review of the first cut: code steps, reach, glitch") | coarse bench after the fix: vbp kick 0.024 / 0.016 / 0.029 mV; step bench coarse err1 +2.95 / +2.99 / +2.27 counts at 0.1 us and +5.64 / +5.67 / +5.54 at 0.3 us (was -7.41 at tt, 0.1 us, first cut); a current step 0.1 or 0.3 us late alone costs 1.35 or 4.0 counts (CI run of a clean clone, 2026-12-23) | handled at the cause; what remains is the step's own lateness and ichg's node charge |
-| S3 | Clock pulses that don't swing rail to rail are invisible | `gartick.measure.mid_crossings`, `runts` and `glitches`: every mid-supply crossing counts, a runt is one that turns back before the far rail; `frequency` fails a window that holds a runt or a glitch period; `short_periods` adds the runts; tests with a 60 % pulse (counted) and a 40 % one (not) | the start-up bench then found a clk pulse during the supply ramp below 1 V (design notes); startup_clean 0 / 0 / 0 (CI run of a clean clone, 2026-12-23) | handled |
+| S3 | Clock pulses that don't swing rail to rail are invisible | `gartick.measure.mid_crossings`, `runts` and `glitches`: every mid-supply crossing counts, a runt is one that turns back before the far rail; `frequency` fails a window that holds a runt or a glitch period; `short_periods` adds the runts; tests with a 60 % pulse (counted) and a 40 % one (not); the step bench fails a step whose periods hold a runt or a glitch period (test with a 0.7 vdd runt in a step's window) | the start-up bench then found a clk pulse during the supply ramp below 1 V (design notes); startup_clean 0 / 0 / 0 (CI run of a clean clone, 2026-12-23) | handled |
 | S4 | Extraction will move function_tt and the top of the reach | the routes between blocks moved from the blocks' wire files into `spice/gartick_wires.spice`, a `gartick_wires` instance of the top (kept: the top is never drawn); gt_core and gt_tcap drawn, their own wire files gone; default code re-centred on the extracted macro from (4,75) to (4,77) | top at tt, extracted: 31.145 kHz, 3.45 counts at (4,75); 31.273 kHz, 0.76 counts (CI run of a clean clone, 2026-12-23) at (4,77); mc_reach_high 43.9 to 47.7 kHz at slow, 53.6 to 58.4 at tt, 20 samples each (CI run of a clean clone, 2026-12-23) | handled |
 | S5 | Coupling between the timing nodes and the bias reference is not modelled | the estimated couplings of the planned row (c1/c2 to rtop 0.2 fF across a vss shield, vclk and vclkb to nref 1.4 fF, vclk to vclkb 0.3 fF) were put in gt_core's wire loads first: they lowered f by 0.32 % at tt (top bench with drawn gt_tcap, 31.129 to 31.030 kHz); the drawn trio row then has vss shields between the c1/c2 straps and rtop, c1/c2 away from rtop/nref, and its extraction replaces the estimates | extracted couplings (signoff extract signoff/gt_core.toml gt_core, second floorplan): c1-rtop 0.030 fF, c2-rtop 0.029 fF, vclk-vclkb 2.5 fF; supply and drift on the extracted core: supply 1.74 / 2.16 / 1.29 %/V, drift 1.94 / 1.86 / 1.96 % (CI run of a clean clone, 2026-12-23) | handled |
 | S6 | A full-swing glitch on clk under mismatch, counted as a period | measurement: a period under 3/4 of each neighbour, or a runt, fails every whole-macro frequency figure (test with a 1.5 ns pulse 20 ns before an edge); own row `mc_glitches` (0 in every sample); the restorer's bench driven by a copy of the core's latch whose ramps are emptied as gt_tcap empties them, its first decisions on slow ramps, 20 mismatch samples at slow, 1.6 V, 70 C (own row `restore_clean_mc`); the cause found at the latch (its cross pair carries only 1.4 to 1.7 times the clamp's current, so its new low output hung near 0.3 V after a decision) and mended in the restorer, which pulls that input to vss for about 1 us after each decision (design notes, "The double decision and the restorer's short-circuit charge mended") | the double decision reproduced by the long mismatch run on the sources before the mend (seed 7, tt, 1.6 V, 70 C, sample 70041 of 50: pulses 1.1 us after each falling edge) and by the new restorer bench (1 of 20 samples at fast, 1.6 V, 70 C); after the mend: sample 70041 clean, `make mc-long` SIGNOFF PASS with no glitch in 100 samples (tt and slow, 2026-12-23, sources of dfe087f), restorer bench clean in all runs and all 60 samples at tt, slow and fast (`signoff sim signoff/gartick.toml restore --corner C`, 2026-12-23) | handled |
