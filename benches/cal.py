@@ -23,7 +23,6 @@ with done and without err (no figure for it).
 """
 
 import argparse
-import importlib.util
 import json
 import os
 import sys
@@ -33,16 +32,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from gartick import calsim  # noqa: E402
+from gartick.modules import load  # noqa: E402
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    if spec is None or spec.loader is None:
-        raise ImportError(f"cannot load {path}")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def corner_params(model, params_path, workdir):

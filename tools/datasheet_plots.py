@@ -31,7 +31,6 @@ with its reason on stderr and exit 1, and no PNG is written.
 import argparse
 import contextlib
 import dataclasses
-import importlib.util
 import json
 import math
 import os
@@ -52,6 +51,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from gartick import calsim  # noqa: E402
 from gartick import measure as m  # noqa: E402
+from gartick.modules import load  # noqa: E402
 import gartick_model as gm  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -69,18 +69,8 @@ class PlotError(Exception):
     """An input that cannot give its curve."""
 
 
-def _load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    if spec is None or spec.loader is None:
-        raise ImportError(f"cannot load {path}")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
-
-
-figures = _load(os.path.join(ROOT, "benches", "figures.py"), "gartick_bench_figures")
-model_bench = _load(os.path.join(ROOT, "benches", "model.py"), "gartick_model_bench")
+figures = load(os.path.join(ROOT, "benches", "figures.py"), "gartick_bench_figures")
+model_bench = load(os.path.join(ROOT, "benches", "model.py"), "gartick_model_bench")
 
 
 # ---- readers --------------------------------------------------------------------------------------------
