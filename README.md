@@ -53,23 +53,23 @@ loads.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME), of commit 311f10f, 2026-12-23 (19 min 16 s on 8 cores, 3,979 CPU seconds); the same run on the final commit cdcc07e (the trim search and the model's block runs sharing their deck helpers, their decks unchanged) gave every figure equal and 4,069 CPU seconds. It is
-that run's `signoff run` of each configuration, tabled from its `spec/values.csv` by
-`tools/results_table.py` (this table is generated). gt_core and gt_tcap are their extracted layouts in
-every bench (DRC clean, LVS matched); gt_bias, gt_fine, gt_coarse and gt_restore are schematics with
-estimated wire loads, and `gartick_wires` holds the routes between the blocks. The model, calibration and
-logic rows judge the Python model (its parameters from block runs on those netlists) with gt_cal in
-Icarus; the flow rows judge gt_cal through the stock OpenROAD flow. Corners of the locked table:
-tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast (ff, 2.0 V, 70 C, R and C low). Where a corner
-has several values (the trim rows at 0 and 70 C, the 20 mismatch samples at 1.6 V, 70 C) the column gives
-the least and the greatest and their count.
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit 13f7eb7,
+2026-12-23 (50 min 34 s on 8 cores, 10,848 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
+each configuration, tabled from its `spec/values.csv` by `tools/results_table.py` (this table is
+generated). gt_core and gt_tcap are their extracted layouts in every bench (DRC clean, LVS matched);
+gt_bias, gt_fine, gt_coarse and gt_restore are schematics with estimated wire loads, and `gartick_wires`
+holds the routes between the blocks. The model, calibration and logic rows judge the Python model (its
+parameters from block runs on those netlists) with gt_cal in Icarus; the flow rows judge gt_cal through the
+stock OpenROAD flow. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high),
+fast (ff, 2.0 V, 70 C, R and C low). Where a corner has several values (the trim rows at 0 and 70 C, the 20
+mismatch samples at 1.6 V, 70 C) the column gives the least and the greatest and their count.
 
-Verdicts of that run: `gartick.toml` SIGNOFF OPEN (34 of 35 spec items passed; the one that failed,
-calibration_error, is on the pending list); `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` SIGNOFF
-PASS; all four planted faults caught (the start-up kick not re-armed fails bias_startup; gt_tcap's plates
-swapped fail LVS; one coarse branch at half its units fails model_code_sense; the fine bits' comparison of the
-count turned round fails logic_bench). Every locked transistor row is met on the extracted core at tt, slow and
-fast.
+Verdicts of that run: `gartick.toml`, `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` all SIGNOFF
+PASS (gartick: 35 of 35 spec items; the stretch rows that miss are notes and gate nothing); all four
+planted faults caught (the start-up kick not re-armed fails bias_startup, 59 us; gt_tcap's plates swapped
+fail LVS; one coarse branch at half its units fails model_code_sense, -15.7 %; the fine bits' comparison of
+the count turned round fails logic_bench, 99 cases). Every locked transistor row is met on the extracted
+core at tt, slow and fast, and calibration_error (3.04 / 3.62 / 3.05 counts against 5) with it.
 
 | configuration | row | unit | tt | slow | fast | other |
 |---|---|---|---|---|---|---|
@@ -88,14 +88,15 @@ fast.
 | gartick | supply | %/V | 1.75 | 2.191 | 1.224 | - |
 | gartick | drift | % | 1.946 | 1.901 | 2.062 | - |
 | gartick | drift_stretch | % | 1.946 | 1.901 | 2.062 | - |
+| gartick | jitter_stretch | ns rms | 72.42 | 70.49 | 63.89 | - |
 | gartick | model_agreement | % | 0.2253 | 0.1875 | 0.2708 | - |
-| gartick | calibration_error | counts | 5.32 | 5.914 | 5.077 | - |
+| gartick | calibration_error | counts | 3.039 | 3.62 | 3.053 | - |
 | gartick | calibration_iterations | periods | 16 | 16 | 16 | - |
 | gartick | logic_bench | cases | 0 | - | - | - |
 | gartick | logic_reset | outputs | 0 | - | - | - |
 | gartick | flow_routed | violations | 0 | - | - | - |
-| gartick | flow_setup | ns | 2.367 | - | - | - |
-| gartick | flow_hold | ns | 0.156 | - | - | - |
+| gartick | flow_setup | ns | 2.317 | - | - | - |
+| gartick | flow_hold | ns | 0.1164 | - | - | - |
 | gartick | restart_after_supply_loss | us | 40.19 | 55.82 | 30.8 | - |
 | gartick | bias_restart_after_supply_loss | us | 10.54 | 12.77 | 8.816 | - |
 | gartick | startup_clean | periods | 0 | 0 | 0 | - |
@@ -118,17 +119,16 @@ fast.
 | crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
 
 crossing_reach_low gives the mean less and plus three sigma of its 10 samples (the limit holds the
-latter). The jitter estimate (jitter_stretch, a stretch row) has no line: its bench measured 72.4 ns at tt
-and 63.9 ns at fast and found no figure at slow (pending).
+latter).
 
 Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
 `signoff/gartick.toml` and `signoff/gt_*.toml`; stretch rows (drift_stretch, jitter_stretch,
 step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
-figures: calibration_error (5.32 / 5.91 / 5.08 counts against 5, after three recorded attempts), and the
-stretch rows step_first_period, drift_stretch (at fast) and jitter_stretch; not built yet: the datasheet
-and the long run of linearity. The crossings of the ranges and the long mismatch runs are in
-`docs/crossings.md`; a whole calibration on transistors at tt (gt_cal through d_cosim: final code (6,14),
-0.15 counts, 13 periods) in `docs/cosim.md`.
+figures: the stretch rows step_first_period, drift_stretch (at fast) and jitter_stretch, the plan's t_d
+budget (td_budget) and the plan's CI budget in CPU seconds on the machine of the last measure
+(ci_cpu_plan). The crossings of the ranges and the long mismatch runs are in `docs/crossings.md`; the model
+at all 2,048 codes (monotonic, DNL under 0.05 LSB) in `docs/linearity.md`; a whole calibration on
+transistors at tt (gt_cal through d_cosim: final code (6,14), 0.147 counts, 16 periods) in `docs/cosim.md`.
 
 ## Use
 
