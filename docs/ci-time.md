@@ -9,7 +9,10 @@ next stage; each ngspice run on one thread; the time step at 20 ns or less.
 `bash .ci/run` in a clean clone of commit 13f7eb7 with an empty HOME, 2026-12-23, on an 8-core machine
 with nothing else running beside it: exit 0, 50 min 34 s wall, 10,763 s user and 85 s system CPU:
 **10,848 CPU seconds, over the plan of 7,200** (listed in `signoff/pending` as ci_cpu_plan).
-`make signoff` runs signoff with half the cores (`-j 4` here; see the Makefile).
+`make signoff` runs signoff with half the cores (`-j 4` here; see the Makefile). The same on commit
+10f3bdc (docs and the wording of `signoff/pending` changed), later the same day on the same machine: exit 0,
+59 min 1 s wall, 12,608 CPU s (12,509 user, 99 system), every figure of its results table equal to the run
+of 13f7eb7; the machine's speed a thread varies from one run to the next.
 
 The project's demand did not grow; the machine is slower a thread. Every figure of that run's
 results table that the earlier measure also made is equal to it at four digits, except those of gt_cal, which
