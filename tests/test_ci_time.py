@@ -36,3 +36,11 @@ def test_a_folder_that_is_no_run_fails(tmp_path):
         ci_time.benches(str(tmp_path))
     with pytest.raises(SystemExit):
         ci_time.benches(str(tmp_path / "missing"))
+
+
+def test_a_copy_that_lost_the_files_times_fails(tmp_path):
+    # a plain `cp -r` gives every file the copy's time: the run spans milliseconds, not its CPU time
+    make_run(tmp_path / "spec" / "top" / "tt", 1000.0, 1030.0)
+    make_run(tmp_path / "spec" / "mc" / "tt_s1", 5000.0, 5000.02)
+    with pytest.raises(SystemExit):
+        ci_time.benches(str(tmp_path))

@@ -6,10 +6,15 @@ Usage: python3 tools/ci_time.py build/signoff/gartick [more run folders ...]
 Each ngspice run is one thread at about 100 % of a core, so its CPU seconds are its wall time: from the
 moment signoff wrote its deck (run.sp, or a command bench's command.log.cmd) to the last write of any file
 in its folder (the run's log and waveforms, the post script's output). A run folder is spec/BENCH/RUN.
+The times are the files' own, so the folders must be signoff's or a copy that kept them (`cp -p`): a run
+that spans less than MIN_RUN_S is refused, since no deck or command bench of the project ends that fast
+(the shortest, gt_tcap's block bench, takes about a second) and a plain copy spans a few milliseconds.
 """
 
 import os
 import sys
+
+MIN_RUN_S = 0.1
 
 
 def run_seconds(folder):
@@ -19,7 +24,11 @@ def run_seconds(folder):
               if os.path.exists(os.path.join(folder, f))]
     if not starts or not files:
         raise SystemExit(f"ci_time: {folder}: no deck or command written, not a run folder")
-    return max(os.path.getmtime(f) for f in files) - min(starts)
+    span = max(os.path.getmtime(f) for f in files) - min(starts)
+    if span < MIN_RUN_S:
+        raise SystemExit(f"ci_time: {folder}: its files span {span:.3f} s, under {MIN_RUN_S} s: their times "
+                         "were not kept (a copy without -p?), so its CPU time is not known")
+    return span
 
 
 def benches(root):

@@ -32,26 +32,26 @@ figure given; the cal, logic and model benches are command benches (Python, ngsp
 
 | configuration | bench | runs | CPU s, all runs | longest run (s) |
 |---|---|---|---|---|
-| gartick | bias | 3 | 0 | 0 |
-| gartick | cal | 3 | 0 | 0 |
-| gartick | drift | 3 | 0 | 0 |
-| gartick | flow | 1 | 0 | 0 |
-| gartick | logic | 1 | 0 | 0 |
-| gartick | loop | 3 | 0 | 0 |
-| gartick | mc | 40 | 0 | 0 |
-| gartick | model | 3 | 0 | 0 |
-| gartick | noise | 3 | 0 | 0 |
-| gartick | power | 1 | 0 | 0 |
-| gartick | restore | 25 | 0 | 0 |
-| gartick | startup | 3 | 0 | 0 |
-| gartick | step | 3 | 0 | 0 |
-| gartick | supply | 3 | 0 | 0 |
-| gartick | top | 1 | 0 | 0 |
-| gartick | trim | 6 | 0 | 0 |
-| gt_core | core | 3 | 0 | 0 |
-| gt_tcap | tcap | 3 | 0 | 0 |
-| crossing_reach | reach | 10 | 0 | 0 |
-| all | | | 0 | |
+| gartick | bias | 3 | 37 | 13 |
+| gartick | cal | 3 | 357 | 136 |
+| gartick | drift | 3 | 331 | 119 |
+| gartick | flow | 1 | 350 | 350 |
+| gartick | logic | 1 | 20 | 20 |
+| gartick | loop | 3 | 9 | 3 |
+| gartick | mc | 40 | 3441 | 108 |
+| gartick | model | 3 | 463 | 180 |
+| gartick | noise | 3 | 10 | 4 |
+| gartick | power | 1 | 47 | 47 |
+| gartick | restore | 25 | 374 | 18 |
+| gartick | startup | 3 | 255 | 93 |
+| gartick | step | 3 | 870 | 326 |
+| gartick | supply | 3 | 318 | 110 |
+| gartick | top | 1 | 53 | 53 |
+| gartick | trim | 6 | 2675 | 574 |
+| gt_core | core | 3 | 23 | 9 |
+| gt_tcap | tcap | 3 | 4 | 2 |
+| crossing_reach | reach | 10 | 522 | 58 |
+| all | | | 10158 | |
 
 The rest of the 10,848 s: the planted faults' reruns (415 s wall: the model bench at three corners for
 the coarse-branch fault, the logic bench for the logic fault, the bias bench for the kick fault; 3 s for

@@ -668,3 +668,16 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   vdd planted in a step's window, and the same runt outside every window, which passes). The step bench at
   tt (`signoff sim signoff/gartick.toml step --corner tt`, 2026-12-23): no runt, err1 15.36 counts as
   before.
+
+## The CI time table (tools/ci_time.py)
+
+- **A table of zeros.** The CPU table of docs/ci-time.md for the run of 13f7eb7 was first generated from a
+  plain `cp -r` of its run folders, which gave every file the copy's time: each run spanned a few
+  milliseconds and the table said 0 s for every bench, where it should have refused. Found on reading the
+  change back. Fix: `ci_time.py` refuses a run that spans under 0.1 s (no deck or command bench of the
+  project ends that fast; gt_tcap's, the shortest, takes about a second), with a test of such a copy; the
+  table generated again from the CI clone's own folders (10,158 s in the benches).
+- **CI over its CPU plan on a slower machine.** `bash .ci/run` in clean clones of 13f7eb7 and 10f3bdc
+  (2026-12-23) took 10,848 and 12,608 CPU s against the plan's 7,200, with figures equal to the earlier
+  run of 311f10f (3,979 CPU s). Cause: the machine, about three times slower a thread (the top bench
+  alone 50 s against 17 s); the benches did not change. No fix yet: pending as ci_cpu_plan.
