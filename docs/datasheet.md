@@ -212,6 +212,6 @@ step_first_period   own stretch row unmet: step.err1_counts 15.36 / 16.61 / 15.4
 td_budget       the plan's budget for the change of t_d over supply (at most 1 %/V) is not met: supply 1.75 / 2.19 / 1.22 %/V at tt / slow / fast at fixed code (the locked row, 3 %/V, is met); over 0 to 70 C drift 1.95 / 1.90 / 2.06 % against the plan's 2 % (CI run of a clean clone of 13f7eb7, 2026-12-23); the calibration absorbs the static part
 drift_stretch   stretch row, gating nothing, unmet at fast: drift.max_pct 2.06 % against 2 % (1.95 / 1.90 at tt / slow; CI run of a clean clone of 13f7eb7, 2026-12-23; 1.96 at fast before the restorer's mend)
 jitter_stretch  stretch row, printed and gating nothing, unmet: noise.jitter_ns 72.4 / 70.5 / 63.9 ns rms at tt / slow / fast against 64 (the plan's budget 40); from the CI run of a clean clone of 13f7eb7, 2026-12-23; slow since the bench took the single-pole bandwidth where the comparator's gain turns back up before -3 dB (fc_method 2, 2.40 MHz); the comparator term is 69 to 71 ns of it. The calibration meets its row with it (the final code averages seven periods)
-ci_cpu_plan     the plan's CI budget of 7,200 CPU seconds is not met on the machine of its last measure: `bash .ci/run` in a clean clone of 13f7eb7 (2026-12-23) took 10,848 CPU s (10,763 user, 85 system; 50 min 34 s wall on 8 cores), and of 10f3bdc 12,608 CPU s (59 min 1 s wall), the same figures. The project's demand did not grow: the top bench alone at tt, same figure (0.3367 counts), runs 50 s here against 17 s in the measure of 311f10f (3,979 CPU s), so this host is about 3 times slower a thread; on a 2-core host of this speed the run would take at least 90 of CI's 120 minutes. The cost is in the mc bench (3,441 s, 40 runs) and the trim search (2,675 s, 6 runs)
+ci_cpu_plan     CI over its plan on the machine of the last measures: `bash .ci/run` in clean clones of 13f7eb7 and 10f3bdc (2026-12-23, 8 cores) took 10,848 and 12,608 CPU s against the plan's 7,200, and 50 min 34 s and 59 min 1 s wall against the specification's aim of 30 minutes; the figures equal the run of 311f10f on a machine about three times faster a thread (3,979 CPU s, 19 min 16 s). On a 2-core machine this slow a run would take at least 105 of CI's 120 minutes. Where it goes and why: docs/ci-time.md
 ```
 <!-- pending: end -->

@@ -37,7 +37,7 @@ are named in its output (`benches/logic.py`, around the model at tt, `model/para
 | id | finding | shown handled by | figure | status |
 |---|---|---|---|---|
 | R5 | The logic hangs on a stopped oscillator; its reset needs the reference | gt_cal: no accepted rco edge for 4095 reference cycles, or a saturated 12-bit count, aborts the search (err set, the code held before the search restored); the code register and all state reset asynchronously to the default code (4,79), released synchronously; logic bench cases rco_stuck_low, rco_stuck_high, rco_stops_high_in_fine, rco_too_slow, first_edge_late, first_edge_too_late, and the reset test with clk_ref running, stopped and from power-up | logic.failures 0 of 114 cases, logic.reset_x 0 (`signoff sim signoff/gartick.toml logic`, 2026-12-23; the same in the CI run of a clean clone of 13f7eb7) | handled |
-| C1 | A coarse bit kept on an unsettled period cannot be undone | gt_cal keeps a coarse bit only when its count exceeds 1024 by a guard of 20 counts (a parameter), which the fine range's overlap covers; the cal bench sweeps the part's frequency in steps of 2 counts across every coarse boundary (286 searches a corner), the logic bench puts parts 4 counts either side of each boundary's guard (boundary_cN_guard-4/+0/+4) | logic bench: every boundary case passes; cal bench: err_counts 3.04 / 3.62 / 3.05 at tt / slow / fast, none of 286 searches a corner over 5 counts, with the final code the mean of seven periods' estimates (benches/cal.py on model/params/*.json, 2026-12-23, and the cal bench's own block runs in the CI run of a clean clone of 13f7eb7: 3.039 / 3.620 / 3.053, iterations 16; the search with a one-period walk before it: 5.32 / 5.91 / 5.08, its misses at the fine end of the search, none at a wrongly kept coarse bit) | handled |
+| C1 | A coarse bit kept on an unsettled period cannot be undone | gt_cal keeps a coarse bit only when its count exceeds 1024 by a guard of 20 counts (a parameter), which the fine range's overlap covers; the cal bench sweeps the part's frequency in steps of 2 counts across every coarse boundary (286 searches a corner), the logic bench puts parts 4 counts either side of each boundary's guard (boundary_cN_guard-4/+0/+4) | logic bench: every boundary case passes; cal bench: err_counts 3.04 / 3.62 / 3.05 at tt / slow / fast, none of 286 searches a corner over 5 counts, with the final code the mean of seven periods' estimates (the cal bench with its own block runs in the CI run of a clean clone of 13f7eb7, 2026-12-23, iterations 16, as benches/cal.py on model/params/*.json; the search with a one-period walk before it: 5.32 / 5.91 / 5.08, its misses at the fine end of the search, none at a wrongly kept coarse bit) | handled |
 | C3 | An aborted search leaves a trial code in force and reports nothing | gt_cal's err output, set by any aborted search, and the code register restored to the code held before the search; logic bench cases pd_in_coarse, pd_in_fine, pd_in_walk, pd_from_trimmed_code, restart_after_abort | logic.failures 0 (as R5); the planted logic fault fine_keep_sign (the fine bits' comparison turned round) fails 99 cases (benches/logic.py on a patched copy, 2026-12-23, and signoff's faults check in the CI run of a clean clone of 13f7eb7; walk_step_sign, the walk's step turned round, failed 96 before the final average of attempt 4 made the walk's direction harmless) | handled |
 
 ## Review of the first cut (S1 to S7)
