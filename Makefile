@@ -61,7 +61,8 @@ clean:
 	rm -rf build
 
 # Outside CI, recorded in docs/crossings.md with the command and date (failures too):
-#   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges
+#   make crossings  each block's shortest bench, the top and the start-up bench at the crossings of the ranges,
+#                   and the start-up and brown-out benches at the process skews sf and fs (crossings/skews.toml)
 #   make linearity  the model at all 2,048 codes of each committed parameter set: docs/linearity.md
 #   make mc-long    50 mismatch samples of the mc bench (tt, slow; 1.6 V, 70 C) and 20 of the start-up bench
 #                   at the slow corner, on a seed other than CI's
@@ -71,6 +72,8 @@ clean:
 crossings: layout
 	-$(SIGNOFF) run crossings/gartick.crossings.toml
 	@echo "table: build/signoff/gartick.crossings/spec/table.md, every run's figures: spec/values.csv"
+	-$(SIGNOFF) run crossings/skews.toml -j $(JOBS)
+	@echo "table: build/signoff/skews/spec/table.md"
 
 mc-long: layout
 	-$(SIGNOFF) run crossings/mc-long.toml --seed 7

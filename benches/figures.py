@@ -121,6 +121,43 @@ def startup():
             "ramp2_us": ramp_times[1] * 1e6, "ramp_us": max(ramp_times) * 1e6, "pd_na": i_pd * 1e9}
 
 
+def brownout_run(t, clk, vdd):
+    """One supply-loss run (a first ramp, the macro running, a loss, a second ramp; pd low all along):
+    (restart, short, first_ratio). restart: start of the second ramp to the end of the first whole
+    full-swing period after it; short: periods under 3/4 of the median and runts, from each time the
+    supply is up (90 %) to its next fall (or the end); first_ratio: the first whole period after the
+    return over the median period after it."""
+    vb = max(vdd)
+    ramps = event_times(t, vdd, 0.02 * vb, rising=True)
+    ups = event_times(t, vdd, 0.9 * vb, rising=True)
+    downs = event_times(t, vdd, 0.9 * vb, rising=False)
+    if len(ramps) != 2 or len(ups) != 2 or len(downs) != 1:
+        raise m.MeasureError(f"expected 2 supply ramps, the supply up twice and down once, saw "
+                             f"{len(ramps)}, {len(ups)} and {len(downs)}")
+    restart = m.first_period_end(t, clk, vb, ramps[1])
+    short = (m.short_periods(t, clk, vb, after=ups[0], before=downs[0], min_periods=1)
+             + m.short_periods(t, clk, vb, after=ups[1], min_periods=2))
+    r = m.rising_edges(t, clk, vb, ramps[1])
+    p = [b - a for a, b in zip(r, r[1:])]
+    med = sorted(p)[len(p) // 2]
+    return restart, short, p[0] / med
+
+
+def brownout():
+    """The brown-out bench: two supply losses (3 us and 20 us) with pd low; restart_us the later restart,
+    short_periods over both runs, first_ratio the smaller of the two first-period ratios."""
+    runs = [brownout_run(*_read_run(name)) for name in ("brownout_3us.txt", "brownout_20us.txt")]
+    return {"restart_us": max(r[0] for r in runs) * 1e6,
+            "restart_3us_us": runs[0][0] * 1e6, "restart_20us_us": runs[1][0] * 1e6,
+            "short_periods": sum(r[1] for r in runs),
+            "first_ratio": min(r[2] for r in runs)}
+
+
+def _read_run(name):
+    t, (clk, vdd) = _read(name, 2)
+    return t, clk, vdd
+
+
 def sensitivity(freqs_by_v):
     """Largest frequency change per volt between adjacent supplies, in %/V of the middle one's f."""
     vs = sorted(freqs_by_v)
@@ -403,7 +440,7 @@ def cosim():
 
 
 BENCHES = {"reach": reach, "top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
-           "step": step, "mc": mc, "cosim": cosim}
+           "step": step, "mc": mc, "cosim": cosim, "brownout": brownout}
 
 
 def main(argv):

@@ -13,12 +13,12 @@
 #   trio   D A B C C B A A B C C B A D   (A = MN4, B = MN1, C = MN9, D = dummy), one w=2 l=2 finger each;
 #          A, C, D gate contacts above, their sources up into T0's vss on met2; B (MN1) gate and drain below
 #   S1     rtop vss nref vss +  vclk (met2)  +  vclkb (met3)
-#          only the trio's and the comparators' own nets: the presets' straps (pd, pdb) lie left of the
+#          only the trio's and the comparators' own nets: the presets' straps (pd, prb) lie left of the
 #          latch outputs at their heights
-#   row P  CPO | MIP MPC (n-well) MIN MCLP MNR | MPR | the 24 reference units | MC2 MX2 MX1 MC1
+#   row P  CPB CPO | MIP MPU MPC (n-well) MIN MCLP MNR | MPR | the 24 reference units | MX2 MX2 MC1 MX2 MX1 MC2 MX1 MX1
 #          reference units and latch devices turned upright (drains up into S1, sources down into S2);
 #          PR1/PR2 as A B B A A B B A A B B A B A A B B A A B B A A B (centroids at the centre)
-#   S2     vdd _ vss + pre + pdb vbp vdd                CPO (MIM) on its pre and lower vdd straps
+#   S2     vdd _ vss + pre + prb pu vbp vdd         CPB (MIM) on its prb and vss straps, CPO on pre and vdd
 # The latch outputs are the comparator's speed (their charge moved by I_R): vclk and vclkb are one strap
 # each, right above the reference drains, with no other strap between them and the references; vclkb on
 # met3 so that the 12 PR1 risers cross it where the coupling is smallest, and no strap of their own
@@ -29,20 +29,22 @@
 # --- device sizes (um): one edit each, as in spice/gt_core.spice
 set T   {2 2}        ;# trio unit MN1/MN4/MN9 and dummies (w l)
 set PR  {0.5 4}      ;# comparator reference unit, 12 per comparator
-set MC  {1 2}        ;# clamps MC1, MC2
-set MX  {1.5 0.5}    ;# cross pair MX1, MX2
+set NOFF 3           ;# reference units at each end of the row that are off (gate at vdd)
+set LU  {0.5 1}      ;# latch unit: clamps MC1, MC2 (one each), cross pair MX1, MX2 (three each)
 set MIN {0.42 0.5}   ;# pd inverter, nmos
 set MIP {0.42 0.5}   ;# pd inverter, pmos
 set MPC {0.42 0.5}
-set MNR {1 2}
+set MNR {1.5 2}
+set MPU {0.5 1}      ;# PMOS from vbp that lifts prb
+set CPO 4.2          ;# MIM side of CPO (pre to vdd)
+set CPB 3.5          ;# MIM side of CPB (prb to vss)
 set MCLP {0.42 1}
 set MPR {0.42 0.5}
 set MRC {0.42 1}     ;# MRC1, MRC2
-set CPO 3.5          ;# MIM side
 
 set P 0.7            ;# strap pitch (0.4 wide met2, 0.3 apart)
-set TRUNKS {vss vdd pd pdb vbp}
-set XD0 14.6         ;# left end of row P's devices (trunks and CPO lie to its left)
+set TRUNKS {vss vdd pd prb vbp}
+set XD0 24.6         ;# left end of row P's devices (the trunks, CPB and CPO lie to its left)
 set OX 20            ;# the cell lies right of x = OX, clear of the generators' origin
 set LAY(vclkb) metal3
 
@@ -222,24 +224,31 @@ set ycT [expr {$y - 0.9 - [lindex $MRC 0]/2.0}]
 set y [stack T0 [expr {$ycT - [lindex $MRC 0]/2.0 - 0.9}] {vss +0.4 c2 +0.4 vss +0.4 c1 +0.4 vss}]
 set ycTrio [expr {$y - 0.9 - [lindex $T 0]/2.0}]
 set y [stack S1 [expr {$ycTrio - [lindex $T 0]/2.0 - 1.35}] {vss rtop vss nref vss +0.7 vclk +0.3 vclkb}]
-lappend S(S1) pd [sy S1 vclk] pdb [sy S1 vclkb]
+lappend S(S1) pd [sy S1 vclk] prb [sy S1 vclkb]
+# the left part's vbp (MPU's gate) at the height of nref, whose strap starts at the trio, right of it
+lappend S(S1) vbp [sy S1 nref]
 set yDt [expr {$y - 0.6}]                    ;# drain contacts of row P
 set ycP [expr {$yDt - [lindex $PR 1]/2.0 - 0.145}]
-set y [stack S2 [expr {$ycP - [lindex $PR 1]/2.0 - 0.29 - 0.9}] {vdd _ vss +0.4 pre +0.4 pdb vbp vdd}]
+set y [stack S2 [expr {$ycP - [lindex $PR 1]/2.0 - 0.29 - 0.9}] {vdd _ vss +0.4 pre +0.4 prb pu vbp vdd}]
 
-# --- row P, left part: the pd inverter and MPC (n-well), MIN, MCLP, MNR: gates up, sources and drains
+# --- row P, left part: in the n-well MIP, MPU and MPC; then MIN, MCLP and MNR: gates up, sources and drains
 # --- down; gates at the drain contacts' height
-set devL [list p $MIP {S1 pd} {S2 vdd} {S2 pdb}    p $MPC {S1 pdb} {S2 vdd} {S2 pre} \
-               n $MIN {S1 pd} {S2 vss} {S2 pdb}    n $MCLP {S1 vss} {S2 pre} {S2 vdd} \
+set devL [list p $MIP {S1 pd} {S2 vdd} {S2 pu}    p $MPC {S1 prb} {S2 vdd} {S2 pre} \
+               n $MIN {S1 pd} {S2 vss} {S2 prb}   n $MCLP {S1 vss} {S2 pre} {S2 vdd} \
                n $MNR {S1 rtop} {S2 vss} {S2 pre}]
-set xs [row [expr {$XD0 + 0.3}] [list [lindex $MIP 1] [lindex $MPC 1]] 0.6]
-set xW0 [expr {$XD0 - 0.6}]                                  ;# n-well of MIP, MPC
+set xW0 [expr {$XD0 - 0.6}]                                  ;# n-well of MIP, MPU, MPC
+# MIP first: its left terminal (vdd) lies under the n-well tap's contact at the row's left end
+set xs [row [expr {$XD0 + 0.3}] [list [lindex $MIP 1] [lindex $MPU 1] [lindex $MPC 1]] 0.6]
+set xMPU [lindex $xs 1]
+set xs [lreplace $xs 1 1]
 set xW1 [expr {[lindex $xs 1] + [lindex $MPC 1]/2.0 + 0.6}]
 set xs [concat $xs [row [expr {$xW1 + 0.7}] [list [lindex $MIN 1] [lindex $MCLP 1] [lindex $MNR 1]] 0.6]]
 foreach {t wl g s d} $devL x $xs {
     set pg [expr {$t eq "n" ? 0.275 : 0.32}]
     mos $t $x [expr {$yDt - $pg - [lindex $wl 0]/2.0}] $wl t $g $s $d
 }
+# MPU: gate up to the left part's vbp strap; pu (shared with MIP) on its left, prb on its right
+mos p $xMPU [expr {$yDt - 0.32 - [lindex $MPU 0]/2.0}] $MPU t {S1 vbp} {S2 pu} {S2 prb}
 set xMNR [lindex $xs end]
 # MPR upright: drain up to vclkb, gate down to pre; the pre link (met3) between MNR and MPR
 set xMPR [expr {$xMNR + [lindex $MNR 1]/2.0 + 2.6}]
@@ -255,18 +264,22 @@ set xT0 [expr {$xr0 - 0.6}]
 set j 0
 foreach k {A B B A A B B A A B B A B A A B B A A B B A A B} {
     set xp [expr {$xr0 + $j*$pitchT/2.0}]
-    mosr p $xp $ycP $PR S1 [expr {$k eq "A" ? "vclk" : "vclkb"}] S2 vdd {S2 vbp}
+    # the NOFF units at each end are off (gate at vdd): dummies that keep their drain on its output
+    set gate [expr {($j < $NOFF || $j >= 24 - $NOFF) ? "vdd" : "vbp"}]
+    mosr p $xp $ycP $PR S1 [expr {$k eq "A" ? "vclk" : "vclkb"}] S2 vdd [list S2 $gate]
     incr j
 }
 set xWR0 [expr {$xr0 - 0.9}]
 set xWR1 [expr {$xp + [lindex $PR 0]/2.0 + 1.0}]
 
-# --- latch devices right of the references, upright: clamps (gate and drain on one output), cross pair
+# --- latch devices right of the references, upright, one unit each: each clamp interdigitated with the
+# --- three cross units that share its gate (MC1 with MX2, gate vclk; MC2 with MX1, gate vclkb), the two
+# --- groups mirrored: MX2 MX2 MC1 MX2 | MX1 MC2 MX1 MX1
 set x [expr {$xWR1 + 1.0}]
-foreach {wl dn gn} [list $MC vclkb vclkb  $MX vclkb vclk  $MX vclk vclkb  $MC vclk vclk] {
-    set w [lindex $wl 0]
+foreach {dn gn} {vclkb vclk  vclkb vclk  vclk vclk  vclkb vclk  vclk vclkb  vclkb vclkb  vclk vclkb  vclk vclkb} {
+    set w [lindex $LU 0]
     set x [expr {$x + $w/2.0}]
-    mosr n $x [expr {$yDt - [lindex $wl 1]/2.0 - 0.145}] $wl S1 $dn S2 vss [list S1 $gn]
+    mosr n $x [expr {$yDt - [lindex $LU 1]/2.0 - 0.145}] $LU S1 $dn S2 vss [list S1 $gn]
     set x [expr {$x + $w/2.0 + 1.25}]
 }
 set xLatchEnd $x
@@ -296,23 +309,28 @@ foreach k [list $k1 $k2] {
     set RX($k) [expr {max($RX($k1), $RX($k2))}]
 }
 
-# --- CPO left of row P: top plate (pre) out on met4 to a met3 island on the pre strap of S2, bottom
-# --- plate (met3, vdd) onto the lower vdd strap of S2; the island keeps 1.34 um from the plates
+# --- the preset's MIMs left of row P, each top plate out on met4 to a met3 island on its strap of S2 left
+# --- of the plate (the island keeps 1.34 um from the plates): CPO (pre to vdd), its bottom plate (met3)
+# --- onto the lower vdd strap of S2; CPB (prb to vss) further left, its bottom plate onto the vss strap
+proc mim {side xm yc ytop ybot net} {
+    set xc [expr {$xm + $side/2.0 + 0.93}]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side]]
+    property FIXED_BBOX ""
+    place [expr {$side/2.0 + 2}] [expr {$side/2.0 + 1}] $xc $yc
+    r metal4 [expr {$xm-2.05}] [expr {$ytop-0.25}] [expr {$xm+0.48}] [expr {$ytop+0.25}]
+    sq via3 [expr {$xm-1.8}] $ytop 0.16
+    r metal3 [expr {$xm-2.7}] [expr {$ytop-0.2}] [expr {$xm-1.45}] [expr {$ytop+0.2}]
+    sq via2 [expr {$xm-2.4}] $ytop 0.14
+    reach S2 $net $ytop [expr {$xm-2.4}]
+    sq via2 [expr {$xc + $side/2.0 - 0.13}] $ybot 0.14
+}
 set ypre [sy S2 pre]
+set yprb [sy S2 prb]
+set yvss [sy S2 vss]
 set yvdd [lindex $S(S2) end]
-set xm [expr {$XD0 - 7.0}]              ;# left edge of the bottom plate
-set xc [expr {$xm + $CPO/2.0 + 0.93}]
-set yc [expr {($ypre + $yvdd)/2.0}]
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $CPO l $CPO]]
-property FIXED_BBOX ""
-place [expr {$CPO/2.0 + 2}] [expr {$CPO/2.0 + 1}] $xc $yc
-r metal4 [expr {$xm-2.05}] [expr {$ypre-0.25}] [expr {$xm+0.48}] [expr {$ypre+0.25}]
-sq via3 [expr {$xm-1.8}] $ypre 0.16
-r metal3 [expr {$xm-2.7}] [expr {$ypre-0.2}] [expr {$xm-1.45}] [expr {$ypre+0.2}]
-sq via2 [expr {$xm-2.4}] $ypre 0.14
-reach S2 pre $ypre [expr {$xm-2.4}]
-sq via2 [expr {$xc + $CPO/2.0 - 0.13}] $yvdd 0.14
+mim $CPO [expr {$XD0 - 7.0}] [expr {($ypre + $yvdd)/2.0 + 0.25}] $ypre $yvdd pre
+mim $CPB [expr {$XD0 - 17.0}] [expr {$yvss - $CPB/2.0 + 0.6}] $yprb $yvss prb
 
 # --- straps, trunks, taps, n-wells
 set i 0
