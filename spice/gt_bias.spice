@@ -66,5 +66,4 @@ XNMS ks pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 XNM11 kick rtop vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ends the kick as rtop reaches Vgs1 (W/L = 8, twice MN1's: sinks 2 I_R there)
 XMRST kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: shorts C3, re-arms the kick
 XMCL vdd vss kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ supply collapse: discharges C3 from vdd to kick
-Xw vss vbp nref rtop kick gt_bias_wires
 .ends gt_bias
