@@ -681,3 +681,23 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   (2026-12-23) took 10,848 and 12,608 CPU s against the plan's 7,200, with figures equal to the earlier
   run of 311f10f (3,979 CPU s). Cause: the machine, about three times slower a thread (the top bench
   alone 50 s against 17 s); the benches did not change. No fix yet: pending as ci_cpu_plan.
+
+## Layout (gt_bias)
+
+- **A mirror unit's drain left open by a later device's move.** First extraction (`signoff extract
+  signoff/gt_bias.toml gt_bias`, 2026-12-24): 6 PMOS in the layout against 5 in the schematic, one PM1
+  unit with its drain on a net of its own. Cause: the script's `place` (as in layout/gt_core.tcl) moved
+  each generated device east first and then down; NM11 (w = 4, drawn round the origin) rested for that
+  moment at the mirror row's height, on that unit's drain riser, and Magic's second move took the paint
+  under it along (half the riser and its via1). Fix: `place` moves up or down first, at x < 20 um where
+  the cell holds nothing, then east. layout/gt_core.tcl keeps the old order; its LVS matched in the CI run of
+  a clean clone of 13f7eb7 (2026-12-23), so none of its devices met its paint on the way.
+- **Drawn wiring against the estimate.** Extracted (same command, 2026-12-24), fF in all: vbp 54 (2
+  estimated; 28 of it to vdd), beside about 1.5 pF of gate on vbp (86 unit PMOS of 2 um2 at about 8.4
+  fF/um2, an estimate); kick 22 (2; 7 of it to vdd), beside C3's 100 fF (kit's 2 fF/um2 and 0.19 fF/um);
+  nref 16.5 (1.5), beside MC's 350 fF (the schematic's comment); rtop 3.8 (1). The rows:
+  `signoff run signoff/gt_bias.toml -j 1`: SIGNOFF PASS, DRC 0, LVS match, area 1,490 um2, bias_block_start
+  2.96 / 7.75 / 1.92 us at tt / slow / fast; `signoff sim signoff/gartick.toml bias loop --corner C -j 1`
+  (gt_bias, gt_core, gt_tcap extracted, the rest schematic): bias_startup 11.39 / 13.21 / 9.47 us (12.79 /
+  14.0 / 10.16 with the estimate, CI run of a clean clone of 13f7eb7, 2026-12-23), pm_deg 113.3 / 115.2 / 112.6
+  degrees (111.8 / 113.8 / 110.8).
