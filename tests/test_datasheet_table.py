@@ -54,3 +54,20 @@ def test_missing_config_or_run_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         dt.table("a run", [("cfg.toml", str(tmp_path / "norun"))])
     assert dt.main(["datasheet_table.py", "label"]) == 2
+
+
+def test_source_names_the_drawn_blocks(tmp_path, monkeypatch):
+    pair = setup(tmp_path, monkeypatch, ["drift,tt,2.5,%,schematic"])
+    cfg = tmp_path / "cfg.toml"
+    base = cfg.read_text()
+    assert "| transistors (schematic) | drift |" in dt.table("a run", [tuple(pair.split(":", 1))])
+    cfg.write_text(base + '[[cell]]\nname = "gt_tcap"\nlayout = "a.gds"\n')
+    assert "| transistors (gt_tcap extracted, other blocks schematic) | drift |" in \
+        dt.table("a run", [tuple(pair.split(":", 1))])
+    cfg.write_text(base + '[[cell]]\nname = "gt_tcap"\nlayout = "a.gds"\n[[cell]]\nname = "gt_core"\n'
+                   'layout = "b.gds"\n[[cell]]\nname = "gt_x"\nlayout = ""\n[[cell]]\nname = "gt_bias"\n'
+                   'layout = "c.gds"\n')
+    assert "| transistors (gt_tcap, gt_core and gt_bias extracted, other blocks schematic) | drift |" in \
+        dt.table("a run", [tuple(pair.split(":", 1))])
+    # an analog configuration's own cell
+    assert dt.source({"figure": "core.td_us"}, "gt_core") == "transistors, gt_core extracted"

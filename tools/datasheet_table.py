@@ -51,6 +51,17 @@ def rows_of(config):
     return rows, d.get("kind", "")
 
 
+def extracted(config):
+    """The blocks that a configuration simulates drawn: its own [[cell]] entries with a layout, in order."""
+    path = os.path.join(ROOT, config)
+    try:
+        with open(path, "rb") as fh:
+            d = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SystemExit(f"datasheet_table: {config}: {exc}")
+    return [c["name"] for c in d.get("cell", []) if c.get("layout")]
+
+
 def limit(row):
     if "max" in row:
         return f"at most {row['max']:g}"
@@ -59,13 +70,18 @@ def limit(row):
     raise SystemExit(f"datasheet_table: row {row.get('name')!r} has no limit")
 
 
-def source(row, drawn):
+def source(row, drawn, blocks=()):
+    """What a row's figure is taken from: drawn names an analog configuration's own cell; blocks are the
+    drawn blocks of a configuration of the whole macro."""
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
     if drawn:
         return f"transistors, {drawn} extracted"
-    return "transistors (gt_core and gt_tcap extracted, other blocks schematic)"
+    if not blocks:
+        return "transistors (schematic)"
+    names = blocks[0] if len(blocks) == 1 else ", ".join(blocks[:-1]) + " and " + blocks[-1]
+    return f"transistors ({names} extracted, other blocks schematic)"
 
 
 def table(label, pairs):
@@ -78,6 +94,7 @@ def table(label, pairs):
         values, _ = rt.read(folder)
         name = os.path.splitext(os.path.basename(config))[0]
         drawn = name if kind == "analog" else ""
+        blocks = extracted(config)
         for row in rows:
             got = values.get(row["name"])
             if got is None:
@@ -89,7 +106,7 @@ def table(label, pairs):
                     cells[0] = "; ".join(f"{c}: {rt.span(got['by'][c])}" for c in other)
             tag = " (stretch)" if row.get("stretch") else ""
             out.append(f"| {row['name']}{tag} | {limit(row)} | {row.get('unit', '')} | "
-                       + " | ".join(cells) + f" | {source(row, drawn)} | {row['figure'].split('.')[0]} |")
+                       + " | ".join(cells) + f" | {source(row, drawn, blocks)} | {row['figure'].split('.')[0]} |")
     return "\n".join(out) + "\n"
 
 
