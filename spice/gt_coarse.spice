@@ -234,16 +234,5 @@ XD3_8 dmp h3 n3_8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=
 * --- of mV of an on unit's: the unit stays saturated and nothing moves when its bit turns on.
 XDS vss vss dmp dmp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + $ copy of the steering switch MS1/MS2, own n-well on dmp
-* estimated wire loads of the nets that the wire-load cell does not list yet (estimates, not extraction):
-* dmp joins the 15 dump switches along the code rows (40 um of met1) and the sink's n-well (about
-* 3 um x 5 um: about 3 fF); h_i reach 2^i dump-switch gates (5 to 20 um)
-CWDMP dmp vss 7f
-CWH0 h0 vss 0.5f
-CWH1 h1 vss 0.5f
-CWH2 h2 vss 1f
-CWH3 h3 vss 2f
-
-* estimated wire loads (replaced by extraction when the block is drawn)
-XW vss vbp ichg pdb g0 g1 g2 g3 gt_coarse_wires
 
 .ends gt_coarse
