@@ -15,21 +15,28 @@
 #   units  the unit PMOS w=0.5 l=4 (array only)
 #   B      vbp vdd + vss   (met2 straps; n-tap under vdd, p-tap under vss)
 #
-# Each unit stack is one strip of diffusion: vdd | unit (gate vbp, contact right) | n | S (contact right)
-# | ichg; the unit's drain and the switch's source are one contacted diffusion (the two generators' strips
-# drawn on top of each other). A code unit's dump switch D stands left of S on the same line, gate
-# contact on its left, its source joined to n by met1. The units are turned upright as gt_core turns its
-# comparator references (same size w=0.5 l=4, drain up, source down, gate contact right), so that the
-# charge current's unit and the references' unit are drawn alike.
+# Each unit stack is one strip of diffusion: vdd | unit (gate vbp, contact right) | n | S | ichg; the
+# unit's drain and the switch's source are one contacted diffusion (the two generators' strips drawn on
+# top of each other). The units are turned upright as gt_core turns its comparator references (same size
+# w=0.5 l=4, drain up, source down, gate contact right), so that the charge current's unit and the
+# references' unit are drawn alike. S has its gate contact on its left, away from the unit's on the
+# right: with both on the right, 0.29 um apart, each S gate coupled 64 aF into vbp and a coarse3 step
+# kicked vbp by 2.1 mV (coarse_tb at tt on the extraction, against 0.02 mV on the schematic); on the left,
+# 15 aF and 0.7 mV. A code unit's dump switch D stands right of S on the same line (clear of the unit's
+# gate contact below it), gate contact on its right, its source joined to n by met2.
+# Straps: ichg lowest, under pd (static in use); dmp between pd and pdb (both static in use), never beside
+# a switching g or h strap: dmp carries only the off units' current and moves slowly, so a strap edge
+# beside it (g0 beside dmp: 6.8 fF) kicked it by 0.3 V, and its slow return coupled into ichg (coarse_tb,
+# odd codes: the current settled only after 4 us).
 #
-# Matching: the 26 units at one pitch, 2.8 um, in the order (B = base, 0..3 = code branch)
+# Matching: the 26 units at one pitch, 2.9 um, in the order (B = base, 0..3 = code branch)
 #   B 3 2 B 3 1 B 3 B 2 3 B 0 | B B 3 2 B 3 B 1 3 B 2 3 B
 # mirror-symmetric about the centre for every group of an even count; the base's 11th unit and the
 # code0 unit take the two middle places (a count of 11 and of 1 can't both be centred on 26 places:
-# their centroids lie 0.5 pitch and 0.5/11 pitch off the centre). The spread of each group's places about
-# the centre is near that of the whole row (mean square distance, in pitches: base 56.6, code3 60.3,
-# code2 61.3, code1 56.3, the row 56.3), so a bow across the row moves the groups alike too. A dummy
-# unit (gate, source and drain on vdd) at each end gives the end units the same neighbours.
+# their centroids lie 0.5/11 pitch and 0.5 pitch off the centre). The spread of each group's places
+# about the centre is near that of the whole row (mean square distance, in pitches: base 56.6, code3
+# 60.3, code2 61.3, code1 56.3, the row 56.3), so a bow across the row moves the groups alike too. A
+# dummy unit (gate, source and drain on vdd) at each end gives the end units the same neighbours.
 
 # --- device sizes (um): one edit each, as in spice/gt_coarse.spice
 set U   {0.5 4}      ;# unit PMOS, the bias mirror's and gt_core's reference unit
