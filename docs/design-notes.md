@@ -681,3 +681,33 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   (2026-12-23) took 10,848 and 12,608 CPU s against the plan's 7,200, with figures equal to the earlier
   run of 311f10f (3,979 CPU s). Cause: the machine, about three times slower a thread (the top bench
   alone 50 s against 17 s); the benches did not change. No fix yet: pending as ci_cpu_plan.
+
+## Layout (gt_coarse)
+
+- **The switches' gates coupled into vbp.** First cut of layout/gt_coarse.tcl: each drain switch S with
+  its gate contact on the right, 0.29 um above the unit's gate contact (vbp), as the merged stack puts
+  them. Extracted: 64 aF from each S gate to vbp (0.50 fF from g3 for coarse3's 8 units); coarse_tb on
+  the extraction at tt read a vbp kick of 2.06 mV at the step (0,0) to (8,0), against 0.016 mV on the
+  schematic without wire loads, and -4.6 fC of charge into ichg against -2.9 fC (`signoff sim
+  signoff/gt_coarse.toml coarse --corner tt [--schematic]` with coarse_tb as the configuration's bench,
+  2026-12-24). Cause: the two gate contacts face each other; the schematic has no such capacitance. Fix:
+  S's gate contact on its left, the dump switch D moved right of S, clear of the unit's contact: 15 aF
+  an S gate, vbp kick 0.74 mV, -5.2 fC (same command; 0.72 mV and -5.0 fC with the strap order of the
+  next note). What remains is the merged stack's own poly-to-poly neighbourhood; the step bench carries
+  its effect on the first period after a coarse step (below).
+- **The dump node kicked by its neighbour strap, settling into ichg.** Second cut: the dmp strap between
+  g0 and pd. g0 falls 1.8 V when coarse0 turns on; 6.8 fF between the straps pushed dmp down by 0.3 V,
+  and dmp, which carries only the off units' current (one to three units at the high codes), took 4 us
+  to come back; its return coupled into ichg (1.7 fF), so the current at the odd codes 11 and 13 still
+  fell 3 to 5 us after the step and coarse_tb read step_err_lsb = 0.021 against 0.0005 on the schematic
+  (same command). With dmp beside ichg instead (the very first strap order), its slow fall at code 15,
+  where it carries no current, took 76 pA from ichg (step_err_lsb = 0.037). Fix: the strap order ichg,
+  pd, dmp, pdb from the devices up: ichg beside pd only and dmp between pd and pdb, which do not move
+  while the macro runs: step_err_lsb = 0.0046 at tt (same command).
+- **The row's own reach.** The block row (coarse_units: each branch per unit against the base, the base
+  against 11 bench units on the same vbp) reads 0.12 / 0.15 / 0.15 % at tt / slow / fast on the
+  extraction (`signoff sim signoff/gt_coarse.toml units --corner C`, 2026-12-24), limit 0.5 %. A unit
+  at w = 0.42 instead of 0.5 is mostly beyond it: one base unit so drawn read 0.34 / 0.60 / 0.20 % (the
+  layout script edited for the run, not kept), since at l = 4 the kit gives a w = 0.42 unit only about
+  4.5 % less current at tt and none less at fast. A missing unit (9 % and more) or a unit at twice or half
+  its size fails the row clearly; LVS holds every size to 1 %.
