@@ -711,3 +711,10 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   layout script edited for the run, not kept), since at l = 4 the kit gives a w = 0.42 unit only about
   4.5 % less current at tt and none less at fast. A missing unit (9 % and more) or a unit at twice or half
   its size fails the row clearly; LVS holds every size to 1 %.
+- **The first period after a coarse step, with the drawn bank.** The step bench at tt (`signoff sim
+  signoff/gartick.toml step --corner tt`, 2026-12-24): the largest coarse step's first period is off by
+  7.48 counts with gt_coarse's extraction against 5.66 counts with its schematic and estimated wire loads
+  (err1_coarse_counts; the second period 0.002 counts either way); the fine step up 15.98 against 15.36
+  counts (the stretch row step_first_period, unmet either way). The rest of the S gates' charge into vbp
+  and ichg (first note) is the likely part of it; the model carries the first period's error from this
+  bench. Not mended in this cut.
