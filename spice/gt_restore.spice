@@ -189,7 +189,4 @@ XPQB qbd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 p
 XPQD qd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ qd low in pd
 
-* estimated wire loads (replaced by extraction when the block is drawn)
-XW vss vclk vclkb a b t m mb q qb ckn clk qd qbd nb gt_restore_wires
-
 .ends gt_restore
