@@ -47,9 +47,10 @@ array set D {
 
 # --- channel tracks, top to bottom (0.7 um pitch); nets on one track lie apart along x
 # vclk and vclkb: the lowest tracks, one track apart (the one between holds m only right of the core,
-# and pd above vclk starts right of the core too), so that the core's latch outputs carry little wiring
-# and nearly alike surroundings; a and b apart, with pdb (static while the restorer runs) between them
-set TRACKS {vbp {b ckn} pdb {a nb} qbd qd q qb clk pd vclk m {vclkb mb}}
+# and clk above vclk starts right of the core), so that the core's latch outputs carry little wiring and
+# nearly alike surroundings. The starved enables qd and qbd (7.5 nA) between static nets (vbp, pd,
+# pdb): beside q they took 0.2 V spikes at its edges. a and b one track apart.
+set TRACKS {vbp qbd pd qd pdb {b ckn} q {a nb} qb clk vclk m {vclkb mb}}
 set P 0.7
 set GAP 0.4          ;# between the drawn extents of neighbouring columns
 set OX 20            ;# the cell lies right of x = OX, clear of the generators' origin
@@ -279,22 +280,25 @@ set YVDD [expr {$YP1 + 0.45 + $RAIL}]
 
 # --- core, symmetric about x = 0 (a side left; the mirror takes a <-> b, qd <-> qbd, XxA <-> XxB)
 set SW {XPA XPB XNA XNB XUAE XUBE XUA XUB XDAE XDBE XDA XDB qbd qd qd qbd vclkb vclk vclk vclkb a b b a ua ub da db}
-# input pair
-lassign [ext {{XNA vclk r}}] le ri
-set xNA [expr {-(0.6 + $ri)}]
-mir n $xNA {{XNA vclk r}} {vss a} $SW
-# hold pair over the tail (two separate units, their drains joined at t)
+# PMOS first: hold pair over the tail (two separate units, their drains joined at t), boosts
 set xPA [expr {-0.95}]
 mir p $xPA {{XTAIL_1 vbp l} {XPA b r}} {vdd L:t a} $SW
-# enabled pull-downs and boosts
-lassign [ext {{XDAE qd r} {XDA b l}}] le ri
-set xDA [expr {$xNA - [lindex [ext {{XNA vclk r}}] 0] - $GAP - $ri - 0.65}]  ;# its b/a drain clear of XUB/XUA's gates
-mir n $xDA {{XDAE qd r} {XDA b l}} {vss da a} $SW
 set xUA [expr {$xPA - [lindex [ext {{XTAIL vbp l} {XPA b r}}] 0] - $GAP - [lindex [ext {{XUAE qd r} {XUA b l}}] 1]}]
 mir p $xUA {{XUAE qd r} {XUA b l}} {vdd ua a} $SW
 # pd: b high (PMOS, b side); a low by XPDA right of the core (keeps vclk and vclkb short)
 set xPDB [expr {-$xUA + [lindex [ext {{XUAE qd r} {XUA b l}}] 0] + $GAP + [lindex [ext {{XPDB pdb l}}] 0]}]
 col p $xPDB {{XPDB pdb l}} {vdd b}
+# NMOS: the input pair innermost, the enabled pull-downs outward until their risers and their mirror's
+# clear the PMOS risers
+lassign [ext {{XNA vclk r}}] le ri
+set xNA [expr {-(0.6 + $ri)}]
+mir n $xNA {{XNA vclk r}} {vss a} $SW
+set dDA {{XDAE qd r} {XDA b l}}
+set xDA [expr {$xNA - $le - $GAP - [lindex [ext $dDA] 1]}]
+set mDA {}
+foreach dv $dDA { lassign $dv nm g sd; lappend mDA [list [mt $SW $nm] [mt $SW $g] [expr {$sd eq "r" ? "l" : "r"}]] }
+while {[clash $xDA $dDA {vss da a}] || [clash [expr {-$xDA}] $mDA {vss db b}]} { set xDA [expr {$xDA - 0.05}] }
+mir n $xDA $dDA {vss da a} $SW
 set xCoreL [expr {min($xDA - [lindex [ext {{XDAE qd r} {XDA b l}}] 0], $xUA - [lindex [ext {{XUAE qd r} {XUA b l}}] 0])}]
 set xCoreR [expr {max($xPDB + [lindex [ext {{XPDB pdb l}}] 1], -$xDA + [lindex [ext {{XDAE qd r} {XDA b l}}] 0])}]
 
