@@ -287,6 +287,57 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   with pre at 14 fF (`signoff sim signoff/gartick.toml startup --corner slow`): pd_us 64.1, ramp_us 64.0,
   ramp2_us 55.7 us, no short period (75.8, 65.9, 49.8 us with the first floorplan).
 
+## Layout (gt_restore)
+
+Figures: `signoff extract signoff/gt_restore.toml gt_restore` (Magic's sky130A extraction, wiring only) and
+`signoff run signoff/gt_restore.toml -j 1` or `signoff sim signoff/gt_restore.toml restore --corner C
+[--schematic]`, 2026-12-24. The schematic figures are without wire loads (gt_restore_wires is gone).
+
+- **A move of a generated device cut the vss risers.** First LVS: 28 nfets against 26, vss short of 4
+  sources: the rail-side sources of every NMOS pair column were open. Cause: each device, drawn at the
+  origin, was moved east to its column and then north to its row; a Magic move erases what the selection
+  covers at the place it leaves, and its intermediate place (the row of the vss rail) lay on the risers
+  already drawn there. Fix: north first (in the generator's clear column at the origin), then east.
+- **DRC of the first cut (Magic's full rules and the kit's KLayout deck).** The met1 links that join the
+  drains of the long (l = 4) units ran 0.05 um from the ends of the units' gate strips (met1.2): fix, the
+  links 0.1 um off the contacts towards the channel. A PMOS and an NMOS riser of one net landing side by
+  side on one strap left notches between their pads (met1.2, met2.2, via.2): fix, one pad and one via area
+  over both. The n-tap ran to the n-well's edge (diff/tap.10): fix, the taps end 0.3 um inside.
+- **The first floorplan's wiring was ten times the estimate on a and b.** Extracted: a 14.2 fF, b 13.3 fF
+  (4.5 fF of it a to b: adjacent tracks and parallel risers), qd 15.8 fF, qbd 17.8 fF, vclk 3.0 fF, vclkb
+  2.5 fF (0.9 fF vclk to vclkb, 0.56 fF vclk to pd), against the estimates of 1.5, 1.5, 1, 1, 1, 1 fF.
+  Block bench at tt, extracted against schematic: td 322 / 173 ns, a/b edges 210 / 133 ns, qsc 0.166 /
+  0.064 pC (the bench's bound holds the internal nodes' CV), restorer current 17.2 / 9.3 nA. qd, beside q,
+  took spikes of more than 0.18 V at q's edges (while its track lay beside q's), and the bench's measure of the enables' edges found the
+  spike and printed no edge_en_ns. Fix: XPDA (on a) out of the matched core to the latch's group; vclk and
+  vclkb one track apart with nets beside them that start right of the core; a and b apart; qd and qbd
+  between static nets (vbp, pd, pdb); signal risers 0.14 um and straps 0.2 um wide; the core's enabled
+  pull-downs moved out until their risers clear the PMOS risers. Extracted then: vclk 2.32, vclkb 1.88,
+  a 12.6, b 12.8, q 12.2, qb 8.6, m 8.3, mb 8.1, qd 13.3, qbd 15.2 fF. Block bench, tt / slow / fast: edges
+  4.20 / 6.53 / 3.15 ns (row: 20 ns), qsc 0.149 / 0.126 / 0.176 pC, td 308 / 386 / 251 ns, current 15.7 /
+  13.5 / 18.3 nA (`signoff run signoff/gt_restore.toml -j 1`: SIGNOFF PASS, area 1,239.7 um2).
+- **Not reached: the delayed enables are slower than designed.** qd and qbd run from the starved stages
+  at the right end to the completion pairs at the left end (about 40 um) and are driven by 7.5 nA: their
+  10-90 % edges take 4.7 / 4.2 / 5.6 us at tt / slow / fast (edge_en_ns, the same runs) against 1.24 us on
+  the schematic at tt, so qd settles several microseconds after a decision rather than the schematic's
+  1.2 us. The completion pair on vclkb stays on until qd falls; a half period at the top of the reach is
+  about 9 us. Not yet run: the reach and mismatch rows of the macro on this layout. The cell is also
+  larger than it need be (1,240 um2): the l = 4 units set both rows' height at 6 um and every net crosses
+  a channel of 13 tracks. Next: the long units out of the rows (the enables' qd and qbd short), the
+  completion group's wiring gone when the core's latch holds its low side by itself.
+- **Open: the drawn restorer misses function_tt.** The whole macro at tt with gt_core, gt_tcap and this
+  cell extracted (`signoff sim signoff/gartick.toml top --corner tt -j 1`, 2026-12-24): 30.993 kHz,
+  count_err 8.48 counts against 5 (31.260 kHz, 0.34 counts with the schematic restorer and its wire-load
+  estimates). Cause: the restorer's decision waits for the input NMOS (tens of nA) to pull a or b about
+  0.6 V down against the tail, so its delay follows C(a), C(b): about 13 fF of wiring each against the 1.5
+  fF estimated, td 308 ns against 173 ns on the schematic without loads, about 135 ns more in each half
+  period (0.85 % of f). Of the 12.6 fF on a, 3.0 fF is to b (their risers run side by side in the core and
+  the latch) and most of the rest is the risers' crossings of the 13-track channel. Not fixed in this
+  cut: a and b need short local wiring (the core and the set/reset gates of a and b drawn together, off
+  the shared channel), or the default code re-centred on the drawn macro. The restorer's own rows pass on
+  it (`signoff sim signoff/gartick.toml restore --corner tt -j 1`: edge_ns 4.20 ns, qsc_pc 0.149 pC,
+  clean_edges 1; 0.145 and 0.176 pC at the rows' 0 C and 2.0 V 70 C points, at tt).
+
 ## Review of the first cut: code steps, reach, glitch (schematic)
 
 - **Coarse step: first period 7.4 counts short (step 0.1 us after a rising edge of clk, tt).** Cause,
