@@ -44,11 +44,11 @@ XBL ml vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=36 ad=0.145 as=0.145 pd
 XBPD vbp pdbn vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- inputs: the core's clamped latch, copied device for device from gt_core (references of 12 vbp units
-* each, clamp diodes, cross pair, the preset device on vclkb and the wire loads of vclk/vclkb), every device
+* each, nine on and three off, clamp diodes of one unit, cross pair of three units a side, the preset device on vclkb and the wire loads of vclk/vclkb), every device
 * a separate instance (its own mismatch draw). The sense transistors (4 fingers each, as MN4/MN9) see the
 * timing ramps c1 and c2, each driven through 100 kOhm by a PWL and emptied, as gt_tcap empties them, by
 * a discharge switch gated by q (c1) or qb (c2): so each input edge is the latch's own decision on a ramp,
-* with its real high level (0.33 to 0.43 V with the drawn core's clamp, w=1 l=2), and after it the latch
+* with its real high level (0.44 to 0.56 V with the core's clamp of one unit, w=0.5 l=1), and after it the latch
 * completes with the sense device gone, as in the macro. The first four ramps (16 to 94 us) rise fast to
 * 0.25 V and then at 16.5 mV/us to 0.53 V (about the bottom code's slope near the trip, where the latch
 * decides slowly); the last three (96 to 154 us, where the delays and edges are measured) at 35 mV/us (the
@@ -79,9 +79,9 @@ XR1_6 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 XR1_7 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR1_8 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR1_9 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR1_10 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR1_11 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR1_12 vclk vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR1_10 vclk vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR1_11 vclk vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR1_12 vclk vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR2_1 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR2_2 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR2_3 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -91,13 +91,17 @@ XR2_6 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd
 XR2_7 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR2_8 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR2_9 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR2_10 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR2_11 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR2_12 vclkb vbp vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMC1 vclk vclk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 vclkb vclkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMX1 vclk vclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMX2 vclkb vclk 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XR2_10 vclkb vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR2_11 vclkb vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR2_12 vclkb vddb vddb vddb sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC1 vclk vclk 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMC2 vclkb vclkb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX1_1 vclk vclkb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX2_1 vclkb vclk 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX1_2 vclk vclkb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX2_2 vclkb vclk 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX1_3 vclk vclkb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMX2_3 vclkb vclk 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPR vclkb pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wiring of the latch outputs: the drawn gt_core's (14.7 / 15.3 fF to all nets, 2.5 fF of it vclk to
 * vclkb, from signoff extract signoff/gt_core.toml gt_core, 2026-12-23) plus the route to gt_restore

@@ -10,13 +10,11 @@
 # strap; two devices in series are one column (rail-side device above the other in the PMOS row, below it
 # in the NMOS row) joined by a met1 link, their gates on opposite sides, each gate riser going towards the
 # channel. Left to right:
-#   completion  XFA2/XFA1 XFB1/XFB2 (NMOS only): a group of its own at the left end, next to the inputs,
-#               so that taking it out is deleting its two lines here
 #   core        symmetric about x = 0, a side left, b side right:
 #                 PMOS  XUAE/XUA  XTAIL/XPA | XTAIL/XPB  XUBE/XUB  (XPDB)
 #                 NMOS        XDAE/XDA  XNA | XNB  XDBE/XDB
 #               the input pair innermost, so that vclk and vclkb are two straps of one length from the
-#               completion group to the input gates, on the channel's lowest tracks next to the NMOS row;
+#               cell's left edge to the input gates, on the channel's lowest tracks next to the NMOS row;
 #               the pd devices on a and b (XPDA, XPDB) lie outside the matched part
 #   latch       XPDA; m/mb set-reset latch; NOR pair; clk buffer
 #   delays      the nb diode, the two starved inverters (four header and four footer units each, one
@@ -31,7 +29,6 @@ array set D {
     XNA {l 1 0.5}        XNB {l 1 0.5}
     XUAE {p 0.42 0.35}   XUA {p 0.42 0.35}  XDA {n 0.42 0.15}  XDAE {n 0.42 0.15}
     XUBE {p 0.42 0.35}   XUB {p 0.42 0.35}  XDB {n 0.42 0.15}  XDBE {n 0.42 0.15}
-    XFA1 {n 0.42 0.5}    XFA2 {n 0.42 0.5}  XFB1 {n 0.42 0.5}  XFB2 {n 0.42 0.5}
     XPDA {n 0.42 0.15}   XPDB {p 0.42 0.35}
     XSET {n 0.42 0.5}    XRST {n 0.42 0.5}
     XLMP {p 1 0.35}      XLMC {p 1 0.35}    XLMN {n 0.42 0.15}
@@ -302,14 +299,7 @@ mir n $xDA $dDA {vss da a} $SW
 set xCoreL [expr {min($xDA - [lindex [ext {{XDAE qd r} {XDA b l}}] 0], $xUA - [lindex [ext {{XUAE qd r} {XUA b l}}] 0])}]
 set xCoreR [expr {max($xPDB + [lindex [ext {{XPDB pdb l}}] 1], -$xDA + [lindex [ext {{XDAE qd r} {XDA b l}}] 0])}]
 
-# --- completion of the core's latch (may be removed with its schematic lines): left of the core
-set comp {
-    {{{XFA2 qbd l} {XFA1 q r}} {vss fa vclk}}
-    {{{XFB2 qd r} {XFB1 qb l}} {vss fb vclkb}}
-}
-set xc [expr {$xCoreL - $GAP - [cwidth $comp]}]
-cols n $xc $comp
-set xL [expr {$xc - 0.4}]
+set xL [expr {$xCoreL - 0.4}]
 
 # --- set/reset latch, NOR pair, clk buffer
 set x0 [expr {$xCoreR + $GAP}]

@@ -22,8 +22,10 @@
 * 4. Outputs: q = NOR(mb, qb), qb = NOR(m, q) (never both high; both low for one NOR delay), clk = q
 *    through two inverters. Every complementary gate sees an edge from a regenerative latch or a
 *    full-strength gate.
-* 5. Completion: for about 1 us after each decision the input that the decision made low is pulled to vss
-*    (the core's latch, left alone, can hang near 0.3 V there for microseconds).
+* The core's latch holds its low output at about 10 mV by itself (its cross pair is three clamp units), so
+* the restorer no longer completes it: the series pairs that pulled the new low input to vss for about 1 us
+* after each decision are gone (restore bench without them, schematic, 2026-12-24: clean at tt, slow, fast,
+* both 2.0 V crossings and 20 mismatch samples at slow, 1.6 V, 70 C; design notes).
 * Power-down: pd pulls a low and b high (pdb made by a local inverter), which resets m/mb, so q = 0,
 * qb = 1, clk = 0. The tail is off in pd because gt_bias pulls vbp to vdd; with a and b at the rails every
 * feedback path has one device off, so nothing conducts as long as the core holds vclkb low in pd, as it
@@ -76,24 +78,6 @@ XDB b a db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XDBE db qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ enable: on while qbd = 1 (q = 0, delayed)
 
-* --- completion of the core's latch: after a decision the latch's new low output can hang at 0.3 V for
-* microseconds (its cross pair carries only about 1.5 times I_R at the clamp's voltage, see gt_core), and
-* the tcap empties the capacitor whose sense device was pulling it; an input NMOS at 0.3 V draws more than
-* the tail, so once the completing feedback is released the held node sagged and the armed boost flipped
-* it back: a double decision about 1.1 us after a falling edge of clk (make mc-long, tt, 1.6 V, 70 C, one
-* sample of 50). These series pairs pull the input that the decision made low to vss while the state is
-* new: vclk for q = 1 until qbd falls (about 0.6 us), vclkb for q = 0 until qd falls (about 1.2 us), so the
-* latch completes the decision that the restorer has made, in nanoseconds. They sink far more than I_R
-* (the latch's reference into the low node) and are off before the next decision (a half period is at
-* least 8 us); in pd q = 0 and qd = 0, so both pairs are off.
-XFA1 vclk q fa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ on while q = 1; l=0.5: the off pair leaks pA against the latch's tens of nA; drain about 0.5 fF on vclk
-XFA2 fa qbd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ on until qbd falls (0.6 us after q rises)
-XFB1 vclkb qb fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ on while q = 0, as XFA1
-XFB2 fb qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ on until qd falls (1.2 us after q falls)
 
 * power-down: a low, b high (the state of vclk high, C1 charging)
 XPDA a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
