@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from gartick import calsim  # noqa: E402
 from gartick import measure as m  # noqa: E402
+from gartick.defaults import DEFAULT_CODE  # noqa: E402
 
 
 
@@ -347,7 +348,7 @@ def reach():
 
 # The cosim bench (benches/cosim.sp): gt_cal's reset code, from which the search starts, and the least
 # number of whole periods after done that time the final code.
-COSIM_RESET_CODE = (4, 79)
+COSIM_RESET_CODE = DEFAULT_CODE
 COSIM_MIN_PERIODS = 4
 
 

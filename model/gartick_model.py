@@ -49,12 +49,18 @@ Period jitter (the noise bench's method: each term for a period, two half period
 import dataclasses
 import json
 import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from gartick import defaults  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
 F_REF_HZ = 32e6
 N_FINE = 7
 N_COARSE = 4
-DEFAULT_CODE = (4, 79)       # the reset value of the code register (benches/lib/drive.spice)
+DEFAULT_CODE = defaults.DEFAULT_CODE   # the reset value of the code register (its source: rtl/gt_cal.sv)
 DESIGN_UNITS = (1.0, 2.0, 4.0, 8.0)   # the plan's coarse branches (gt_coarse)
 DESIGN_BASE = 11.0                    # the plan's base units (N0)
 

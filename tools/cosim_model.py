@@ -17,7 +17,11 @@ import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RESET_CODE = (4, 79)
+sys.path.insert(0, ROOT)
+
+from gartick.defaults import DEFAULT_CODE  # noqa: E402
+
+RESET_CODE = DEFAULT_CODE
 STEP_AFTER_EDGE_S = 0.1e-6
 
 

@@ -20,11 +20,12 @@ import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
+from gartick.defaults import DEFAULT_CODE  # noqa: E402
 from gartick.calsim import (LATE_CYCLES, T_REF_PS, CalSimError, Part, Results, away_from_edges,  # noqa: F401
                             period_trace, whole_periods)
 
 LATENCY_PS = 500_000             # a code change this soon after an rco rising edge belongs to that edge
-RESET_CODE = (4, 79)             # gt_cal's reset code (its parameters' defaults)
+RESET_CODE = DEFAULT_CODE        # gt_cal's reset code (its parameters' defaults)
 
 
 def now_ps():
