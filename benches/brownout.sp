@@ -13,6 +13,10 @@ Gartick brown-out: supply losses of a few us and of 20 us with pd low, the whole
 *                   that run (1 for a clean restart)
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
+* Time step and tolerance: 50 ns and reltol 1e-3 (the decks that time frequency to 0.1 %: 20 ns, 1e-4); the
+* figures here (the restart time and the runt count) resolve microseconds and whole periods, and a runt is a fast edge that the
+* solver's truncation control resolves at any maximum step (comparison runs in docs/ci-time.md).
+.option reltol=1e-3
 .param toff=3u
 
 * supply through 10 Ohm of grid; the macro's current is sensed by Vimac
@@ -33,11 +37,11 @@ Xload clk vdd 0 gt_clkload
 save v(clk) v(vddm)
 alterparam toff = 3u
 reset
-tran 20n 234u
+tran 50n 234u
 wrdata brownout_3us.txt v(clk) v(vddm)
 alterparam toff = 20u
 reset
-tran 20n 251u
+tran 50n 251u
 wrdata brownout_20us.txt v(clk) v(vddm)
 .endc
 .end

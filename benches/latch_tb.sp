@@ -11,6 +11,9 @@
 *   off_pct           the frequency's share of the two: 100 (off1 + off2) / (2 V(rtop)), the change of the
 *                     period in % (each half period runs to V(rtop) + off); its sigma over mismatch samples
 *                     is the latch's and trio's offset in % of f (the plan's budget: 0.5 %)
+* Maximum time step 100 ns: 4 samples at slow (2026-12-24) gave the same sigma of off_pct (0.404 against
+* 0.405 at 20 ns) and means within 0.1 mV, at a third of the CPU (the crossing is a fast edge that the
+* solver's truncation control resolves at any maximum step).
 * The crossing is the regenerated decision that the restorer sees; its lead and delay are the same in
 * every sample but for mismatch, so the spread of off_mv is the spread of the trip.
 
@@ -79,7 +82,7 @@ xl2b 0 vclkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 .control
 set num_threads=1
 save v(c1) v(c2) v(vclk) v(vclkb) v(rtop)
-tran 10n 130u 0 20n
+tran 10n 130u 0 100n
 let dclk = v(vclk) - v(vclkb)
 let tx1 = -1
 let tx2 = -1

@@ -11,6 +11,12 @@ Gartick mismatch sample: pd release at code (0,0), then code (15,127) stepped on
 * A window with a runt or a glitch period fails the sample.
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
+* Time step and tolerance: 50 ns and reltol 1e-3 (the other decks: 20 ns, 1e-4). No figure here resolves
+* 0.1 %: the rows hold f_lo under 25 kHz and f_hi over 40 kHz with margins of kHz, and a runt or glitch is a
+* fast edge that the solver's truncation control resolves at any maximum step. Three samples at tt, 1.6 V,
+* 70 C (2026-12-24): f_lo 18.82 to 20.33 kHz against 18.79 to 20.30 at 20 ns and 1e-4, f_hi 50.99 to 54.64
+* against 50.88 to 54.50 (0.1 to 0.2 % higher), no glitch in either, half the CPU (80 s against 157 s).
+.option reltol=1e-3
 
 Vsup vs 0 {vdd}
 Rsup vs vdd 10
@@ -53,7 +59,7 @@ Xload clk vdd 0 gt_clkload
 .control
 save v(clk) v(vdd) v(c0) v(done)
 stop when v(done) > 0.5
-tran 20n 425u
+tran 50n 425u
 wrdata mc.txt v(clk) v(vdd) v(c0)
 .endc
 .end

@@ -12,6 +12,10 @@ Gartick start-up: power-down releases and supply ramps, the whole macro at its d
 * reads clk is held in reset by the chip's power-on reset until the supply is up).
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
+* Time step and tolerance: 50 ns and reltol 1e-3 (the decks that time frequency to 0.1 %: 20 ns, 1e-4); the
+* figures here (pd_us, ramp_us, restart times and the runt count) resolve microseconds and whole periods, and a runt is a fast edge that the
+* solver's truncation control resolves at any maximum step (comparison runs in docs/ci-time.md).
+.option reltol=1e-3
 .param case=0
 
 * supply: constant (case 0) or the two ramps (case 1), through 10 Ohm of grid; the macro's current is
@@ -34,11 +38,11 @@ Xload clk vdd 0 gt_clkload
 save v(clk) v(vddm) v(pd) i(vimac)
 alterparam case = 0
 reset
-tran 20n 250u
+tran 50n 250u
 wrdata startup_pd.txt v(clk) v(vddm) v(pd) i(vimac)
 alterparam case = 1
 reset
-tran 20n 250u
+tran 50n 250u
 wrdata startup_ramp.txt v(clk) v(vddm)
 .endc
 .end
