@@ -789,3 +789,74 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   counts (the stretch row step_first_period, unmet either way). The rest of the S gates' charge into vbp
   and ichg (first note) is the likely part of it; the model carries the first period's error from this
   bench. Not mended in this cut.
+
+## The latch that decides by itself (review of the built specification, B2 and B3)
+
+- **Cause.** The cross pair (w 1.5, l 0.5) and the clamps (w 1, l 2) had different lengths, so their ratio at
+  the clamp's voltage was set by their thresholds (1.4 to 1.7), not by W/L: the held side let go when the
+  sense device took a third of I_R (the static trip 34 mV under V(rtop), PTAT: most of the 2 % drift), the
+  comparator's gm there was small and its bandwidth wide (jitter estimate 64 to 72 ns, its comparator term
+  69 to 71), the new low output hung near 0.3 V, and the restorer had to complete the decision.
+- **Rule.** Clamp and cross device of one unit (nfet w=0.5 l=1), each clamp and the cross units that share
+  its gate a 1 : N mirror, so the trip (sense current = (1 - 1/N) of the reference) holds by geometry.
+- **Sizes tried** (schematic core with 15 fF on each output as the drawn wiring's stand-in, core and noise
+  benches, tt unless named; `td` from V(c) = V(rtop) to the vclk/vclkb crossing, `comp` the noise bench's
+  comparator term):
+
+| unit (w/l), N | td (us) | comp (ns) | note |
+|---|---|---|---|
+| old (1/2 clamp, 1.5/0.5 cross) | 0.16 | 66 | |
+| 0.5/1, N 2 | 0.21 (slow 0.27) | 49 | extracted: 0.18 / 0.35 / 0.28 us, comp 51 / 56 / 52 ns |
+| 0.5/1, N 3 | 0.49 (slow 0.55) | 24 | extracted: 0.52 to 0.65 us (fails core_delay) |
+| 0.5/1, N 4 | 0.64 (slow 0.70) | 17 | with 5 fF: 0.47 us |
+| 0.5/1, N 6 | 0.82 | 12 | |
+| 0.5/2, N 4 | 0.81 | 15 | |
+| 0.42/0.5, N 3 | 0.42 (slow 0.48) | 26 | offset worse (0.21 um2 units) |
+
+  The comparator term falls as 1/(sqrt(N C) (1 - 1/N)) and the regeneration after the static trip takes
+  about sqrt(C/N) (the held-low node rises on I_ref - N I_clamp), but the nearer the trip comes to V(rtop)
+  the less of it is hidden before V(rtop): the product of jitter and delay stayed about constant
+  (18 to 20 ns us on the extracted cell) whatever N or the wiring, just over what 40 ns and 0.5 us allow.
+- **Fix.** A lead that costs no noise: nine of the twelve reference units on (three off at the row's ends,
+  gates at vdd, dummies that keep the drain load), so the trip comes where the sense current is 2/3 of
+  3/4 I_R, nVt ln 2 (about 25 mV) before V(rtop), with the comparator's gm and bandwidth set by N = 3. On the
+  drawn cell (`signoff run signoff/gt_core.toml`, 2026-12-24): core_delay 0.224 / 0.403 / 0.331 us at tt /
+  slow / fast; noise bench at the default code then (4,79): jitter 28.0 / 29.4 / 29.7 ns (comparator term
+  24.0 / 25.1 / 25.5) against 72.4 / 70.5 / 63.9. Two and four units off: core_delay at slow 0.49 and
+  (estimated) over 0.5, or a larger PTAT lead. The references' current falls by a quarter (about 20 nW).
+- **Which row binds.** core_delay (0.5 us at slow) against the jitter budget (40 ns) sets N = 3 and the
+  lead; the offset (B3) then follows from the unit's area. Doubling the unit's area (w 0.7, l 1.4) moved
+  the offset's sigma only from 0.73 to 0.69 % (slow) and from 1.14 to 1.07 % (fast, 70 C) and broke
+  core_delay (0.534 us at slow): the latch devices are not the offset's main part. The offset bench
+  (benches/latch_tb.sp, 30 samples each, stand-in PM1/PM2 as separate units): sigma of off_pct 0.53 %
+  (slow, 1.6 V, 0 C), 0.75 % (tt, 1.6 V, 70 C), 0.82 % (fast, 1.6 V, 70 C) against the plan's 0.5 %: listed
+  in signoff/pending. (A first version of the bench fed MN1 from a 12-unit PMOS copy made with m, one
+  mismatch draw for all twelve: it read 0.73 / 1.05 / 1.14 %; gt_bias draws PM1 as twelve units.)
+- **The restorer's completion.** With the cross pair three clamp units wide the held-low output sits at
+  about Vt ln(3/2), 10 mV, and the restorer's input NMOS there draws nothing: the restore bench without the
+  completion pairs (schematic restorer, its latch copy following gt_core, 2026-12-24) is clean at tt,
+  slow, fast, both 2.0 V crossings and in 20 mismatch samples at slow, 1.6 V, 70 C (qsc 0.05 to 0.07 pC).
+  The pairs are gone from gt_restore and its layout.
+
+## A clean start after any brown-out (review of the built specification, B1)
+
+- **Cause.** pre, the preset node, was charged only through CPO's coupling from a supply ramp, so its level
+  at a start depended on what it held before: a supply loss dragged it below vss, MCLP (sub-threshold at
+  fs, 0 C) left it near -0.26 V, and the return lifted it to about 0.7 V only; the preset let go early.
+- **Fix.** pre is driven to vdd by MPC whenever prb is low: prb is low in pd (MIN) and after any supply
+  return until the bias runs (its only pull-up, MPU, is a PMOS from vbp; CPB holds it low against its
+  junctions' coupling on a ramp). CPO's coupling stays as the second path (prb falls with vdd through PMOS
+  junctions to about |Vtp|, so at sf, slow PMOS, MPC may not turn on early in a return, while MCLP, fast
+  NMOS there, empties CPO: each path covers the skew where the other is weak).
+- **Failures on the way.** (1) MPC and prb alone, without CPO and CPB: prb rose with vdd through its
+  junctions and then with the start-up kick (vbp at 0.13 V), so pre was never charged on a fresh ramp
+  (startup bench, slow: ramp1_us 9.6 us, chatter during the ramp). (2) With CPB but without CPO: the
+  restart after the start-up bench's 20 us loss at slow released early (ramp2_us 26 us, short_periods 1):
+  prb held about 0.6 V through the outage. (3) MPU as w=2 l=4 carried under 1 nA (its narrow-width
+  threshold): the first flip 68 us after release on the core bench; w=0.5 l=1: 45 us. (4) MIP at the prb
+  side of MPU lost its gate drive to the body effect (its source near 0.8 V, its n-well at vdd); MIP is on
+  the rail side now.
+- **Figures** (extracted gt_core, other blocks schematic; 2026-12-24): the brown-out configuration
+  (fs, 1.6 V, 0 C, losses of 3 and 20 us): short_periods 0, restart 56.1 us (first period 1.000 of the
+  median; before the fix short_periods 2 to 4 and a first period 0.59 of the median). Startup bench at tt:
+  pd_us 34.0, ramp_us 48.4 us, short_periods 0.
