@@ -202,8 +202,8 @@ def drift():
 
 # The step bench's sequence (benches/lib/step.states): the code before the first step, then the code
 # after each step, and the name of each measured step (the others only set up the next one).
-STEP_START = (0, 0)
-STEP_SEQUENCE = [((8, 0), "coarse"), ((4, 0), None), ((4, 64), "fineup"), ((4, 32), "finedn"),
+STEP_START = DEFAULT_CODE
+STEP_SEQUENCE = [((8, 0), "trial"), ((0, 0), None), ((8, 0), "coarse"), ((4, 0), None), ((4, 64), "fineup"), ((4, 32), "finedn"),
                  ((4, 63), None), ((4, 64), "carry")]
 STEP_RUNS = {"100ns": "step_l1.txt", "300ns": "step_l3.txt"}   # the latency of each run, its waveform
 SKEW_WINDOW_S = 100e-9   # pin changes this close together are one code step (skewed fine bits)

@@ -4,8 +4,9 @@ Gartick code steps in mid-run: the first and second period after each step the c
 * advances at each rising edge of clk and its new code reaches the pins `lat` after that edge, through the
 * same drivers as the other benches' pins (a CMOS gate of the kit on the macro's vdd, its input a 10 ns
 * edge through 1 kOhm). The fine bits reach their drivers i*3 ns apart (bit i), as unequal routes make them.
-* Sequence (coarse, fine), from pd release at 2 us:
-*   (0,0) 3 periods; coarse (0,0)->(8,0); (4,0) 2 periods; fine MSB up (4,0)->(4,64);
+* Sequence (coarse, fine), from pd release at 2 us (tools/step_states.py writes the table):
+*   the default code 2 periods; the search's first trial, default -> (8,0) (the largest R step of any
+*   search); (0,0) 2 periods; coarse (0,0)->(8,0); (4,0) 2 periods; fine MSB up (4,0)->(4,64);
 *   fine MSB down (4,64)->(4,32); (4,63) 2 periods; fine carry (4,63)->(4,64); 3 periods after each step.
 * Run twice: lat = 0.1 us (the logic's latency: two to three 32 MHz cycles after the edge) and 0.3 us;
 * each run stops when the table's done output rises. Figures (benches/figures.py step): for each step and

@@ -21,7 +21,7 @@ def write(tmp_path, lines):
 
 def test_known_answer_first_and_settled_periods(tmp_path, capsys):
     settled = model.period_s(P, 6, 14) * 32e6
-    first = model.first_period_s(P, (4, 79), (8, 0), 0.1e-6) * 32e6
+    first = model.first_period_s(P, cm.RESET_CODE, (8, 0), 0.1e-6) * 32e6
     write(tmp_path, [f"1 70.0 29.0 {first + 2.0:.4f} 8 0", f"2 99.0 36.0 {model.period_s(P, 8, 0) * 32e6:.4f} 8 0",
                      f"3 135.0 32.0 {model.first_period_s(P, (8, 0), (6, 14), 0.1e-6) * 32e6:.4f} 6 14",
                      f"4 167.0 32.0 {settled - 1.5:.4f} 6 14"])

@@ -55,14 +55,14 @@ def step_run(segments, lat=0.1e-6, skew=3e-9, t0=1e-6):
     return tt, clk, VDD, pins
 
 
-SETTLED = {(0, 0): 40e-6, (8, 0): 25e-6, (4, 0): 30e-6, (4, 64): 28e-6, (4, 32): 29e-6, (4, 63): 28.02e-6}
+SETTLED = {F.STEP_START: 32e-6, (0, 0): 40e-6, (8, 0): 25e-6, (4, 0): 30e-6, (4, 64): 28e-6, (4, 32): 29e-6, (4, 63): 28.02e-6}
 
 
 def segments(first=None, second=None):
     """The bench's sequence at the settled periods; first/second: {code: period} replacing the first or
     second period after the step into that code."""
     first, second = first or {}, second or {}
-    seq = [((0, 0), 3)] + [(c, 2 if name is None else 3) for c, name in F.STEP_SEQUENCE]
+    seq = [(F.STEP_START, 2)] + [(c, 2 if name is None else 3) for c, name in F.STEP_SEQUENCE]
     out = []
     for code, n in seq:
         ps = [SETTLED[code]] * n
@@ -223,7 +223,7 @@ COSIM_TRIALS = [(8, 0), (4, 0), (6, 0), (5, 0), (5, 64), (5, 64), (5, 32), (5, 4
 
 
 def cosim_run(trials=COSIM_TRIALS, final=(5, 42), p_after=31.9e-6, n_after=5, err=0, t0=10e-6,
-              start=(4, 79), late_change=None):
+              start=F.COSIM_RESET_CODE, late_change=None):
     """A calibration as the cosim bench writes it: clk (10 ns edges, first rising edge at t0 + 5 ns) with
     three periods of 32 us at the start code, busy rising in the middle of the third; from the next edge
     one period of 30 us at each trial code, done 0.1 us after the edge that puts the final code in force,
@@ -350,11 +350,12 @@ def with_runt(run, at, peak=0.7):
 def test_step_figures_refuse_a_runt_inside_a_step_window():
     segs = segments()
     clean = step_run(segs)
-    # the first step's first period starts at 1 us + 5 ns + 3 x 40 us (three periods at (0,0)); its low
-    # half is from 12.5 us on
-    at = 1e-6 + 5e-9 + 3 * 40e-6 + 20e-6
+    # the first step's first period starts at 1 us + 5 ns + 2 x 32 us (two periods at the default code);
+    # its low half (25 us at (8,0)) is from 12.5 us on
+    at = 1e-6 + 5e-9 + 2 * 32e-6 + 20e-6
     assert F.step_figures({"100ns": clean, "300ns": step_run(segs, lat=0.3e-6)})["err1_counts"] < 1
     with pytest.raises(m.MeasureError, match="runt"):
         F.step_figures({"100ns": with_runt(clean, at), "300ns": step_run(segs, lat=0.3e-6)})
-    # the same runt between the windows (in the periods at (0,0) before the first step) is not in a step
-    F.step_figures({"100ns": with_runt(clean, 1e-6 + 5e-9 + 40e-6 + 30e-6), "300ns": step_run(segs, lat=0.3e-6)})
+    # the same runt between the windows (in the periods at the default code before the first step) is not
+    # in a step
+    F.step_figures({"100ns": with_runt(clean, 1e-6 + 5e-9 + 32e-6 + 20e-6), "300ns": step_run(segs, lat=0.3e-6)})

@@ -40,15 +40,19 @@ def simple(**kw):
 
 def test_frequency_known_answers():
     p = simple()
+    # t_d is 1 us at the default fine code, 91 = 1011011b: bits 2 and 5 off, R = 16e6 + 34e3 (4 + 32) =
+    # 17.224 MOhm, and scales with R at the others
+    assert gm.DEFAULT_CODE == (4, 91), "the default code moved: recompute these known answers"
+    assert gm.r_eff_ohm(p, 91) == pytest.approx(17.224e6, rel=1e-12)
     # (4, 79): 79 = 1001111b, bits 4 and 5 off: R = 16e6 + 34e3 (16 + 32) = 17.632 MOhm; k = 15/12 = 1.25;
-    # t_d = 1 us (the default fine code); half = 17.632e6 * 1e-12 / 1.25 + 1e-6 = 15.1056 us
+    # t_d = 1 us * 17.632 / 17.224 = 1.023688 us; half = 14.1056 us + 1.023688 us = 15.129288 us
     assert gm.r_eff_ohm(p, 79) == pytest.approx(17.632e6, rel=1e-12)
     assert gm.k_ratio(p, 4) == pytest.approx(1.25, rel=1e-12)
-    assert gm.f_hz(p, 4, 79) == pytest.approx(1 / (2 * 15.1056e-6), rel=1e-9)      # 33,100.4 Hz
-    # (4, 127): R = R_fix = 16 MOhm, t_d = 1 us * 16 / 17.632; half = 12.8 us + 0.907441 us = 13.707441 us
-    assert gm.f_hz(p, 4, 127) == pytest.approx(1 / (2 * 13.707441e-6), rel=1e-6)   # 36,476.6 Hz
-    # (0, 0): R = 16e6 + 34e3 * 127 = 20.318 MOhm, k = 11/12; t_d = 1 us * 20.318 / 17.632
-    half = 20.318e6 * 1e-12 / (11 / 12) + 1e-6 * 20.318 / 17.632
+    assert gm.f_hz(p, 4, 79) == pytest.approx(1 / (2 * 15.129288e-6), rel=1e-6)    # 33,049.5 Hz
+    # (4, 127): R = R_fix = 16 MOhm, t_d = 1 us * 16 / 17.224; half = 12.8 us + 0.928936 us = 13.728936 us
+    assert gm.f_hz(p, 4, 127) == pytest.approx(1 / (2 * 13.728936e-6), rel=1e-6)   # 36,419.5 Hz
+    # (0, 0): R = 16e6 + 34e3 * 127 = 20.318 MOhm, k = 11/12; t_d = 1 us * 20.318 / 17.224
+    half = 20.318e6 * 1e-12 / (11 / 12) + 1e-6 * 20.318 / 17.224
     assert gm.f_hz(p, 0, 0) == pytest.approx(1 / (2 * half), rel=1e-9)              # 21,451 Hz
     assert gm.period_s(p, 0, 0) == pytest.approx(2 * half, rel=1e-9)
     # a factor of 2 in C is far outside the tolerance
@@ -248,15 +252,15 @@ def test_step_outside_the_first_half_fails():
 
 def test_jitter_known_answer():
     p = simple()
-    # default code: I_R = 0.4 / 17.632e6 = 22.686 nA, I_chg = 1.25 I_R = 28.358 nA, slope 28,358 V/s
+    # code (4, 79): I_R = 0.4 / 17.632e6 = 22.686 nA, I_chg = 1.25 I_R = 28.358 nA, slope 28,358 V/s
     ichg = 1.25 * 0.4 / 17.632e6
     slope = ichg / 1e-12
-    comp, ramp, reset = gm.jitter_terms_s(p)
+    comp, ramp, reset = gm.jitter_terms_s(p, 4, 79)
     assert comp == pytest.approx(math.sqrt(2) * 1e-3 / slope, rel=1e-9)        # 49.9 ns
     assert ramp == pytest.approx(math.sqrt(1e-26 * gm.period_s(p, 4, 79) / 2) / ichg, rel=1e-9)
     assert reset == pytest.approx(math.sqrt(2 * gm.K_BOLTZMANN * 300.15 / 1e-12) / slope, rel=1e-9)
-    assert gm.jitter_rms_s(p) == pytest.approx(math.sqrt(comp ** 2 + ramp ** 2 + reset ** 2), rel=1e-12)
-    assert 45e-9 < gm.jitter_rms_s(p) < 60e-9
+    assert gm.jitter_rms_s(p, 4, 79) == pytest.approx(math.sqrt(comp ** 2 + ramp ** 2 + reset ** 2), rel=1e-12)
+    assert 45e-9 < gm.jitter_rms_s(p, 4, 79) < 60e-9
 
 
 # --- the block runs' arithmetic ------------------------------------------------------------------------
