@@ -34,7 +34,7 @@ set LU  {0.5 1}      ;# latch unit: clamps MC1, MC2 (one each), cross pair MX1, 
 set MIN {0.42 0.5}   ;# pd inverter, nmos
 set MIP {0.42 0.5}   ;# pd inverter, pmos
 set MPC {0.42 0.5}
-set MNR {1.5 2}
+set MNR {0.75 2}
 set MPU {0.5 1}      ;# PMOS from vbp that lifts prb
 set CPO 4.2          ;# MIM side of CPO (pre to vdd)
 set CPB 3.5          ;# MIM side of CPB (prb to vss)

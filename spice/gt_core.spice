@@ -128,7 +128,7 @@ xcpb prb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ holds prb low on a suppl
 xmpc pre prb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ charges pre to vdd while prb is low
 xcpo pre vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ couples pre up with vdd on a supply ramp (the path that holds where prb is left high by a supply loss)
 xmclp vdd vss pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ empties CPO when a supply loss drags pre below vss; off in operation (Vgs = 0)
-xmnr pre rtop vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ discharges pre once rtop is up: W/L 3/16 of MN1's, about 3/16 I_R: pre (about 45 fF with CPO) released 10 to 20 us after the bias
+xmnr pre rtop vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ discharges pre once rtop is up: W/L 3/32 of MN1's, about I_R/11; w=1.5 let pre go during the start-up kick's overshoot at fast (rtop 0.55 V: a 3 us first half period, model bench's loop run)
 xmpr vclkb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds vclkb at vss while pre is high; far more than I_R
 * MRC1, MRC2: empty C1 and C2 while pre is high (1 pF in well under 1 us); off, pA against the charge current
 xmrc1 c1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ C1 discharge while pre is high
