@@ -195,3 +195,22 @@ starts, no runt or short period (startup_clean 0).
 | slow | 70018 | 0 | 66.74 | 65.01 |
 | slow | 70019 | 0 | 62.16 | 63.07 |
 | slow | 70020 | 0 | 61.44 | 62.16 |
+
+## The process skews: start-up and brown-out (crossings/skews.toml, part of `make crossings`)
+
+`signoff run crossings/skews.toml -j 3`, sources of commit 7fa8ae9
+(gt_core, gt_tcap, gt_bias, gt_coarse and gt_restore extracted; gt_fine schematic; passives typical),
+2026-12-24: **SIGNOFF PASS**. The start-up bench and the brown-out bench (losses of 3 us and 20 us with pd
+low) at sf and fs, at 1.6 and 2.0 V, at 0 and 70 C (eight corners):
+
+| row | limit | least | greatest (where) |
+|---|---|---|---|
+| startup_pd (us) | 100 | 42.1 | 64.0 (fs, 2.0 V, 70 C) |
+| startup_ramp (us) | 100 | 52.7 | 79.0 (fs, 2.0 V, 70 C) |
+| startup_clean (periods) | 0 | 0 | 0 |
+| brownout_clean (periods) | 0 | 0 | 0 |
+| brownout_restart (us) | 100 | 46.6 | 81.1 (fs, 2.0 V, 70 C) |
+
+Before the preset's mend (design notes: a clean start after any brown-out), the brown-out bench at fs,
+1.6 V, 0 C gave two to four short periods (the first period after a 3 us loss 0.59 of the median); CI keeps
+that corner as `signoff/brownout.toml`.
