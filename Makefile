@@ -86,10 +86,13 @@ cosim: layout
 # The model's committed parameter sets (model/params/CORNER.json, generated): the model bench at each corner,
 # then each run's parameter set with its record copied by model/write_params.py. MODEL_CONFIG: the
 # configuration that holds the model bench.
-MODEL_CONFIG ?= signoff/gartick.toml
+# MODEL_CORNERS: the corners run and written (the others' files are left as they are).
+MODEL_CONFIG  ?= signoff/gartick.toml
+MODEL_CORNERS ?= tt,slow,fast
 model-params: layout
-	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner tt,slow,fast --out build/model-params
-	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"
+	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner $(MODEL_CORNERS) --out build/model-params
+	$(PYTHON) model/write_params.py --corners $(MODEL_CORNERS) build/model-params \
+	  "make model-params MODEL_CONFIG=$(MODEL_CONFIG) MODEL_CORNERS=$(MODEL_CORNERS)"
 
 # Full linearity over all 2,048 codes, from the model at each corner's committed parameter set (generated)
 linearity:

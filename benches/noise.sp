@@ -1,11 +1,14 @@
-Gartick noise: rms period jitter at the default code, an ESTIMATE from .noise (not a transient)
+Gartick noise: rms period jitter at the code (code_c, code_f), an ESTIMATE from .noise (not a transient)
+* The deck of the noise bench (benches/noise.py, a command bench): the script puts in signoff's header and
+* netlist and .param code_c, code_f, the corner's code nearest 31.25 kHz (its choice and why: there), and
+* replaces $ROOT; it is not a deck bench of its own.
 * Figure jitter_ns (row jitter_stretch): an estimate, small-signal noise at operating points turned into
 * timing by the ramp slope and by the charge that a noise current leaves on the capacitor (ngspice devices
 * make no noise in a transient). Its terms comp_ns, ramp_ns, reset_ns and supporting figures are printed.
 *
 * Circuit: the macro's analog chain (gt_bias, gt_fine, gt_coarse, gt_tcap, gt_core, gt_restore, wired as in
-* gartick.spice) at the default code with pd low, its relaxation loop opened at two nodes for probes, as
-* the loop bench opens the bias loop:
+* gartick.spice) at the code (code_c, code_f) with pd low, its relaxation loop opened at two nodes for
+* probes, as the loop bench opens the bias loop:
 *  - c1 (timing capacitor C1, gate of the sense device MN4) is held by the source Vc1. The charge current
 *    k I_R runs from gt_coarse through the steering switch MS1 into it: i(Vc1) is the charge current, and
 *    its noise the short-circuit noise current into the capacitor's node.
@@ -72,7 +75,7 @@ Gartick noise: rms period jitter at the default code, an ESTIMATE from .noise (n
 Vsup vs 0 {vdd}
 Rsup vs vdd 10
 Xpd pd vdd 0 gt_pin v0=0 v1=0
-Xcode k0 k1 k2 k3 f0 f1 f2 f3 f4 f5 f6 vdd 0 gt_code ca={coarse_def} fa={fine_def} cb={coarse_def} fb={fine_def}
+Xcode k0 k1 k2 k3 f0 f1 f2 f3 f4 f5 f6 vdd 0 gt_code ca={code_c} fa={code_f} cb={code_c} fb={code_f}
 * q = 0, qb = 1: C1 charges, C2 is held discharged
 Xq q vdd 0 gt_pin v0=0 v1=0
 Xqb qb vdd 0 gt_pin v0=1 v1=1
@@ -101,6 +104,7 @@ Hb hb 0 Vb 1
 
 .control
 set noaskquit
+set num_threads=1
 let ok = 1
 let kb = 1.380649e-23
 let qe = 1.602176634e-19

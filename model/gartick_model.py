@@ -243,6 +243,15 @@ def jitter_rms_s(p: Params, coarse: int = DEFAULT_CODE[0], fine: int = DEFAULT_C
     return math.sqrt(sum(x * x for x in jitter_terms_s(p, coarse, fine)))
 
 
+def nearest_code(p: Params, target_hz: float = F_REF_HZ / 1024) -> tuple:
+    """The code (coarse, fine) whose frequency lies nearest the target (31.25 kHz unless given), over all
+    2,048 codes; of two codes equally near, the lower (coarse first)."""
+    if isinstance(target_hz, bool) or not isinstance(target_hz, (int, float)) or not target_hz > 0:
+        raise ValueError(f"target {target_hz!r} Hz: not a positive frequency")
+    return min(((c, f) for c in range(2 ** N_COARSE) for f in range(2 ** N_FINE)),
+               key=lambda cf: abs(f_hz(p, *cf) - target_hz))
+
+
 def count_error(p, coarse, fine, f_ref=F_REF_HZ):
     """Reference cycles in one period less 1024 (positive: slow)."""
     return period_s(p, coarse, fine) * f_ref - 1024

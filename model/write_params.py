@@ -1,6 +1,7 @@
 """Write the committed parameter sets model/params/CORNER.json from a run of the model bench.
 
-Usage: python3 model/write_params.py RUN_FOLDER COMMAND...
+Usage: python3 model/write_params.py [--corners C1,C2,..] RUN_FOLDER COMMAND...
+  --corners:  the corners to write (default tt,slow,fast); the others' files are left as they are
   RUN_FOLDER: the --out folder of `signoff sim CONFIG model --corner tt,slow,fast --out RUN_FOLDER`
   COMMAND:    the command line that made the run, recorded in each file
 
@@ -39,11 +40,19 @@ def collect(run_folder, corners=CORNERS):
 
 
 def main(argv):
+    argv = list(argv)
+    corners = CORNERS
+    if len(argv) > 2 and argv[1] == "--corners":
+        corners = tuple(c for c in argv[2].split(",") if c)
+        del argv[1:3]
+        if not corners or any(c not in CORNERS for c in corners):
+            print(f"--corners: expected some of {','.join(CORNERS)}", file=sys.stderr)
+            return 2
     if len(argv) < 3:
         print(__doc__, file=sys.stderr)
         return 2
     run, command = argv[1], " ".join(argv[2:])
-    sets = collect(run)
+    sets = collect(run, corners)
     os.makedirs(os.path.join(HERE, "params"), exist_ok=True)
     for c, (p, rec) in sets.items():
         record = {"note": "generated: do not edit; made by the model bench's block runs at this corner",

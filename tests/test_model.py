@@ -248,15 +248,17 @@ def test_step_outside_the_first_half_fails():
 
 def test_jitter_known_answer():
     p = simple()
-    # default code: I_R = 0.4 / 17.632e6 = 22.686 nA, I_chg = 1.25 I_R = 28.358 nA, slope 28,358 V/s
+    # (4, 79): I_R = 0.4 / 17.632e6 = 22.686 nA, I_chg = 1.25 I_R = 28.358 nA, slope 28,358 V/s
     ichg = 1.25 * 0.4 / 17.632e6
     slope = ichg / 1e-12
-    comp, ramp, reset = gm.jitter_terms_s(p)
+    comp, ramp, reset = gm.jitter_terms_s(p, 4, 79)
     assert comp == pytest.approx(math.sqrt(2) * 1e-3 / slope, rel=1e-9)        # 49.9 ns
     assert ramp == pytest.approx(math.sqrt(1e-26 * gm.period_s(p, 4, 79) / 2) / ichg, rel=1e-9)
     assert reset == pytest.approx(math.sqrt(2 * gm.K_BOLTZMANN * 300.15 / 1e-12) / slope, rel=1e-9)
-    assert gm.jitter_rms_s(p) == pytest.approx(math.sqrt(comp ** 2 + ramp ** 2 + reset ** 2), rel=1e-12)
-    assert 45e-9 < gm.jitter_rms_s(p) < 60e-9
+    assert gm.jitter_rms_s(p, 4, 79) == pytest.approx(math.sqrt(comp ** 2 + ramp ** 2 + reset ** 2), rel=1e-12)
+    assert 45e-9 < gm.jitter_rms_s(p, 4, 79) < 60e-9
+    # the default code when none is given
+    assert gm.jitter_rms_s(p) == gm.jitter_rms_s(p, *gm.DEFAULT_CODE)
 
 
 # --- the block runs' arithmetic ------------------------------------------------------------------------
