@@ -118,3 +118,15 @@ DS_RUNS ?= signoff/gartick.toml:$(RUN) signoff/gt_core.toml:build/signoff/gt_cor
            signoff/crossing_reach.toml:build/signoff/crossing_reach
 datasheet:
 	$(PYTHON) tools/datasheet_table.py --into docs/datasheet.md "$(or $(LABEL),the run folders $(DS_RUNS))" $(DS_RUNS)
+
+# Outside CI, recorded in docs/cal-long.md with the command and date (failures too): the cal bench's search
+# on the model at each corner's committed parameter set (model/params), its pass-2 cases drawn CAL_DRAWS
+# times each (CI: 100 on the corner's own block runs)
+.PHONY: cal-long
+CAL_DRAWS   ?= 1000
+CAL_CORNERS ?= tt slow fast
+cal-long:
+	@mkdir -p build/cal-long; rc=0; for c in $(CAL_CORNERS); do echo "--- $$c"; \
+	  $(PYTHON) benches/cal.py --params model/params/$$c.json --draws $(CAL_DRAWS) --out build/cal-long/$$c \
+	    >build/cal-long/$$c.txt || rc=1; grep -v '^case ' build/cal-long/$$c.txt; done; \
+	echo "every case's line: build/cal-long/CORNER.txt"; exit $$rc

@@ -160,6 +160,57 @@ def cal_cases(model, params, guard=20, span=(-24, 12), step=2, seed0=1):
 
 
 
+DRAW_STRIDE = 10_000             # a drawn case's seeds: its first-pass seed times this, plus the draw's index
+
+
+def pick_worst(run, k):
+    """The names of the k cases of a run whose final codes lie farthest from 1024 counts (absolute error),
+    worst first; of equal errors, the one recorded first. A case without a finished search raises (as in
+    cal_figures)."""
+    if not isinstance(k, int) or isinstance(k, bool) or k < 1:
+        raise CalSimError(f"cases to pick: {k!r} is not a positive count")
+    cal_figures(run)                       # every case finished, with its figures
+    order = sorted(range(len(run["cases"])), key=lambda i: (-abs(run["cases"][i]["err_counts"]), i))
+    return [run["cases"][i]["name"] for i in order[:k]]
+
+
+def draw_cases(cases, names, draws, stride=DRAW_STRIDE):
+    """For each case named (in that order), `draws` searches of the same part, each with its own seed:
+    named NAME/dJ, J = 0 .. draws - 1, seed = the case's seed x stride + J (the first draws of a longer run
+    are those of a shorter one)."""
+    if not isinstance(draws, int) or isinstance(draws, bool) or not 1 <= draws <= stride:
+        raise CalSimError(f"draws: {draws!r} is not a count from 1 to {stride}")
+    by_name = {c["name"]: c for c in cases}
+    out = []
+    for n in names:
+        if n not in by_name:
+            raise CalSimError(f"no case {n!r} to draw")
+        c = by_name[n]
+        out += [{"name": f"{n}/d{j}", "scale": c["scale"], "seed": c["seed"] * stride + j} for j in range(draws)]
+    return out
+
+
+def draw_summary(run):
+    """The drawn cases of a run grouped by the case they repeat (the name before /d): for each, in the order
+    first met, (name, draws, worst absolute error, [(final code, error, how many draws)] by error). The
+    error steps by whole codes: each final code has its one error. Raises on a record whose name is not a
+    draw's or whose search did not finish."""
+    cal_figures(run)
+    groups = {}
+    for c in run["cases"]:
+        base, sep, j = c["name"].rpartition("/d")
+        if not sep or not base or not j.isdigit():
+            raise CalSimError(f"case {c['name']!r} is not a draw (NAME/dJ)")
+        g = groups.setdefault(base, {})
+        key = (tuple(c["final"]), c["err_counts"])
+        g[key] = g.get(key, 0) + 1
+    out = []
+    for base, g in groups.items():
+        codes = sorted(((code, e, n) for (code, e), n in g.items()), key=lambda x: x[1])
+        out.append((base, sum(n for _, _, n in codes), max(abs(e) for _, e, _ in codes), codes))
+    return out
+
+
 # ---- the parts and the records of the cocotb side ----------------------------------------------------
 
 T_REF_PS = 31250                 # one reference cycle of 32 MHz, ps
@@ -169,9 +220,11 @@ LATE_CYCLES = 4                  # gt_cal changes the code 2 to 3 reference cycl
 class Part:
     """One part: the corner's model with its frequency scaled by `scale`. The settled period is the model's
     divided by the scale; the first period's extra time after a step (the model's first period less its
-    settled period) and the jitter are the model's own at the corner, in seconds. (The step bench measures
-    nearly the same first-period error in counts at tt, slow and fast, whose periods differ: the error
-    follows the bias loop, not the part's frequency.)"""
+    settled period) is the model's own at the corner, in seconds. (The step bench measures nearly the same
+    first-period error in counts at tt, slow and fast, whose periods differ: the error follows the bias
+    loop, not the part's frequency.) The rms period jitter is the model's at the code in force, scaled
+    with the part's period (divided by the scale): its comparator and reset terms go as 1 / slope, and a
+    part whose periods are longer by a factor has a ramp that slow."""
 
     def __init__(self, model, params, scale=1.0):
         self.model, self.p, self.scale = model, params, scale
@@ -184,8 +237,9 @@ class Part:
         extra = m.first_period_s(p, tuple(old), tuple(new), t_after_s) - m.period_s(p, *new)
         return self.period_s(new) + extra
 
-    def jitter_s(self):
-        return self.model.jitter_rms_s(self.p)
+    def jitter_s(self, code):
+        """rms period jitter, s, of a period run at `code` (coarse, fine)."""
+        return self.model.jitter_rms_s(self.p, *code) / self.scale
 
     def count(self, code):
         """Settled period at `code` in reference counts (1024 at 31.25 kHz)."""

@@ -3,11 +3,14 @@ of a search, the part's true error and the cal bench's cases."""
 
 import json
 import os
+import sys
 import types
 
 import pytest
 
 from gartick import calsim as cs
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def records(*recs):
@@ -110,6 +113,66 @@ def test_cal_figures_fail_on_an_unfinished_search():
         cs.cal_figures(run)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_pick_worst_known_answer_in_either_order(order):
+    cases = [{"name": "a", "err_counts": 0.5, "iterations": 16},
+             {"name": "b", "err_counts": -2.5, "iterations": 16},
+             {"name": "c", "err_counts": 1.9, "iterations": 16},
+             {"name": "d", "err_counts": 2.5, "iterations": 16}]
+    if order:
+        cases.reverse()
+    picked = cs.pick_worst(cal_run(*cases), 3)
+    # b and d tie at 2.5: the one recorded first leads
+    assert picked == (["b", "d", "c"] if not order else ["d", "b", "c"])
+    assert cs.pick_worst(cal_run(*cases), 10) == picked + ["a"]
+    for bad in (0, -1, 1.5, True):
+        with pytest.raises(cs.CalSimError):
+            cs.pick_worst(cal_run(*cases), bad)
+
+
+def test_pick_worst_fails_on_an_unfinished_search():
+    run = cal_run({"name": "a", "err_counts": 1.0, "iterations": 13},
+                  {"name": "b", "err_counts": None, "iterations": None, "finished": False, "ok": False,
+                   "why": "no done"})
+    with pytest.raises(cs.CalSimError):
+        cs.pick_worst(run, 1)
+
+
+def test_draw_cases_names_scales_and_seeds():
+    cases = [{"name": "corner", "scale": 1.0, "seed": 1}, {"name": "c3_at1030", "scale": 0.9, "seed": 40}]
+    d = cs.draw_cases(cases, ["c3_at1030", "corner"], 3)
+    assert [x["name"] for x in d] == ["c3_at1030/d0", "c3_at1030/d1", "c3_at1030/d2",
+                                      "corner/d0", "corner/d1", "corner/d2"]
+    assert [x["seed"] for x in d] == [400000, 400001, 400002, 10000, 10001, 10002]
+    assert all(x["scale"] == 0.9 for x in d[:3])
+    # a longer run's first draws are the shorter one's; every seed its own, none a first-pass seed
+    assert cs.draw_cases(cases, ["corner"], 1000)[:3] == d[3:]
+    seeds = [x["seed"] for x in cs.draw_cases(cases, ["corner", "c3_at1030"], 1000)]
+    assert len(set(seeds)) == 2000 and not set(seeds) & {1, 40}
+    with pytest.raises(cs.CalSimError):
+        cs.draw_cases(cases, ["c9_at1000"], 3)
+    for bad in (0, 10001, 2.0):
+        with pytest.raises(cs.CalSimError):
+            cs.draw_cases(cases, ["corner"], bad)
+
+
+def test_draw_summary_known_answer():
+    run = cal_run({"name": "x/d0", "err_counts": 0.63, "iterations": 16, "final": [6, 33]},
+                  {"name": "x/d1", "err_counts": 2.42, "iterations": 16, "final": [6, 32]},
+                  {"name": "y/d0", "err_counts": -1.17, "iterations": 16, "final": [6, 34]},
+                  {"name": "x/d2", "err_counts": 0.63, "iterations": 16, "final": [6, 33]})
+    out = cs.draw_summary(run)
+    assert out == [("x", 3, 2.42, [((6, 33), 0.63, 2), ((6, 32), 2.42, 1)]),
+                   ("y", 1, 1.17, [((6, 34), -1.17, 1)])]
+
+
+def test_draw_summary_refuses_a_record_that_is_not_a_draw():
+    run = cal_run({"name": "x/d0", "err_counts": 0.63, "iterations": 16},
+                  {"name": "corner", "err_counts": 0.2, "iterations": 16})
+    with pytest.raises(cs.CalSimError):
+        cs.draw_summary(run)
+
+
 # ---- periods and code changes -------------------------------------------------------------------------
 
 def test_whole_periods_known_answer():
@@ -141,7 +204,7 @@ def toy_model():
     return types.SimpleNamespace(
         period_s=period_s,
         first_period_s=lambda p, old, new, t=0.1e-6: period_s(p, *new) + 1e-6,
-        jitter_rms_s=lambda p: 40e-9)
+        jitter_rms_s=lambda p, c, f: 40e-9 * (1.05 ** (4 - c)) * (1 - 0.002 * (f - 64)))
 
 
 def test_part_count_and_sign():
@@ -158,7 +221,33 @@ def test_part_first_period_keeps_the_models_extra_time():
     m = toy_model()
     part = cs.Part(m, None, 1.25)
     assert part.first_period_s((4, 0), (4, 64), 0.1e-6) == pytest.approx(32e-6 / 1.25 + 1e-6)
-    assert part.jitter_s() == 40e-9
+
+
+def test_part_jitter_follows_the_code_and_the_parts_period():
+    """The injected jitter is the model's at the code in force (not at the default code), scaled with the
+    part's period."""
+    m = toy_model()
+    part = cs.Part(m, None, 1.0)
+    assert part.jitter_s((4, 64)) == pytest.approx(40e-9)
+    assert part.jitter_s((2, 64)) == pytest.approx(40e-9 * 1.05 ** 2)          # a slower code: more
+    assert part.jitter_s((4, 0)) == pytest.approx(40e-9 * 1.128)
+    assert part.jitter_s((4, 0)) / part.jitter_s((4, 64)) == pytest.approx(part.period_s((4, 0))
+                                                                         / part.period_s((4, 64)))
+    fast = cs.Part(m, None, 1.25)                                                # periods 1.25 times shorter
+    assert fast.jitter_s((4, 64)) == pytest.approx(40e-9 / 1.25)
+
+
+def test_part_jitter_of_the_projects_model_follows_the_code():
+    """With the project's model and a committed set: the jitter differs between codes as the model's does,
+    and the default code's is not the one of a far code."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import gartick_model as gm
+    p = gm.Params.from_json(os.path.join(ROOT, "model", "params", "tt.json"))
+    part = cs.Part(gm, p, 1.0)
+    for code in ((0, 0), (4, 91), (15, 127), (8, 3)):
+        assert part.jitter_s(code) == pytest.approx(gm.jitter_rms_s(p, *code), rel=1e-12)
+    assert part.jitter_s((0, 0)) > 1.5 * part.jitter_s((15, 127))
+    assert cs.Part(gm, p, 2.0).jitter_s((0, 0)) == pytest.approx(part.jitter_s((0, 0)) / 2)
 
 
 def test_part_best_code():

@@ -7,8 +7,8 @@ Times are integer picoseconds of simulation (the harness's precision is 1 ps).
 The clock: at each rising edge of rco the code in force is the one gt_cal holds; if gt_cal changes the code
 within LATENCY_PS after the edge, the period that follows is the model's first period after that step, taken
 at the measured delay after the edge (first_period_s), else the model's period at the code; the model's rms
-period jitter is added from a seeded generator. The high time is half the period (the macro's duty cycle is
-50 % by symmetry).
+period jitter at that code (the one in force over the period), scaled with the part's period, is added from
+a seeded generator. The high time is half the period (the macro's duty cycle is 50 % by symmetry).
 """
 
 import importlib.util
@@ -124,7 +124,7 @@ class Rco:
                 period = self.part.first_period_s(old, cur, max(t_step, 0) * 1e-12)
             else:
                 period = self.part.period_s(cur)
-            period += self.rng.gauss(0.0, self.part.jitter_s())
+            period += self.rng.gauss(0.0, self.part.jitter_s(cur))
             period_ps = int(round(period * 1e12))
             self.old = cur
             t_fall = t0 + period_ps // 2

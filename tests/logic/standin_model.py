@@ -85,5 +85,6 @@ def first_period_s(p, old, new, t_after_edge_s=0.1e-6):
     return t_new + late + lag + inj
 
 
-def jitter_rms_s(p):
+def jitter_rms_s(p, coarse=None, fine=None):
+    """The same at every code (a stand-in's round figure)."""
     return p.jitter_s
