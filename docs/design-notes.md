@@ -789,3 +789,36 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   counts (the stretch row step_first_period, unmet either way). The rest of the S gates' charge into vbp
   and ichg (first note) is the likely part of it; the model carries the first period's error from this
   bench. Not mended in this cut.
+
+## The noise bench's code and the cal bench's noise (review of the built specification, B4 and B5)
+
+- **The jitter estimate was made at the default code.** The noise deck held the code at (4,91) at every
+  corner; at fast that code runs near 39.9 kHz (the model at the fast set), on a steeper ramp, so the
+  figure was not the one of a calibrated part. Fix: the noise bench is a command bench (benches/noise.py)
+  that runs the same deck (benches/noise.sp) at the corner's code nearest 31.25 kHz, from the model's
+  committed parameter set of the corner (`gartick_model.nearest_code`), and prints the code. The code is
+  not searched on transistors in the bench: signoff's benches share no results, and a search of its own
+  would cost the model bench's block runs (about 150 s a corner) against the 3 s of the estimate, while a
+  code a few LSB off moves the figure by about 0.2 % an LSB. A set that no longer is the circuit's is
+  caught instead: the deck's slope and jitter at the code against the set's (at most 3 % and 10 %). Run
+  (`signoff sim signoff/gartick.toml noise --corner C -j 1`, 2026-12-24): tt (5,60) 27.52 ns (comp 23.53,
+  ramp 13.91, reset 3.26; slope gap -1.12 %, jitter gap +0.41 %), slow (10,32) 23.72 ns (gaps -1.21 %,
+  +5.63 %); at fast the committed set predates the re-sized latch and the bench fails on it (jitter gap
+  -53.4 %: the set's comparator noise is the old latch's); the deck itself gave 37.11 ns at that set's
+  code (1,71) in the same run.
+- **The fast parameter set could not be regenerated.** `make model-params JOBS=1` (2026-12-24): tt and
+  slow written; the fast run failed the loop run's glitch check (model/blocks.py): at (15,64) clk rises
+  0.46 us after pd release and falls 2.1 us later, so the first period is 9.76 us against 16.8 us after
+  it (0.58 of it; at tt 16.1 against 20.7 us, 0.78). The start-up bench at the default code is clean at
+  fast (first period 22.5 of 25.7 us). Not mended here: it belongs to the first ramp after pd release
+  (gt_core's preset, gt_restore); until then fast.json is the earlier set and the noise and cal benches
+  fail at fast (the cal bench runs the same block runs).
+- **The cal bench injected the default code's jitter into every period, one draw a case.** Cause:
+  `calsim.Part.jitter_s` returned the model's jitter at the default code whatever the code in force and
+  the part's frequency; one seed a case left the figure to luck, where the final code steps by whole codes
+  (about 2 counts a fine LSB). Fix: the jitter of the code in force over each period, scaled with the
+  part's period (test: tests/test_calsim.py, the jitter follows the code); and two passes: the 286 cases
+  once each, then the three cases whose codes lay farthest from 1024 drawn 100 times each (seeds of their
+  own). CPU at tt (`signoff sim signoff/gartick.toml cal --corner tt -j 1`, 2026-12-24): 82.8 s before,
+  105.7 s after; err_counts 2.421 (c7_at1030: 96 of 100 draws end on (6,33), +0.63 counts; 2 on (6,32),
+  +2.42; 2 on (6,34), -1.17).
