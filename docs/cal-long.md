@@ -18,3 +18,19 @@ Command: `make cal-long CAL_CORNERS=C` (`python3 benches/cal.py --params model/p
     pass 1: 286 cases, worst 2.421; pass 2: 3 cases x 1000 draws, worst 2.421; iterations 16
 
 293 CPU s.
+
+## slow (model/params/slow.json, regenerated 2026-12-24 on the re-sized latch): err_counts 2.033, limit 5
+
+    draws of case c11_at1038: 1000, worst 2.033 counts; final code, error, draws: (10, 32) +0.18 x 833, (10, 31) +2.03 x 167
+    draws of case c13_at1054: 1000, worst 1.974 counts; final code, error, draws: (13, 17) +0.23 x 955, (13, 16) +1.97 x 45
+    draws of case c6_at1038: 1000, worst 1.829 counts; final code, error, draws: (5, 40) -0.02 x 646, (5, 39) +1.83 x 354
+    pass 1: 286 cases, worst 2.033; pass 2: 3 cases x 1000 draws, worst 2.033; iterations 16
+
+About 320 s wall.
+
+## fast: not run
+
+model/params/fast.json is the set made before the latch was re-sized (its comparator noise is the old
+latch's: the noise bench finds it stale), and `make model-params` could not regenerate it (the loop run's
+first period after pd release at (15,64) fails its glitch check; design notes, "The noise bench's code and
+the cal bench's noise"). A run on the old set would not be the circuit's.

@@ -821,4 +821,6 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   once each, then the three cases whose codes lay farthest from 1024 drawn 100 times each (seeds of their
   own). CPU at tt (`signoff sim signoff/gartick.toml cal --corner tt -j 1`, 2026-12-24): 82.8 s before,
   105.7 s after; err_counts 2.421 (c7_at1030: 96 of 100 draws end on (6,33), +0.63 counts; 2 on (6,32),
-  +2.42; 2 on (6,34), -1.17).
+  +2.42; 2 on (6,34), -1.17); at slow 98.1 s, 2.033 (c11_at1038: 16 of 100 on (10,31), +2.03). At fast
+  the bench stops in its block runs (the note above), as it did before the change. Over 1000 draws
+  (`make cal-long`, docs/cal-long.md) the worst stays at the first pass's, 2.421 at tt and 2.033 at slow.

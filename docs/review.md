@@ -68,5 +68,5 @@ through 200 us of pd).
 
 | id | finding | shown handled by | figure | run | status |
 |---|---|---|---|---|---|
-| B4 | The calibration error is understated: the default code's jitter in every period, one noise draw a case | `calsim.Part.jitter_s(code)`: the model's jitter at the code in force, scaled with the part's period (test: `tests/test_calsim.py`, the jitter follows the code and the period); cal bench: the 286 cases once, then its three worst cases 100 draws each, err_counts the worst of all; `make cal-long`: 1000 draws each (`docs/cal-long.md`); the error steps by whole codes | err_counts 2.421 counts at tt (c7_at1030: (6,33) +0.63 in 96 of 100 draws, (6,32) +2.42 in 2), iterations 16; the same 2.421 over 1000 draws; 82.8 CPU s before, 105.7 after at tt | `signoff sim signoff/gartick.toml cal --corner tt -j 1` and `make cal-long CAL_CORNERS=tt`, 2026-12-24 | handled at tt; fast fails in its block runs (the loop run's first period after pd release, design notes) |
+| B4 | The calibration error is understated: the default code's jitter in every period, one noise draw a case | `calsim.Part.jitter_s(code)`: the model's jitter at the code in force, scaled with the part's period (test: `tests/test_calsim.py`, the jitter follows the code and the period); cal bench: the 286 cases once, then its three worst cases 100 draws each, err_counts the worst of all; `make cal-long`: 1000 draws each (`docs/cal-long.md`); the error steps by whole codes | err_counts 2.421 / 2.033 counts at tt / slow (tt c7_at1030: (6,33) +0.63 in 96 of 100 draws, (6,32) +2.42 in 2; slow c11_at1038: (10,31) +2.03 in 16 of 100), iterations 16; over 1000 draws (committed sets) 2.421 / 2.033; 82.8 CPU s before, 105.7 after at tt (98.1 at slow) | `signoff sim signoff/gartick.toml cal --corner C -j 1` and `make cal-long CAL_CORNERS=C`, 2026-12-24 | handled at tt and slow; at fast the bench fails in its block runs, before and after this change (the loop run's first period after pd release, design notes) |
 | B5 | The jitter stretch row is measured at the wrong code | noise bench (benches/noise.py) at each corner's code nearest 31.25 kHz from the model's committed set, printed; the deck's slope and jitter held against the set (a stale set fails) | jitter_ns 27.52 ns at (5,60), tt; 23.72 ns at (10,32), slow; fast: the committed set is the earlier latch's and the bench fails on it (the deck gave 37.11 ns at its code (1,71)) | `signoff sim signoff/gartick.toml noise --corner C -j 1`, 2026-12-24 | handled at tt and slow; fast waits for its parameter set |
