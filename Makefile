@@ -86,10 +86,13 @@ cosim: layout
 # The model's committed parameter sets (model/params/CORNER.json, generated): the model bench at each corner,
 # then each run's parameter set with its record copied by model/write_params.py. MODEL_CONFIG: the
 # configuration that holds the model bench.
-MODEL_CONFIG ?= signoff/gartick.toml
+# MODEL_CORNERS: the corners run and written (the others' files are left as they are).
+MODEL_CONFIG  ?= signoff/gartick.toml
+MODEL_CORNERS ?= tt,slow,fast
 model-params: layout
-	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner tt,slow,fast --out build/model-params
-	$(PYTHON) model/write_params.py build/model-params "make model-params MODEL_CONFIG=$(MODEL_CONFIG)"
+	$(SIGNOFF) sim $(MODEL_CONFIG) model -j $(JOBS) --corner $(MODEL_CORNERS) --out build/model-params
+	$(PYTHON) model/write_params.py --corners $(MODEL_CORNERS) build/model-params \
+	  "make model-params MODEL_CONFIG=$(MODEL_CONFIG) MODEL_CORNERS=$(MODEL_CORNERS)"
 
 # Full linearity over all 2,048 codes, from the model at each corner's committed parameter set (generated)
 linearity:
@@ -115,3 +118,15 @@ DS_RUNS ?= signoff/gartick.toml:$(RUN) signoff/gt_core.toml:build/signoff/gt_cor
            signoff/crossing_reach.toml:build/signoff/crossing_reach
 datasheet:
 	$(PYTHON) tools/datasheet_table.py --into docs/datasheet.md "$(or $(LABEL),the run folders $(DS_RUNS))" $(DS_RUNS)
+
+# Outside CI, recorded in docs/cal-long.md with the command and date (failures too): the cal bench's search
+# on the model at each corner's committed parameter set (model/params), its pass-2 cases drawn CAL_DRAWS
+# times each (CI: 100 on the corner's own block runs)
+.PHONY: cal-long
+CAL_DRAWS   ?= 1000
+CAL_CORNERS ?= tt slow fast
+cal-long:
+	@mkdir -p build/cal-long; rc=0; for c in $(CAL_CORNERS); do echo "--- $$c"; \
+	  $(PYTHON) benches/cal.py --params model/params/$$c.json --draws $(CAL_DRAWS) --out build/cal-long/$$c \
+	    >build/cal-long/$$c.txt || rc=1; grep -v '^case ' build/cal-long/$$c.txt; done; \
+	echo "every case's line: build/cal-long/CORNER.txt"; exit $$rc

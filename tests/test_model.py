@@ -261,6 +261,8 @@ def test_jitter_known_answer():
     assert reset == pytest.approx(math.sqrt(2 * gm.K_BOLTZMANN * 300.15 / 1e-12) / slope, rel=1e-9)
     assert gm.jitter_rms_s(p, 4, 79) == pytest.approx(math.sqrt(comp ** 2 + ramp ** 2 + reset ** 2), rel=1e-12)
     assert 45e-9 < gm.jitter_rms_s(p, 4, 79) < 60e-9
+    # the default code when none is given
+    assert gm.jitter_rms_s(p) == gm.jitter_rms_s(p, *gm.DEFAULT_CODE)
 
 
 # --- the block runs' arithmetic ------------------------------------------------------------------------
