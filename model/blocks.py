@@ -246,8 +246,9 @@ def loop_run(workdir, vdd, t_half_guess):
     code's half period, which sets the segments' lengths."""
     (ca, fa), (cb, fb) = LOOP_FIT
     t_rel = 2e-6
-    # pd release: the bias starts (under 15 us) and the preset lets the first ramp go, then the halves
-    t_step = t_rel + 14e-6 + (LOOP_SETTLE[0] + LOOP_HALVES[0] + 0.5) * t_half_guess[0]
+    # pd release: the bias starts (under 15 us) and the preset lets the first ramp go (its release waits for
+    # the bias to settle: up to about 35 us at slow), then the halves
+    t_step = t_rel + 40e-6 + (LOOP_SETTLE[0] + LOOP_HALVES[0] + 0.5) * t_half_guess[0]
     t_stop = t_step + (1 + LOOP_SETTLE[1] + LOOP_HALVES[1] + 0.5) * t_half_guess[1]
     sched = [(0.0, ca, fa), (t_step, cb, fb)]
     body = "\n".join([SUPPLY, pin_pwl("pd", [(0.0, 1), (t_rel, 0)], vdd), code_pwl(sched, vdd), LOOP_CHAIN])
