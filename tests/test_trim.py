@@ -33,24 +33,116 @@ def test_superposition_of_single_bit_changes():
 
 
 def test_span_fit_recovers_its_parameters():
-    a, b, r64 = 2 * 1.0e-12 * 12, 0.8e-6, 18e6
-    f0 = trim.predict(a, b, r64, 0)
-    f15 = trim.predict(a, b, r64, 15)
-    fa, fb = trim.fit_span(f0, f15, r64)
-    assert fa == pytest.approx(a, rel=1e-9)
-    assert fb == pytest.approx(b, rel=1e-6)
-    # the default code (4, 64) then lies near 31 kHz, and f rises with the coarse code
-    assert 25e3 < trim.predict(a, b, r64, 4) < 40e3
-    assert trim.predict(a, b, r64, 5) > trim.predict(a, b, r64, 4)
+    a, b, r64, r63 = 2 * 1.0e-12, 0.8e-6, 18e6, 18.035e6
+    q15, q0 = 26 / 12 * 0.9, 11 / 12 * 0.9
+    f15 = trim.predict(a, b, r64, q15)
+    f0 = trim.predict(a, b, r63, q0)
+    for pts in [((f0, r63, q0), (f15, r64, q15)), ((f15, r64, q15), (f0, r63, q0))]:    # either order
+        fa, fb = trim.fit_span(*pts)
+        assert fa == pytest.approx(a, rel=1e-9)
+        assert fb == pytest.approx(b, rel=1e-6)
+    # f rises with the charge current's share
+    assert trim.predict(a, b, r64, 1.0) > trim.predict(a, b, r64, q0)
 
 
 def test_span_fit_refuses_a_swapped_or_missing_span():
+    with pytest.raises(trim.TrimError):      # the slow point has the smaller R/q: a swapped sense
+        trim.fit_span((25e3, 18e6, 2.0), (40e3, 18e6, 1.0))
     with pytest.raises(trim.TrimError):
-        trim.fit_span(40e3, 25e3, 18e6)      # coarse 15 slower than coarse 0: a swapped sense
+        trim.fit_span((0.0, 18e6, 1.0), (40e3, 18e6, 2.0))
     with pytest.raises(trim.TrimError):
-        trim.fit_span(0.0, 40e3, 18e6)
+        trim.fit_span((25e3, float("nan"), 1.0), (40e3, 18e6, 2.0))
     with pytest.raises(trim.TrimError):
-        trim.fit_span(25e3, 40e3, float("nan"))
+        trim.fit_span((25e3, 18e6, 0.0), (40e3, 18e6, 2.0))
+
+
+def test_coarse_share_follows_the_bank():
+    assert trim.k_of_code(0) == pytest.approx(11 / 12)
+    assert trim.k_of_code(15) == pytest.approx(26 / 12)
+    with pytest.raises(trim.TrimError):
+        trim.k_of_code(16)
+
+
+def test_parse_op_reads_every_code():
+    log = "\n".join(["Circuit: trim search", "OP 0 0.40 20e-9", "Doing analysis at TEMP", "OP 1 0.40 20.04e-9",
+                     "OP 64 0.38 21e-9"])
+    r = trim.parse_op(log, [0, 1, 64])
+    assert r[0] == pytest.approx(20e6)
+    assert r[1] == pytest.approx(0.40 / 20.04e-9)
+    assert r[64] == pytest.approx(0.38 / 21e-9)
+
+
+def test_parse_op_refuses_missing_garbled_or_dead_points():
+    with pytest.raises(trim.TrimError):                  # code 64 missing
+        trim.parse_op("OP 0 0.40 20e-9\nOP 1 0.40 20.04e-9", [0, 1, 64])
+    with pytest.raises(trim.TrimError):                  # garbled value
+        trim.parse_op("OP 0 0.40 20e-9\nOP 1 0.40 nA", [0, 1])
+    with pytest.raises(trim.TrimError):                  # the loop at its zero-current state
+        trim.parse_op("OP 0 0.40 20e-9\nOP 1 0.0 1e-15", [0, 1])
+    with pytest.raises(trim.TrimError):                  # one code read twice
+        trim.parse_op("OP 0 0.40 20e-9\nOP 0 0.40 20e-9", [0])
+
+
+def test_step_check_passes_a_step_within_the_r_step():
+    assert trim.step_check(0.19, 0.192, 0.98) == 0.19
+    assert trim.step_check(0.192 + trim.STEP_TOL * 0.9, 0.192, 0.98) > 0.192
+
+
+def test_step_check_refuses_a_step_that_r_does_not_explain():
+    with pytest.raises(trim.TrimError):          # twice the step of R
+        trim.step_check(0.40, 0.192, 0.98)
+    with pytest.raises(trim.TrimError):          # a fall of f where R falls
+        trim.step_check(-0.05, 0.192, 0.98)
+    with pytest.raises(trim.TrimError):          # nothing measured
+        trim.step_check(float("nan"), 0.192, 0.98)
+    with pytest.raises(trim.TrimError):
+        trim.step_check(0.19, 0.192, 1.5)
+
+
+def _fake_macro(true_f):
+    runs = []
+
+    def run_code(cf, f_hint):
+        assert f_hint > 0
+        runs.append(cf)
+        return true_f(*cf)
+    return runs, run_code
+
+
+def test_search_lands_on_the_nearest_code_from_a_biased_prediction():
+    a, b = 2 * 1.0e-12, 0.8e-6
+    r = {k: 20e6 - k * 0.034e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
+
+    def pred(c, fi):
+        return trim.predict(a, b, trim.r_of_code(r, fi), (11 + c) / 12)
+
+    for bias in (1.007, 0.993, 1.0):        # the part 0.7 % fast, slow, as predicted
+        def true_f(c, fi):
+            return bias * pred(c, fi)
+        runs, run_code = _fake_macro(true_f)
+        tried, found = trim.search(pred, run_code)
+        # the nearest within the found coarse code (the coarse ranges overlap; the search keeps to one)
+        best = min(((found[0], fi) for fi in range(128)), key=lambda cf: abs(true_f(*cf) - 31.25e3))
+        assert abs(true_f(*found) - 31.25e3) == pytest.approx(abs(true_f(*best) - 31.25e3))
+        assert found in runs and len(runs) <= 3
+        for nb in (trim.neighbour(found, -1), trim.neighbour(found, +1)):
+            assert abs(true_f(*nb) - 31.25e3) >= abs(tried[found] - 31.25e3)
+
+
+def test_search_fails_when_it_does_not_settle():
+    a, b = 2 * 1.0e-12, 0.8e-6
+    r = {k: 20e6 - k * 0.034e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
+
+    def pred(c, fi):
+        return trim.predict(a, b, trim.r_of_code(r, fi), (11 + c) / 12)
+
+    calls = []
+
+    def erratic(cf, f_hint):                 # every run reads 1 % off the last, by turns
+        calls.append(cf)
+        return pred(*cf) * (1.01 if len(calls) % 2 else 0.99)
+    with pytest.raises(trim.TrimError):
+        trim.search(pred, erratic, max_runs=2)
 
 
 def test_segment_frequencies_time_each_code_apart():
@@ -78,9 +170,13 @@ def test_segment_frequencies_fail_on_a_dead_clock():
 def test_schedule_gives_each_segment_its_settling_and_periods():
     sched = trim.seg_schedule([(0, 64), (15, 64)], [20e3, 40e3])
     assert sched[0] == (0.0, 0, 64)
-    # the first segment: the time to the first edge, the first whole period, N_PERIODS and a fifth more
-    assert sched[1][0] == pytest.approx(trim.FIRST_LEAD + (trim.N_PERIODS + 2.2) / 20e3)
+    # the first segment: the time to the first edge, the first whole period, N_PERIODS and a margin
+    assert sched[1][0] == pytest.approx(trim.FIRST_LEAD + (trim.N_PERIODS + 1 + trim.MARGIN) / 20e3)
     assert sched[1][1:] == (15, 64)
+    # a later segment: the settling, up to a period to its first edge, its periods and the margin
+    sched = trim.seg_schedule([(0, 64), (15, 64), (15, 63)], [20e3, 40e3, 40e3], [1, 2, 2])
+    assert sched[1][0] == pytest.approx(trim.FIRST_LEAD + (2 + trim.MARGIN) / 20e3)
+    assert sched[2][0] - sched[1][0] == pytest.approx(trim.SETTLE + (3 + trim.MARGIN) / 40e3)
 
 
 def test_neighbours_stay_within_the_fine_range():
@@ -88,14 +184,14 @@ def test_neighbours_stay_within_the_fine_range():
     assert trim.neighbour((4, 127), +1) is None
     assert trim.neighbour((4, 64), +1) == (4, 65)
     assert trim.neighbour((4, 64), -1) == (4, 63)
-    assert not math.isnan(trim.predict(1e-11, 1e-6, 18e6, 0))
+    assert not math.isnan(trim.predict(1e-11, 1e-6, 18e6, 1.0))
 
 
 def test_nearest_code_follows_a_scaled_prediction():
-    a, b, r = 2 * 1.0e-12 * 12, 0.8e-6, {k: 20e6 - k * 0.02e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
+    a, b, r = 2 * 1.0e-12, 0.8e-6, {k: 20e6 - k * 0.02e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
 
     def pred(c, fi):
-        return trim.predict(a, b, trim.r_of_code(r, fi), c)
+        return trim.predict(a, b, trim.r_of_code(r, fi), (11 + c) / 12)
 
     c0 = trim.nearest_code(pred)
     assert abs(pred(*c0) / 31.25e3 - 1) < 0.002
@@ -106,10 +202,10 @@ def test_nearest_code_follows_a_scaled_prediction():
 
 
 def test_nearest_code_within_one_coarse_code():
-    a, b, r = 2 * 1.0e-12 * 12, 0.8e-6, {k: 20e6 - k * 0.02e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
+    a, b, r = 2 * 1.0e-12, 0.8e-6, {k: 20e6 - k * 0.02e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
 
     def pred(c, fi):
-        return trim.predict(a, b, trim.r_of_code(r, fi), c)
+        return trim.predict(a, b, trim.r_of_code(r, fi), (11 + c) / 12)
 
     c = trim.nearest_code(pred, coarse=[3])
     assert c[0] == 3
