@@ -301,11 +301,12 @@ def predict(a, b, r_eff, q):
     return 1 / (a * r_eff / q + b)
 
 
-def macro_segments(name, vdd, schedule, f_hint, periods=None):
-    """Whole macro from pd release through a code schedule; f of each segment (segment_frequencies).
-    f_hint: the expected frequency of each segment, which sets the length of the last one."""
+def macro_segments(name, vdd, schedule, f_hint, periods=None, first_lead=None):
+    """Whole macro from pd release through a code schedule; f of each segment (segment_frequencies) and
+    the time of the first full-swing rising edge. f_hint: the expected frequency of each segment, which
+    sets the length of the last one."""
     periods = periods or [N_PERIODS] * len(schedule)
-    tstop = schedule[-1][0] + lead(len(schedule) - 1, f_hint[-1], periods[-1])
+    tstop = schedule[-1][0] + lead(len(schedule) - 1, f_hint[-1], periods[-1], first_lead)
     body = "\n".join([
         drive_lines(vdd, schedule),
         "Xdut vdd 0 pd c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 clk gartick",
@@ -314,26 +315,27 @@ def macro_segments(name, vdd, schedule, f_hint, periods=None):
     res = run_tran(name, body, tstop, ["v(clk)"], {f"{name}.txt": ["v(clk)"]})
     t, (clk,) = res[f"{name}.txt"]
     try:
-        return segment_frequencies(t, clk, vdd, schedule, tstop, periods)
+        fs = segment_frequencies(t, clk, vdd, schedule, tstop, periods)
     except TrimError as exc:
         raise TrimError(f"{name}: {exc}") from None
+    return fs, m.rising_edges(t, clk, vdd)[0]
 
 
-def lead(k, f, n=N_PERIODS):
+def lead(k, f, n=N_PERIODS, first_lead=None):
     """Length of segment k at frequency f: the wait for its first timed edge, n whole periods and a
     tenth of one to spare. Segment 0 (from pd release): up to FIRST_LEAD to the first full-swing edge, then
     its first whole period (a start-up period, no longer than the settled ones: trim runs); a later
     segment: SETTLE, then up to a period to the next rising edge."""
-    return (FIRST_LEAD if k == 0 else SETTLE) + (n + 1 + MARGIN) / f
+    return ((first_lead or FIRST_LEAD) if k == 0 else SETTLE) + (n + 1 + MARGIN) / f
 
 
-def seg_schedule(codes, f_pred, periods=None):
+def seg_schedule(codes, f_pred, periods=None, first_lead=None):
     """Code schedule: the first from t = 0 (pd release), each next one after its predecessor's periods."""
     periods = periods or [N_PERIODS] * len(codes)
     sched, t = [], 0.0
     for k, (c, f) in enumerate(codes):
         sched.append((t, c, f))
-        t += lead(k, f_pred[k], periods[k])
+        t += lead(k, f_pred[k], periods[k], first_lead)
     return sched
 
 
@@ -361,7 +363,7 @@ def search(pred, run_code, max_runs=None):
     next, until the scaled prediction's nearest code is one already run. Returns ({code: f}, found)."""
     max_runs = max_runs or MAX_RUNS
     tried, corr = {}, 1.0
-    cand = nearest_code(pred)
+    cand = first_code(pred)
     for _ in range(max_runs):
         tried[cand] = run_code(cand, corr * pred(*cand))
         top = min(tried, key=lambda cf: abs(tried[cf] - F_TARGET))
@@ -399,7 +401,7 @@ def main():
     codes = [(15, 64)] + lo_codes
     guess = [rough_f(c, r_of_code(r, fi)) for c, fi in codes]
     periods = [1, N_PERIODS, N_PERIODS]
-    f15, fa, fb = macro_segments("span", vdd, seg_schedule(codes, guess, periods), guess, periods)
+    (f15, fa, fb), edge0 = macro_segments("span", vdd, seg_schedule(codes, guess, periods), guess, periods)
     a, b = fit_span((fb, r_of_code(r, worst[1]), k_of_code(0)), (f15, r_of_code(r, 64), k_of_code(15)))
     figs["td_us"] = b / 2 * 1e6
 
@@ -423,12 +425,18 @@ def main():
 
     runs = []
 
+    # a searched code's first edge after pd release comes later than the span run's (15, 64) by under
+    # 3.1 us (2.8 -> 4.3 us at tt, 70 C; 15.7 -> 18.7 us at slow, 0 C: trim runs, 2026-12-24): a quarter
+    # period (8 us) to spare
+    first_lead = edge0 + 0.25 / F_TARGET
+
     def run_code(cf, f_hint):
-        (f,) = macro_segments(f"verify{len(runs)}", vdd, seg_schedule([cf], [f_hint]), [f_hint])
+        (f,), _ = macro_segments(f"verify{len(runs)}", vdd, seg_schedule([cf], [f_hint], first_lead=first_lead),
+                                 [f_hint], first_lead=first_lead)
         runs.append(cf)
         return f
 
-    first = nearest_code(pred)
+    first = first_code(pred)
     tried, found = search(pred, run_code)
     figs["verify_runs"] = len(runs)
     figs["nearest_pct"] = abs(tried[found] / F_TARGET - 1) * 100
@@ -440,6 +448,17 @@ def main():
     figs["step_code_40k"] = c40
     for k, val in figs.items():
         print(f"{k} = {val:.6g}")
+
+
+def first_code(f_of_code, target=F_TARGET, mid=64):
+    """The first code to run: of each coarse code's predicted nearest code, the one whose fine code lies
+    nearest the fine code of the span fit (64), where the prediction errs least (0.0 to 0.2 % at fine 63
+    and 64 against 0.6 to 1.3 % at fine 0 to 40, every coarse code: trim runs, 2026-12-24). Coarse codes
+    whose fine range does not reach the target (the nearest code at fine 0 or 127) are passed over unless
+    none reaches it."""
+    cands = [nearest_code(f_of_code, target, coarse=[c]) for c in range(16)]
+    inside = [cf for cf in cands if 0 < cf[1] < 127] or cands
+    return min(inside, key=lambda cf: (abs(cf[1] - mid), abs(f_of_code(*cf) - target)))
 
 
 def nearest_code(f_of_code, target=F_TARGET, coarse=range(16)):

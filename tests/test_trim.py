@@ -129,6 +129,24 @@ def test_search_lands_on_the_nearest_code_from_a_biased_prediction():
             assert abs(true_f(*nb) - 31.25e3) >= abs(tried[found] - 31.25e3)
 
 
+def test_first_code_keeps_near_the_fit_s_fine_code():
+    a, b = 2 * 1.0e-12, 0.8e-6
+    r = {k: 20e6 - k * 0.034e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
+
+    def pred(c, fi):
+        return trim.predict(a, b, trim.r_of_code(r, fi), (11 + c) / 12)
+
+    c = trim.first_code(pred)
+    near = [trim.nearest_code(pred, coarse=[k]) for k in range(16)]
+    inside = [cf for cf in near if 0 < cf[1] < 127]
+    assert c in inside
+    assert abs(pred(*c) / 31.25e3 - 1) < 0.002
+    assert all(abs(c[1] - 64) <= abs(cf[1] - 64) for cf in inside)
+    # a coarse code whose range ends short of the target is never the first code
+    assert trim.first_code(lambda k, fi: 31.25e3 * (1 + 0.001 * (fi - 64)) if k == 0 else 20e3) == (0, 64)
+    assert trim.first_code(lambda k, fi: 31.25e3 * (1 + 0.001 * (fi - 64)) if k == 3 else 50e3)[0] == 3
+
+
 def test_search_fails_when_it_does_not_settle():
     a, b = 2 * 1.0e-12, 0.8e-6
     r = {k: 20e6 - k * 0.034e6 for k in (0, 1, 2, 4, 8, 16, 32, 64)}
