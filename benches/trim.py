@@ -22,13 +22,14 @@ the kit's transistors that this script writes into $SIGNOFF_DIR:
    tt 0 C). fine_step_pct is the larger of that measured step and the largest step of R turned into f
    over the band; the measured step must lie within what the step of R allows (step_check), else the
    run fails: the steps of R would not stand for the steps of f.
-3. search: the predicted nearest code, run alone from pd release; then the prediction, scaled to the
-   measured best code (one coarse code's prediction error changes by under 0.03 % a fine code in the old
-   search's runs), or a line through the measured periods of two or more codes of that coarse code, gives
-   the next code, each run alone from pd release, until the scaled prediction's nearest code is one
-   already run and its untried neighbours are predicted farther from the target (at most MAX_RUNS).
-   count_err and nearest_pct are the found code's own run from pd release, as the function row asks.
-   The count of runs follows the prediction's error: see MAX_RUNS.
+3. search: the first code (first_code: of the coarse codes that reach 31.25 kHz, the one whose predicted
+   fine code lies nearest 64, where the fit was made and the prediction errs least), run alone from pd
+   release; then the prediction, scaled to the measured best code (within one coarse code the
+   prediction's error changes by under 0.03 % a fine code in the old search's runs), or a line through
+   the measured periods of two or more codes of that coarse code, gives the next code, each run alone
+   from pd release, until the scaled prediction's nearest code is one already run and its untried
+   neighbours are predicted farther from the target (at most MAX_RUNS). count_err and nearest_pct are the
+   found code's own run from pd release, as the function row asks.
 
 That every fine step raises f is shown by run 1: R_eff falls at 0->1 and at every binary carry
 (dc_step_min_pct above zero; any other step of a binary code repeats one of these), and f rises as R falls.
@@ -67,7 +68,12 @@ SETTLE = 20e-6              # after a code step: timing starts at the next risin
                             # after the step is the first timed
 N_PERIODS = 2               # whole periods timed per code: the period varies by about one count (30 ns)
                             # from one to the next at the 20 ns step, so two give f within about 0.05 %
-MAX_RUNS = 4                # runs from pd release in the search at most
+MAX_RUNS = 4                # runs from pd release in the search at most. The first code's prediction
+                            # erred by 0.04 to 0.21 % (trim runs at tt, slow, fast, 0 and 70 C,
+                            # 2026-12-24), one LSB being about 0.17 %: the second run lands on the
+                            # nearest code or its neighbour (the scaled prediction errs under 0.03 % a
+                            # code), a third settles a target near the middle of two codes, a fourth
+                            # is spare; a search that needs more fails
 STEP_TOL = 0.08             # % of f: the scatter of a step timed over two periods a code
 CARRY_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127]
 TRANSITIONS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64)]

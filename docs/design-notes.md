@@ -211,6 +211,28 @@ Figures: `signoff sim signoff/gartick.toml BENCH --corner C`, 2026-12-23, unless
   next, so a one-LSB frequency step (0.1 %) read from two periods is uncertain by about 0.05 %; the
   monotonic fine code is shown by the bias loop's R_eff at every carry instead (`fine_step_rises`).
 
+- **The trim search cost 1,392 CPU seconds over tt, slow and fast (0 and 70 C each).** Cause: the bias
+  run stepped a transient 30 us a code, and the verification runs timed the predicted code, its
+  neighbours and four fine-step codes (two at 25 kHz, two at 40 kHz) in one transient of about 880 us,
+  then more runs; the found code's count_err came from a stepped segment. Fix: R_eff by an operating
+  point a code (the same R to five digits at tt, 0 C); one span run holds (15, 64) for one period and the
+  worst transition's two codes at coarse 0 (at or below 25 kHz, where a step's share of f is largest;
+  the old runs read the same step at 25 and 40 kHz, 0.19016 %, tt, 0 C); each searched code is run alone
+  from pd release, the first being the coarse code whose predicted fine code lies nearest 64 (the fit's
+  error there is 0.04 to 0.21 %, against 0.6 to 1.3 % at fine 0 to 40), so count_err comes from a run of
+  the found code from pd release. fine_step_pct is the largest of the measured step, the largest step of
+  R and the fit's prediction, and the measured step must lie within what the step of R allows. A share
+  of the charge current measured a coarse bit at a time did not mend the fit's error (0.64 % against
+  0.56 %, tt, 70 C). `/usr/bin/time signoff sim signoff/gartick.toml trim --corner C -j 1`, 2026-12-24,
+  one after the other on the shared machine: tt 466 -> 163 s, slow 496 -> 209 s, fast 430 -> 141 s;
+  1,392 -> 513 s (37 %). Found codes and errors (old / new): tt 0 C (5,54) 0.023 / (5,54) 0.006 %;
+  tt 70 C (6,41) 0.056 / (5,71) 0.029 %; slow 0 C (10,32) 0.009 / (9,56) 0.077 %; slow 70 C (11,28)
+  0.030 / (9,74) 0.015 %; fast 0 C (0,109) 0.031 / (1,67) 0.070 %; fast 70 C (2,42) 0.100 / (1,83)
+  0.083 %. The search keeps to one coarse code and the coarse ranges overlap, so at slow and fast, 0 C,
+  the new code lies in another coarse code with a larger error than the old one's (still under a third
+  of the 0.25 % limit). At 70 C a step timed over two periods a code scatters by about 0.04 % (the same
+  pair read 0.161 and 0.232 % at tt, 70 C, in two runs whose segment times differed by nanoseconds).
+
 ## Layout (gt_core)
 
 - **The kit's flat device generators draw at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` and
