@@ -11,11 +11,13 @@ I_R = Vgs(MN1) / R; the comparator trips when the sense current reaches I_R, tha
 so Vgs cancels and the period follows R times C. The cross-coupled latch that the comparators feed has its
 outputs clamped low (about 0.4 V), so its delay is a small charge moved by I_R.
 
-The core is drawn: gt_core (the trio, the comparators, the clamped latch and the presets) and gt_tcap (the
-two MIM timing capacitors and their switches) are Magic layouts built from the kit's device generators by
-the scripts in `layout/`, with zero DRC errors and an LVS match, and every bench of the macro simulates
-their extracted netlists. gt_bias, gt_fine, gt_coarse and gt_restore stay schematic, and the routes between
-the blocks are estimated loads in the top (`gartick_wires`). The calibration logic `gt_cal`
+Five of the six analog blocks are drawn: gt_core (the trio, the comparators, the clamped latch and the
+presets), gt_tcap (the two MIM timing capacitors and their switches), gt_bias (the self-biased current
+source and its start-up), gt_coarse (the coarse bank's unit array) and gt_restore (the level restorer) are
+Magic layouts built from the kit's device generators by the scripts in `layout/`, each with zero DRC errors,
+an LVS match and a configuration of its own, and every bench of the macro simulates their extracted
+netlists. gt_fine (the fine-trim resistor string) stays schematic, and the routes between the blocks are
+estimated loads in the top (`gartick_wires`); the whole macro's layout is not drawn yet. The calibration logic `gt_cal`
 (`rtl/gt_cal.sv`) times each period of clk against a 32 MHz reference and searches the code; a Python model
 of frequency against code (`model/`), fitted from short block runs at each corner, carries it in the
 calibration and logic benches (cocotb in Icarus), and `flow/run.sh` takes gt_cal through the stock
@@ -28,8 +30,9 @@ procedure, every row with its figures, curves in `docs/datasheet/`).
             pd ──┬───────────────┬──────────────────────┬───────────────────────┐
                  │               │                      │                       │
   fine0..6 ─► gt_fine ── rtop ─► gt_bias ── vbp ──┬─► gt_coarse ◄── coarse0..3   │
-             (7-bit R,    ▲      (self-biased,    │   (4-bit PMOS bank:          │
-              res_high_po)│       start-up, pd)   │    ichg = (11 + c)/12 I_R)   │
+             (7-bit R,    ▲      [drawn]          │   [drawn]                    │
+              res_high_po)│      (self-biased,    │   (4-bit PMOS bank:          │
+                          │       start-up, pd)   │    ichg = (11 + c)/12 I_R)   │
                           │        │ nref         │        │ ichg                │
                           │        ▼              │        ▼                     │
                           └──── gt_core ◄─────────┤    gt_tcap ◄──── q, qb ───┐  │
@@ -40,16 +43,16 @@ procedure, every row with its figures, curves in `docs/datasheet/`).
                                  clamped latch) ◄─┼────────┘                  │  │
                                    │ vclk, vclkb  │                           │  │
                                    ▼              ▼                           │  │
-                                 gt_restore (regenerative level restorer) ────┴──┘
+                                 gt_restore [drawn] (regenerative restorer) ──┴──┘
                                    │
                                    ▼ clk (31.25 kHz, full swing)
 ```
 
 Ports of the macro (`spice/gartick.spice`): `vdd vss pd coarse0..3 fine0..6 clk`. pd = 1 powers down
-(clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 79.
-[drawn]: the cell is a Magic layout (`layout/CELL.tcl`, pictures `docs/gt_core.png` and `docs/gt_tcap.png`,
-made by `layout/png.py`), simulated as its extraction; the other blocks are schematics with estimated wire
-loads.
+(clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 91
+(its one source: gt_cal's reset parameters in `rtl/gt_cal.sv`).
+[drawn]: the cell is a Magic layout (`layout/CELL.tcl`, pictures `docs/CELL.png`, made by `layout/png.py`),
+simulated as its extraction; gt_fine is a schematic with estimated wire loads.
 
 ## Results
 
@@ -150,8 +153,9 @@ from a run folder).
 and the pinned Python packages (pytest, cocotb), checks that Yosys, OpenROAD and OpenROAD-flow-scripts
 (`$FLOW_HOME`) are on the machine, then runs `make test`: the pytest tests of the project's measurements, the layouts
 (`make layout`), `signoff run` whole on each configuration in `signoff/` (`gartick.toml`, the macro's rows;
-`gt_core.toml` and `gt_tcap.toml`, the drawn cells' DRC, LVS and block rows; `crossing_reach.toml`, the
-reach at a crossing of passives against transistors), and the list `signoff/pending`.
+`gt_core.toml`, `gt_tcap.toml`, `gt_bias.toml`, `gt_coarse.toml` and `gt_restore.toml`, the drawn cells' DRC,
+LVS and block rows; `crossing_reach.toml`, the reach at a crossing of passives against transistors;
+`brownout.toml`, a clean restart after a supply loss at the process skew fs, 1.6 V, 0 C), and the list `signoff/pending`.
 
 The project needs **`signoff`**, the machine's tested sign-off command (`signoff help`). It runs the
 benches in `signoff/gartick.toml` at the corners of the locked specification table
@@ -161,13 +165,16 @@ prints: the rows not met yet, with their best figures, and the parts not built y
 
 ## Layout of the repository
 
-- `spice/`: one block a file (`gt_bias`, `gt_fine`, `gt_core`, `gt_tcap`, `gt_coarse`, `gt_restore`); each
-  schematic block's estimated wire loads in `gt_X_wires.spice`; `gartick.spice` is the top, wiring only,
+- `spice/`: one block a file (`gt_bias`, `gt_fine`, `gt_core`, `gt_tcap`, `gt_coarse`, `gt_restore`); the
+  schematic block's estimated wire loads in `gt_fine_wires.spice`; `gartick.spice` is the top, wiring only,
   with the routes between the blocks in `gartick_wires.spice`.
-- `layout/`: a Magic Tcl script for each drawn cell (`gt_core.tcl`, `gt_tcap.tcl`), placing the kit's
+- `layout/`: a Magic Tcl script for each drawn cell (`gt_core.tcl`, `gt_tcap.tcl`, `gt_bias.tcl`,
+  `gt_coarse.tcl`, `gt_restore.tcl`), placing the kit's
   device generators and wiring them by hand; `png.py` renders a built GDS to the PNGs in `docs/`.
 - `benches/`: ngspice decks (`top`, `power`, `startup`, `supply`, `drift`, `step`, `mc`, `reach`, `bias`,
-  `loop`, `noise`, `cosim`, and the block benches `core_tb`, `tcap_tb`, `restore_tb`, `coarse_tb`), the trim search
+  `loop`, `noise`, `cosim`, `brownout`, and the block benches `core_tb`, `latch_tb`, `tcap_tb`, `restore_tb`,
+  `coarse_tb`, `coarse_units_tb`, `bias_tb`), the noise bench's driver (`noise.py`, at each corner's code
+  nearest 31.25 kHz), the trim search
   (`trim.py`, a command bench), the model bench (`model.py`, a command bench: block runs give the model's
   parameters, the macro on transistors at three other codes checks it) and `figures.py` (figures from the
   decks' waveforms); `benches/lib/`: pin drivers, loads, the step, mc and cosim benches' state tables and
