@@ -115,7 +115,8 @@ datasheet-plots: deps
 # LABEL names the run)
 DS_RUNS ?= signoff/gartick.toml:$(RUN) signoff/gt_core.toml:build/signoff/gt_core \
            signoff/gt_tcap.toml:build/signoff/gt_tcap signoff/gt_bias.toml:build/signoff/gt_bias \
-           signoff/crossing_reach.toml:build/signoff/crossing_reach
+           signoff/gt_coarse.toml:build/signoff/gt_coarse signoff/gt_restore.toml:build/signoff/gt_restore \
+           signoff/crossing_reach.toml:build/signoff/crossing_reach signoff/brownout.toml:build/signoff/brownout
 datasheet:
 	$(PYTHON) tools/datasheet_table.py --into docs/datasheet.md "$(or $(LABEL),the run folders $(DS_RUNS))" $(DS_RUNS)
 
