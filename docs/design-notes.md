@@ -917,3 +917,21 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   +2.42; 2 on (6,34), -1.17); at slow 98.1 s, 2.033 (c11_at1038: 16 of 100 on (10,31), +2.03). At fast
   the bench stops in its block runs (the note above), as it did before the change. Over 1000 draws
   (`make cal-long`, docs/cal-long.md) the worst stays at the first pass's, 2.421 at tt and 2.033 at slow.
+
+## CI halved (review of the built specification, B6)
+
+- **Measure.** `bash .ci/run` of af3b4fb in a clean clone on this session's 8-core machine, 2026-12-24:
+  6,188 CPU s (6,109 user, 79 system), 31 min 3 s wall, with light single-thread work beside it. The CPU a
+  run costs depends on what runs beside it: the top bench's deck for 100 us took 21.6 s alone and 37 to 40 s
+  each with four copies side by side and two single-thread jobs (same machine, same day). Both measures of
+  docs/ci-time.md are therefore taken the same way (`make test`'s half the cores, nothing else heavy beside).
+- **Cuts that keep every row.** The mc bench (its figures hold f_lo under 25 and f_hi over 40 kHz with
+  margins of kHz), the start-up and brown-out benches (microseconds and whole periods) at a 50 ns maximum
+  step and reltol 1e-3: half their CPU, figures within 0.2 % and 0.1 us (runs in the decks' headers); the
+  latch offset bench at 100 ns (same sigma); the trim search from operating points and single pd-release
+  runs (37 % of its CPU, design note of the trim search); the restorer's rows judged once, in
+  gt_restore.toml (the macro's configuration ran the same bench on the same extraction). The decks whose
+  figures resolve 0.1 % (top, power, supply, drift, step, trim, model, reach) keep the 20 ns step.
+- **Tried and not kept.** A model bench split into the block runs alone (for the coarse-bank fault's rerun)
+  and the transistor check: 45 s of block runs at tt against the whole bench's 100 s, a saving of about 50 s
+  over the corners once the fit ran twice: not worth a second bench.
