@@ -6,6 +6,8 @@ Gartick bottom of the reach: the whole macro from pd release at its lowest code 
 * the end of the first whole period to the end (200 us: three whole periods down to 22 kHz).
 .include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
+* Maximum time step 50 ns: 10 samples at this crossing gave a mean plus three sigma of 29.912 kHz against
+* 29.914 at 20 ns (2026-12-24), against the row's 31.25 kHz; at 20 ns the bench cost about 40 % more.
 
 Vsup vs 0 {vdd}
 Rsup vs vdd 10
@@ -16,7 +18,7 @@ Xload clk vdd 0 gt_clkload
 
 .control
 save v(clk) v(vdd)
-tran 20n 200u
+tran 50n 200u
 wrdata reach.txt v(clk) v(vdd)
 .endc
 .end

@@ -60,8 +60,10 @@ from gartick.decks import bits  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 31.25e3
 T_RELEASE = 2e-6            # pd released at 2 us
-FIRST_LEAD = 25e-6          # pd release (2 us) to the first full-swing edge: 2.8 to 6 us at tt, 15.7 to
-                            # 18.7 us at slow, 0 C (trim runs, 2026-12-24)
+FIRST_LEAD = 50e-6          # pd release (2 us) to the first full-swing edge, at most: the preset holds the
+                            # first ramp until the bias has settled (with gt_core's MNR at w=0.75, about
+                            # 26 to 29 us at slow, 0 C at code (15,64): 25 us was too short there, CI run
+                            # of a clean clone, 2026-12-24)
 MARGIN = 0.1                # of a period, to spare at the end of a segment
 SETTLE = 20e-6              # after a code step: timing starts at the next rising edge, which ends the
                             # period holding the step (periods are 18 to 60 us), so the second period
