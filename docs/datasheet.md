@@ -44,7 +44,7 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
 | pin | dir | function |
 |---|---|---|
 | clk_ref | in | 32 MHz reference |
-| rst_n | in | asynchronous reset, active low; the code register takes the default code (4, 79) at once, with clk_ref running or stopped; the release is synchronised (two flops) |
+| rst_n | in | asynchronous reset, active low; the code register takes the default code (4, 91) at once, with clk_ref running or stopped; the release is synchronised (two flops) |
 | start | in | a rising edge while not busy starts a search; ignored while busy, and a level held through reset's release starts nothing |
 | rco | in | the macro's clk (asynchronous: two-flop synchroniser; rising edges only) |
 | coarse[3:0], fine[6:0] | out | the code register, to the macro's code pins |
@@ -58,8 +58,9 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
             pd ──┬───────────────┬──────────────────────┬───────────────────────┐
                  │               │                      │                       │
   fine0..6 ─► gt_fine ── rtop ─► gt_bias ── vbp ──┬─► gt_coarse ◄── coarse0..3   │
-             (7-bit R,    ▲      (self-biased,    │   (4-bit PMOS bank:          │
-              res_high_po)│       start-up, pd)   │    ichg = (11 + c)/12 I_R)   │
+             (7-bit R,    ▲      [drawn]          │   [drawn]                    │
+              res_high_po)│      (self-biased,    │   (4-bit PMOS bank:          │
+                          │       start-up, pd)   │    ichg = (11 + c)/12 I_R)   │
                           │        │ nref         │        │ ichg                │
                           │        ▼              │        ▼                     │
                           └──── gt_core ◄─────────┤    gt_tcap ◄──── q, qb ───┐  │
@@ -70,7 +71,7 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
                                  clamped latch) ◄─┼────────┘                  │  │
                                    │ vclk, vclkb  │                           │  │
                                    ▼              ▼                           │  │
-                                 gt_restore (regenerative level restorer) ────┴──┘
+                                 gt_restore [drawn] (regenerative restorer) ──┴──┘
                                    │
                                    ▼ clk ──────────► gt_cal (rco) ◄── clk_ref 32 MHz, rst_n, start
                                                        │
@@ -115,7 +116,8 @@ the drift over 0 to 70 C reaches 2.06 % (21 counts).
 
 Each row of the configurations in `signoff/` (the locked limits of the specification and the project's
 own rows) with its figure at each corner. 'transistors' is the whole macro or a block on transistors:
-gt_core and gt_tcap as their extracted layouts, the other blocks schematic with estimated wire loads.
+gt_core, gt_tcap, gt_bias, gt_coarse and gt_restore as their extracted layouts, gt_fine schematic with
+estimated wire loads.
 'model' rows judge the Python model whose parameters come from block runs on those netlists at the same
 corner; 'gt_cal' rows judge the logic. Stretch rows gate nothing.
 
