@@ -56,82 +56,97 @@ simulated as its extraction; gt_fine is a schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit 13f7eb7,
-2026-12-23 (50 min 34 s on 8 cores, 10,848 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit 554615b,
+2026-12-24 (25 min 1 s on 8 cores, 4,627 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
 each configuration, tabled from its `spec/values.csv` by `tools/results_table.py` (this table is
-generated). gt_core and gt_tcap are their extracted layouts in every bench (DRC clean, LVS matched);
-gt_bias, gt_fine, gt_coarse and gt_restore are schematics with estimated wire loads, and `gartick_wires`
-holds the routes between the blocks. The model, calibration and logic rows judge the Python model (its
-parameters from block runs on those netlists) with gt_cal in Icarus; the flow rows judge gt_cal through the
-stock OpenROAD flow. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high),
-fast (ff, 2.0 V, 70 C, R and C low). Where a corner has several values (the trim rows at 0 and 70 C, the 20
+generated). gt_core, gt_tcap, gt_bias, gt_coarse and gt_restore are their extracted layouts in every bench
+(DRC clean, LVS matched); gt_fine is a schematic with estimated wire loads, and `gartick_wires` holds the
+routes between the blocks. The model, calibration and logic rows judge the Python model (its parameters
+from block runs on those netlists) with gt_cal in Icarus; the flow rows judge gt_cal through the stock
+OpenROAD flow. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast
+(ff, 2.0 V, 70 C, R and C low). Where a corner has several values (the trim rows at 0 and 70 C, the 20
 mismatch samples at 1.6 V, 70 C) the column gives the least and the greatest and their count.
 
-Verdicts of that run: `gartick.toml`, `gt_core.toml`, `gt_tcap.toml` and `crossing_reach.toml` all SIGNOFF
-PASS (gartick: 35 of 35 spec items; the stretch rows that miss are notes and gate nothing); all four
-planted faults caught (the start-up kick not re-armed fails bias_startup, 59 us; gt_tcap's plates swapped
-fail LVS; one coarse branch at half its units fails model_code_sense, -15.7 %; the fine bits' comparison of
-the count turned round fails logic_bench, 99 cases). Every locked transistor row is met on the extracted
-core at tt, slow and fast, and calibration_error (3.04 / 3.62 / 3.05 counts against 5) with it.
+Verdicts of that run: `gartick.toml`, `gt_tcap.toml`, `gt_bias.toml`, `gt_coarse.toml`, `gt_restore.toml`,
+`crossing_reach.toml` and `brownout.toml` SIGNOFF PASS (gartick: 29 of 29 spec items, the three planted
+faults of its configuration caught); `gt_core.toml` SIGNOFF OPEN, its one open row the latch's offset at
+70 C (latch_offset_hot, 0.64 / 0.70 % of f against the plan's 0.5 %, on the pending list). The four planted
+faults are caught: the start-up kick not re-armed (schematic and layout) fails bias_startup; gt_tcap's
+plates swapped fail LVS; one coarse branch at half its units (schematic and layout) fails model_code_sense;
+the fine bits' comparison turned round fails logic_bench. Every locked transistor row is met on the
+extracted blocks at tt, slow and fast, and calibration_error (2.42 / 2.15 / 2.52 counts against 5, the worst
+over 100 noise draws of each corner's three worst cases) with it.
 
 | configuration | row | unit | tt | slow | fast | other |
 |---|---|---|---|---|---|---|
-| gartick | function_tt | counts | 0.3367 | - | - | - |
-| gartick | function | counts | 0.4588 to 0.6871 (2) | 0.04338 to 0.6743 (2) | 0.4194 to 0.7995 (2) | - |
-| gartick | fine_step | % | 0.1798 to 0.1905 (2) | 0.2058 to 0.2436 (2) | 0.1769 to 0.2213 (2) | - |
-| gartick | nearest_code | % | 0.04478 to 0.06706 (2) | 0.004236 to 0.0659 (2) | 0.04094 to 0.07802 (2) | - |
+| gartick | function_tt | counts | 0.1242 | - | - | - |
+| gartick | function | counts | 0.07493 to 1.399 (2) | 0.1125 to 0.7851 (2) | 0.2694 to 0.7179 (2) | - |
+| gartick | fine_step | % | 0.1919 to 0.1932 (2) | 0.1929 to 0.1949 (2) | 0.1914 to 0.2012 (2) | - |
+| gartick | nearest_code | % | 0.007317 to 0.1364 (2) | 0.01098 to 0.07661 (2) | 0.0263 to 0.07005 (2) | - |
 | gartick | mc_start | 1 = starts | 1 to 1 (20) | 1 to 1 (20) | - | - |
-| gartick | mc_reach_low | kHz | 18.77 to 21.27 (20) | 15.3 to 17.29 (20) | - | - |
-| gartick | mc_reach_high | kHz | 53.22 to 57.97 (20) | 43.56 to 47.41 (20) | - | - |
-| gartick | startup_pd | us | 36.47 | 63.92 | 27.5 | - |
-| gartick | startup_ramp | us | 45.63 | 64.14 | 33.42 | - |
-| gartick | bias_startup | us | 12.79 | 14 | 10.16 | - |
-| gartick | bias_stability | degrees | 111.8 | 113.8 | 110.8 | - |
-| gartick | power | nW | 267.4 | - | - | - |
-| gartick | supply | %/V | 1.75 | 2.191 | 1.224 | - |
-| gartick | drift | % | 1.946 | 1.901 | 2.062 | - |
-| gartick | drift_stretch | % | 1.946 | 1.901 | 2.062 | - |
-| gartick | jitter_stretch | ns rms | 72.42 | 70.49 | 63.89 | - |
-| gartick | model_agreement | % | 0.2253 | 0.1875 | 0.2708 | - |
-| gartick | calibration_error | counts | 3.039 | 3.62 | 3.053 | - |
+| gartick | mc_reach_low | kHz | 18.78 to 20.63 (20) | 15.35 to 16.83 (20) | - | - |
+| gartick | mc_reach_high | kHz | 51.03 to 55.06 (20) | 41.77 to 45.01 (20) | - | - |
+| gartick | startup_pd | us | 53.32 | 78.41 | 42.58 | - |
+| gartick | startup_ramp | us | 64.89 | 81.77 | 55.15 | - |
+| gartick | bias_startup | us | 11.56 | 13.16 | 9.805 | - |
+| gartick | bias_stability | degrees | 112.4 | 114.2 | 111.8 | - |
+| gartick | power | nW | 264.5 | - | - | - |
+| gartick | supply | %/V | 1.903 | 2.272 | 1.822 | - |
+| gartick | drift | % | 1.895 | 1.876 | 1.967 | - |
+| gartick | drift_stretch | % | 1.895 | 1.876 | 1.967 | - |
+| gartick | jitter_stretch | ns rms | 27.51 | 23.71 | 36.7 | - |
+| gartick | model_agreement | % | 0.162 | 0.1143 | 0.3647 | - |
+| gartick | calibration_error | counts | 2.419 | 2.151 | 2.518 | - |
 | gartick | calibration_iterations | periods | 16 | 16 | 16 | - |
 | gartick | logic_bench | cases | 0 | - | - | - |
 | gartick | logic_reset | outputs | 0 | - | - | - |
 | gartick | flow_routed | violations | 0 | - | - | - |
-| gartick | flow_setup | ns | 2.317 | - | - | - |
-| gartick | flow_hold | ns | 0.1164 | - | - | - |
-| gartick | restart_after_supply_loss | us | 40.19 | 55.82 | 30.8 | - |
-| gartick | bias_restart_after_supply_loss | us | 10.54 | 12.77 | 8.816 | - |
+| gartick | flow_setup | ns | 2.312 | - | - | - |
+| gartick | flow_hold | ns | 0.1013 | - | - | - |
+| gartick | restart_after_supply_loss | us | 56.71 | 63.3 | 55.15 | - |
+| gartick | bias_restart_after_supply_loss | us | 10.5 | 13.16 | 8.799 | - |
 | gartick | startup_clean | periods | 0 | 0 | 0 | - |
-| gartick | step_first_period | counts | 15.36 | 16.61 | 15.44 | - |
-| gartick | step_second_period | counts | 0.002287 | 0.004171 | 0.004317 | - |
-| gartick | fine_step_rises | % | 0.1652 to 0.1666 (2) | 0.1366 to 0.1666 (2) | 0.1635 to 0.1653 (2) | - |
+| gartick | step_first_period | counts | 26.5 | 29.09 | 26.17 | - |
+| gartick | step_second_period | counts | 0.003681 | 0.003866 | 0.004865 | - |
+| gartick | fine_step_rises | % | 0.1649 to 0.1653 (2) | 0.1646 to 0.1649 (2) | 0.165 to 0.1651 (2) | - |
 | gartick | mc_glitches | runts and glitch periods | 0 to 0 (20) | 0 to 0 (20) | - | - |
-| gartick | model_code_sense | % | 3.55 | 3.607 | 3.468 | - |
-| gartick | model_coarse_units | % | 0.4465 | 0.4771 | 1.236 | - |
-| gartick | restore_edges | ns | 3.405 | 5.266 | 2.577 | - |
-| gartick | restore_short_circuit | pC | 0.0753 | 0.06284 | 0.08291 | - |
-| gartick | restore_clean | 1 = clean | 1 | 1 | 1 | - |
-| gartick | restore_clean_mc | 1 = clean | - | 1 to 1 (20) | - | - |
-| gartick | restore_short_circuit_cold_2v0 | pC | - | - | 0.08473 | - |
-| gartick | restore_short_circuit_hot_2v0 | pC | - | 0.08975 | - | - |
-| gt_core | core_delay | us | 0.2193 | 0.2476 | 0.1474 | - |
+| gartick | model_code_sense | % | 3.41 | 3.466 | 3.322 | - |
+| gartick | model_coarse_units | % | 0.4465 | 0.4771 | 1.23 | - |
+| gt_core | core_delay | us | 0.3332 | 0.4062 | 0.2266 | - |
+| gt_core | latch_offset_cold | % of f (sigma) | - | - | - | slow (sigma of 30 samples): 0.4651 |
+| gt_core | latch_offset_hot | % of f (sigma) | - | - | - | tt (sigma of 30 samples): 0.6441; fast (sigma of 30 samples): 0.7037 |
 | gt_tcap | tcap_charge | % | 1.093 | 0.9166 | 1.267 | - |
-| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.54 to 30.83 (2) |
+| gt_bias | bias_block_start | us | 2.964 | 7.754 | 1.921 | - |
+| gt_coarse | coarse_units | % | 0.1214 | 0.1507 | 0.1541 | - |
+| gt_restore | restore_edges | ns | 3.786 | 5.88 | 2.833 | - |
+| gt_restore | restore_short_circuit | pC | 0.1401 | 0.1181 | 0.1641 | - |
+| gt_restore | restore_clean | 1 = clean | 1 | 1 | 1 | - |
+| gt_restore | restore_clean_mc | 1 = clean | - | 1 to 1 (20) | - | - |
+| gt_restore | restore_short_circuit_cold_2v0 | pC | - | - | 0.1568 | - |
+| gt_restore | restore_short_circuit_hot_2v0 | pC | - | 0.1648 | - | - |
+| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.84 to 29.91 (2) |
 | crossing_reach | crossing_start | 1 = starts | - | - | - | ss_rclow_cold: 1 to 1 (10) |
 | crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
+| brownout | startup_clean | periods | - | - | - | fs_cold_1v6: 0 |
+| brownout | restart_after_supply_loss | us | - | - | - | fs_cold_1v6: 71.63 |
 
 crossing_reach_low gives the mean less and plus three sigma of its 10 samples (the limit holds the
-latter).
+latter); on 30 samples (`make mc-long`'s reach, seed 7) the mean plus three sigma is 29.04 kHz
+(docs/crossings.md). The latch offset rows give the sigma of the period's change over 30 samples.
+Areas of the drawn cells (signoff's CELL.area_um2 in that run): gt_core 2,628 um2, gt_tcap 1,447 um2,
+gt_bias 1,490 um2, gt_coarse 2,403 um2, gt_restore 1,150 um2 (9,118 um2 together); pictures in
+`docs/gt_*.png`.
 
 Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
-`signoff/gartick.toml` and `signoff/gt_*.toml`; stretch rows (drift_stretch, jitter_stretch,
+`signoff/gartick.toml` and `signoff/*.toml`; stretch rows (drift_stretch, jitter_stretch,
 step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
-figures: the stretch rows step_first_period, drift_stretch (at fast) and jitter_stretch, the plan's t_d
-budget (td_budget) and the plan's CI budget in CPU seconds on the machine of the last measure
-(ci_cpu_plan). The crossings of the ranges and the long mismatch runs are in `docs/crossings.md`; the model
-at all 2,048 codes (monotonic, DNL under 0.05 LSB) in `docs/linearity.md`; a whole calibration on
-transistors at tt (gt_cal through d_cosim: final code (6,14), 0.147 counts, 16 periods) in `docs/cosim.md`.
+figures: the latch's offset at 70 C, the stretch row step_first_period, the plan's t_d budget over supply
+(td_budget), the coarse bank's dumped current, CI's CPU against half of af3b4fb's (75 %, ci_half_cpu), a
+minor layout item of the trio, and the parts not built (gt_fine's layout, the whole macro's layout, the
+crystal oscillator). The crossings of the ranges, the process skews and the long mismatch runs are in
+`docs/crossings.md`; the model at all 2,048 codes in `docs/linearity.md` (monotonic, largest fine
+step 0.211 %, coarse overlap 172 counts or more, on this core's parameter sets); a whole calibration on transistors at tt in `docs/cosim.md` (an earlier core: not run again on this
+one); the calibration over 1000 noise draws in `docs/cal-long.md`.
 
 ## Use
 
