@@ -17,7 +17,7 @@ both measures below were taken the same way: a clean clone, an empty HOME, `make
 4,627 is 75 % of 6,188: the aim of 50 % is **not met** (listed in `signoff/pending` as ci_half_cpu), with
 three more drawn blocks, two new configurations of kind analog, the brown-out configuration, the latch's
 offset bench (90 runs) and the cal bench's 100 noise draws of its worst cases in it. The longest single
-run: the flow, 202 s (under 5 minutes). A clean clone of an earlier commit of this stage (af24ea7) took
+run: the step bench at slow, 221 s (under 5 minutes). A clean clone of an earlier commit of this stage (af24ea7) took
 4,848 CPU s and failed one trim run (fixed in 554615b).
 
 CPU seconds of each bench, summed over its runs, from each run's folders by `tools/ci_time.py` (this
