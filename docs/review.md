@@ -64,9 +64,25 @@ gt_coarse are rewritten; the restorer's bench is driven by a copy of the latch a
 gt_tcap's comment (no junction can be forward biased; a run held ichg at 0.37 V at fast, 0.48 V at tt
 through 200 us of pd).
 
-## Review of the built specification (B4, B5)
+## Review of the built specification (B1 to B6)
+
+What shows each finding handled, its figure and the run. "CI run" is `bash .ci/run` in a clean clone of
+554615b, 2026-12-24 (every drawn block extracted: gt_core, gt_tcap, gt_bias, gt_coarse, gt_restore; gt_fine
+schematic); tt / slow / fast are the locked corners.
 
 | id | finding | shown handled by | figure | run | status |
 |---|---|---|---|---|---|
-| B4 | The calibration error is understated: the default code's jitter in every period, one noise draw a case | `calsim.Part.jitter_s(code)`: the model's jitter at the code in force, scaled with the part's period (test: `tests/test_calsim.py`, the jitter follows the code and the period); cal bench: the 286 cases once, then its three worst cases 100 draws each, err_counts the worst of all; `make cal-long`: 1000 draws each (`docs/cal-long.md`); the error steps by whole codes | err_counts 2.421 / 2.033 counts at tt / slow (tt c7_at1030: (6,33) +0.63 in 96 of 100 draws, (6,32) +2.42 in 2; slow c11_at1038: (10,31) +2.03 in 16 of 100), iterations 16; over 1000 draws (committed sets) 2.421 / 2.033; 82.8 CPU s before, 105.7 after at tt (98.1 at slow) | `signoff sim signoff/gartick.toml cal --corner C -j 1` and `make cal-long CAL_CORNERS=C`, 2026-12-24 | handled at tt and slow; at fast the bench fails in its block runs, before and after this change (the loop run's first period after pd release, design notes) |
-| B5 | The jitter stretch row is measured at the wrong code | noise bench (benches/noise.py) at each corner's code nearest 31.25 kHz from the model's committed set, printed; the deck's slope and jitter held against the set (a stale set fails) | jitter_ns 27.52 ns at (5,60), tt; 23.72 ns at (10,32), slow; fast: the committed set is the earlier latch's and the bench fails on it (the deck gave 37.11 ns at its code (1,71)) | `signoff sim signoff/gartick.toml noise --corner C -j 1`, 2026-12-24 | handled at tt and slow; fast waits for its parameter set |
+| B1 | A short first period after a brown-out at a process skew | gt_core's preset: pre driven to vdd by MPC while prb is low (prb low in pd and after any supply return until the bias runs; CPB, MPU), CPO's coupling kept as the second path; `signoff/brownout.toml` (fs, 1.6 V, 0 C; losses of 3 and 20 us) in CI; `crossings/skews.toml` (sf and fs at 1.6 and 2.0 V, 0 and 70 C, start-up and brown-out benches) in `make crossings` | brownout: startup_clean 0, restart 71.6 us (before: 2 to 4 short periods, the first 0.59 of the median); skews: no short period at any of the eight corners, restarts 46.6 to 81.1 us | CI run; `signoff run crossings/skews.toml`, 2026-12-24 (docs/crossings.md) | handled |
+| B2 | The core's latch does not finish its decision | clamp and cross pair of one unit (nfet w 0.5 l 1), clamp 1 : cross 3, so the ratio holds by geometry; nine of twelve reference units on (the trip's lead, nVt ln 2); the held-low output at about 10 mV; the restorer's completion pairs removed (restore bench without them: clean at every corner and in 20 mismatch samples) | jitter estimate at each corner's code nearest 31.25 kHz 27.5 / 23.7 / 36.7 ns (budget 40; was 72.4 / 70.5 / 63.9 at the default code); core_delay 0.333 / 0.406 / 0.227 us (limit 0.5) | CI run | handled |
+| B3 | The trip set by an unmatched pair | the latch bench (benches/latch_tb.sp: extracted gt_core, MN1 diode-connected, 30 samples) in CI as rows latch_offset_cold and latch_offset_hot; the reach at the crossing on 30 samples in `make mc-long` | sigma of the period's change 0.47 % (slow, 1.6 V, 0 C), 0.64 % (tt, 1.6 V, 70 C), 0.70 % (fast, 1.6 V, 70 C) against the plan's 0.5 %; crossing_reach 29.91 kHz (10 samples, CI), 29.04 kHz (30 samples, seed 7), limit 31.25 | CI run; `signoff sim crossings/mc-long.toml reach --seed 7`, 2026-12-24 | met at 0 C, not at 70 C (pending; core_delay binds, design notes) |
+| B4 | The calibration error is understated: the default code's jitter in every period, one noise draw a case | `calsim.Part.jitter_s(code)`: the model's jitter at the code in force, scaled with the part's period (test: `tests/test_calsim.py`, the jitter follows the code and the period); cal bench: the 286 cases once, then its three worst cases 100 draws each, err_counts the worst of all; `make cal-long`: 1000 draws each (`docs/cal-long.md`); the error steps by whole codes | calibration_error 2.42 / 2.15 / 2.52 counts (limit 5), iterations 16 | CI run; make cal-long (docs/cal-long.md) | handled |
+| B5 | The jitter stretch row is measured at the wrong code | noise bench (benches/noise.py) at each corner's code nearest 31.25 kHz from the model's committed set (make model-params, this core), printed; the deck's slope and jitter held against the set (a stale set fails) | jitter_ns 27.51 at (5,60), 23.71 at (10,32), 36.70 at (3,4) (tt / slow / fast; stretch 64, budget 40) | CI run | handled |
+| B6 | CI's CPU doubles on a slower machine of the same kind | both commits measured side by side on one machine; decks that resolve no 0.1 % at 50 ns, the trim search from operating points, the restorer's rows once (docs/ci-time.md) | af3b4fb 6,188 CPU s, 554615b 4,627 (75 %), longest run 221 s | both clean-clone runs, 2026-12-24 | not met: 75 % against 50 % (pending) |
+
+Minor findings of the same review: the default code has one source (gt_cal's reset parameters, read by
+`gartick/defaults.py`; the SPICE literal held to it by a test) and moved to (4,91) on the drawn macro
+(function_tt 0.12 counts); the search's first trial, the default code to (8,0), is the step bench's first
+step (its first period 26.5 / 29.1 / 26.2 counts short, a coarse trial read short, which can only drop bit 3);
+the device comments of gt_core and gt_restore give a reason a device, the sizes tried in the design notes;
+not done: the coarse bank's dumped current (about 37 nW) and MN1's gate contact on the sense devices' side
+(both in signoff/pending).
