@@ -142,7 +142,7 @@ Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own
 step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
 figures: the latch's offset at 70 C, the stretch row step_first_period, the plan's t_d budget over supply
 (td_budget), the coarse bank's dumped current, CI's CPU against half of af3b4fb's (75 %, ci_half_cpu), a
-minor layout item of the trio, and the parts not built (gt_fine's layout, the whole macro's layout, the
+minor layout item of the trio, the datasheet's curves (still an earlier run's), and the parts not built (gt_fine's layout, the whole macro's layout, the
 crystal oscillator). The crossings of the ranges, the process skews and the long mismatch runs are in
 `docs/crossings.md`; the model at all 2,048 codes in `docs/linearity.md` (monotonic, largest fine
 step 0.211 %, coarse overlap 172 counts or more, on this core's parameter sets); a whole calibration on transistors at tt in `docs/cosim.md` (an earlier core: not run again on this

@@ -214,3 +214,11 @@ low) at sf and fs, at 1.6 and 2.0 V, at 0 and 70 C (eight corners):
 Before the preset's mend (design notes: a clean start after any brown-out), the brown-out bench at fs,
 1.6 V, 0 C gave two to four short periods (the first period after a 3 us loss 0.59 of the median); CI keeps
 that corner as `signoff/brownout.toml`.
+
+## The reach at the crossing on 30 samples (make mc-long's reach)
+
+`signoff sim crossings/mc-long.toml reach --seed 7 -j 2`, sources of commit 7fa8ae9 (every block but gt_fine
+extracted), 2026-12-24, ss devices with R and C low, 2.0 V, 0 C: the frequency at code (0,0) over 30
+mismatch samples, mean less and plus three sigma 25.36 and **29.04 kHz** (limit 31.25 on the latter). CI's
+10 samples (seed of signoff/crossing_reach.toml, CI run of 554615b): 24.84 and 29.91 kHz. The review of the
+built specification measured 30.45 kHz on 30 samples of the earlier latch.

@@ -935,3 +935,11 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
 - **Tried and not kept.** A model bench split into the block runs alone (for the coarse-bank fault's rerun)
   and the transistor check: 45 s of block runs at tt against the whole bench's 100 s, a saving of about 50 s
   over the corners once the fit ran twice: not worth a second bench.
+
+## The trim search's first edge (CI run of a clean clone of af24ea7)
+
+- **Failure.** trim at slow, 0 C: "span: segment 0: 0 whole periods between 60.0 and 79.9 us": the search's
+  span run allowed 25 us from pd release to clk's first full-swing edge, measured before gt_core's MNR was
+  weakened; with MNR at w=0.75 the preset releases later at slow (the first edge 26 to 29 us after release).
+- **Fix.** FIRST_LEAD 50 us (about 4 s more a span run); `signoff sim signoff/gartick.toml trim --corner slow
+  --at temp=0`: function 0.79 counts, fine_step 0.193 %, nearest_code 0.077 %.
