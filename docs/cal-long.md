@@ -31,6 +31,6 @@ Command: `make cal-long CAL_CORNERS=C` (`python3 benches/cal.py --params model/p
     draws of case c6_at1040: 1000, worst 2.224 counts; final code, error, draws: (5, 41) -1.44 x 17, (5, 40) +0.38 x 846, (6, 9) +0.47 x 1, (5, 39) +2.22 x 136
     pass 1: 286 cases, worst 2.518; pass 2: 3 cases x 1000 draws, worst 2.518; corner fast
 
-The three corners ran at once, each on one thread (about 5 minutes wall). The worst errors equal the CI
+Each corner on one thread (fast first, then tt and slow side by side; about 5 minutes wall each). The worst errors equal the CI
 bench's (100 draws: 2.419 / 2.151 / 2.518, CI run of a clean clone of 554615b): no further draw of these
 cases reached a worse code.

@@ -906,6 +906,10 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   fast (first period 22.5 of 25.7 us). Not mended here: it belongs to the first ramp after pd release
   (gt_core's preset, gt_restore); until then fast.json is the earlier set and the noise and cal benches
   fail at fast (the cal bench runs the same block runs).
+  Mended in gt_core (MNR w=1.5 let the preset go during the start-up kick's overshoot; w=0.75: the first
+  rising edge 14.3 us after release, then 16.7 us periods) and the loop run's wait for the preset (40 us);
+  `make model-params JOBS=3` then wrote all three sets, and the noise and cal benches pass at fast (CI run
+  of a clean clone of 554615b: 36.7 ns at (3,4), calibration_error 2.52 counts).
 - **The cal bench injected the default code's jitter into every period, one draw a case.** Cause:
   `calsim.Part.jitter_s` returned the model's jitter at the default code whatever the code in force and
   the part's frequency; one seed a case left the figure to luck, where the final code steps by whole codes
