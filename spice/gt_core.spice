@@ -19,7 +19,7 @@
 * I_R/2, V(c1) = V(rtop) - nVt ln 2 (about 25 mV early at tt, PTAT). The early trip leads the
 * regeneration (the held-low node rises on I_ref - 3 I_clamp and its charge), so that the vclk/vclkb
 * crossing comes 0.2 to 0.4 us after V(c) passes V(rtop) on the drawn cell (core bench); the delay,
-* the lead and the comparator's noise are carried by the model and trimmed by the calibration.
+* the early trip and the comparator's noise are carried by the model and trimmed by the calibration.
 * In the macro MN1's drain (nref) sits near 1 V against about 0.45 V on the sense drains: DIBL at
 * l = 2 um lowers Vgs1 by about 3.5 mV (tt, DC run), a further fixed offset, trimmed likewise.
 * Static current: the two references only (2 x 3/4 I_R), in every state; regeneration draws nothing more
@@ -113,14 +113,15 @@ xmx2_2 vclkb vclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd
 xmx2_3 vclkb vclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ cross unit: holds vclkb low while vclk is high
 
 * --- the preset: pre high empties both timing capacitors (MRC1, MRC2) and holds vclkb at vss (MPR), so the
-* --- latch comes up vclk high / vclkb low. MPC charges pre to vdd while prb is low; prb is low in pd (MIN)
-* --- and stays low after any supply return until the bias runs, since its only pull-up is a vbp mirror
-* --- PMOS (MPU, off while vbp sits at vdd); once the bias runs MPU lifts prb in a few us, MPC lets go
-* --- and MNR takes pre down. So pre is at vdd at every start, whatever it held before (a supply loss
-* --- with pd low once left it below vss: the next start released early), and no node of it depends on
-* --- a coupled charge. CPR, to vss, sets how long MNR takes to release pre once the bias runs (without it
-* --- the preset let go during the start-up kick's overshoot: clk chattered on a supply ramp). No static
-* --- current: prb and pre are gate nodes, MPU and MNR conduct only while they move them.
+* --- latch comes up vclk high / vclkb low. Two paths charge pre at a start. MPC drives it to vdd while prb
+* --- is low: prb is low in pd (MIN) and stays low after a supply return until the bias runs (CPB holds it
+* --- against its junctions' coupling; its only pull-up, MPU from vbp, conducts once the bias does). CPO
+* --- couples pre up with vdd on a supply ramp, as before. A supply loss leaves prb near |Vtp| (it falls with
+* --- vdd through PMOS junctions) and pre below vss (CPO, emptied by MCLP): at fs, 0 C, MCLP is slow and
+* --- MPC covers it; at sf, MPC turns on late and CPO, emptied fast by MCLP, covers it (crossings/skews.toml).
+* --- Once the bias runs MPU lifts prb, MPC lets go and MNR takes pre (about 45 fF with CPO) down, 10 to 30 us
+* --- later, past the start-up kick's overshoot. No static current: prb and pre are gate nodes, MPU and MNR
+* --- conduct only while they move them.
 xmpu prb vbp pu vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ from vbp: lifts prb (about 40 fF with CPB) in a few us once the bias runs, nothing before (w=2 l=4 carried under 1 nA here: 68 us to the first flip, core bench, tt)
 xmip pu pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ opens the pull-up in pd; at the rail side, so MPU keeps its gate drive
 xmin prb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ prb low in pd; l=0.5 for low leakage
