@@ -85,16 +85,7 @@ bits = decks.bits
 
 # --- decks ------------------------------------------------------------------------------------------
 
-def pin_dc(pin, value, vdd):
-    """A pin from the always-on logic at a DC logic value; its input source Vin_<pin> is altered
-    between operating points (the kit gate inverts: the input is at vdd for a 0)."""
-    return "\n".join([
-        f"Vin_{pin} in_{pin} 0 DC {(1 - value) * vdd}",
-        f"Rin_{pin} in_{pin} g_{pin} 1k",
-        f"XP_{pin} {pin} g_{pin} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"XN_{pin} {pin} g_{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        f"Cw_{pin} {pin} 0 5f",
-    ])
+pin_dc = decks.pin_dc
 
 
 def pin_pwl(pin, points, vdd, edge=10e-9):

@@ -28,3 +28,12 @@ def test_env_missing_raises_given_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NOPE", raising=False)
     with pytest.raises(KeyError):
         decks.env("SIGNOFF_NOPE", KeyError)
+
+
+def test_pin_dc_drives_the_inverse_through_the_kit_gate():
+    from gartick import decks
+    one = decks.pin_dc("c0", 1, 1.8).splitlines()
+    zero = decks.pin_dc("f3", 0, 2.0).splitlines()
+    assert one[0] == "Vin_c0 in_c0 0 DC 0.0"          # a 1 on the pin: the gate's input at vss
+    assert zero[0] == "Vin_f3 in_f3 0 DC 2.0"         # a 0: the input at vdd
+    assert len(one) == 5 and one[2].startswith("XP_c0 c0 g_c0 vdd vdd sky130_fd_pr__pfet_01v8")

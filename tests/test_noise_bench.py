@@ -19,13 +19,7 @@ nb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(nb)
 
 
-def simple(**kw):
-    d = dict(corner="tt", vdd_v=1.8, temp_c=27.0, r_fix_ohm=16e6, r_seg_ohm=[34e3 * 2 ** i for i in range(7)],
-             n_ref=12.0, units_base=11.0, units=[1.0, 2.0, 4.0, 8.0], c_f=1e-12, td_s=1e-6, c_node_f=1e-12,
-             v_rtop_v=0.4, tau_up_s=1e-30, tau_down_s=1e-30, q_inj_c=0.0, q_off_c=0.0, q_on_c=0.0,
-             vn_comp_v=1e-3, s_i_a2hz=1e-26)
-    d.update(kw)
-    return gm.Params(**d)
+from test_model import simple  # noqa: E402  (the model tests' round-number parameter set)
 
 
 def test_nearest_code_known_answer():

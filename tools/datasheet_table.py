@@ -35,14 +35,19 @@ SOURCES = {
 }
 
 
-def rows_of(config):
-    """The [[spec]] rows of a configuration and the files it includes, in order, and its kind."""
+def load(config):
+    """A configuration (or an included file) as a dict; a missing or garbled file stops the script."""
     path = os.path.join(ROOT, config)
     try:
         with open(path, "rb") as fh:
-            d = tomllib.load(fh)
+            return tomllib.load(fh)
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise SystemExit(f"datasheet_table: {config}: {exc}")
+
+
+def rows_of(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order, and its kind."""
+    d = load(config)
     rows = []
     inc = d.get("include", [])
     for sub in [inc] if isinstance(inc, str) else inc:
@@ -53,12 +58,7 @@ def rows_of(config):
 
 def extracted(config):
     """The blocks that a configuration simulates drawn: its own [[cell]] entries with a layout, in order."""
-    path = os.path.join(ROOT, config)
-    try:
-        with open(path, "rb") as fh:
-            d = tomllib.load(fh)
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise SystemExit(f"datasheet_table: {config}: {exc}")
+    d = load(config)
     return [c["name"] for c in d.get("cell", []) if c.get("layout")]
 
 
