@@ -14,9 +14,11 @@ both measures below were taken the same way: a clean clone, an empty HOME, `make
 | af3b4fb (the last landed) | 0 | 31 min 3 s | **6,188** (6,109 + 79) |
 | 554615b (this stage) | 0 | 25 min 1 s | **4,627** (4,541 + 86) |
 | 600431c (docs, comments and pending since 554615b) | 0 | 25 min 54 s | 4,895 (4,805 + 91) |
+| 2bf227d (a shared pin driver and loader; decks unchanged) | 0 | 28 min 46 s | 5,432 (5,335 + 97) |
 
-4,627 is 75 % of 6,188 (4,895, a later run of the same netlists and benches with every figure equal, 79 %: the
-machine's speed varies from run to run by about 5 %): the aim of 50 % is **not met** (listed in `signoff/pending` as ci_half_cpu), with
+4,627 is 75 % of 6,188; two later runs of the same netlists and benches, every figure equal, took 4,895
+(79 %) and 5,432 (88 %): the machine's speed drifted by up to 17 % over the session, and af3b4fb was measured
+once, first, so the ratio is known to within that drift: the aim of 50 % is **not met** (listed in `signoff/pending` as ci_half_cpu), with
 three more drawn blocks, two new configurations of kind analog, the brown-out configuration, the latch's
 offset bench (90 runs) and the cal bench's 100 noise draws of its worst cases in it. The longest single
 run: the step bench at slow, 221 s (under 5 minutes). A clean clone of an earlier commit of this stage (af24ea7) took

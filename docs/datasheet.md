@@ -229,7 +229,7 @@ coarse_dump_power   the coarse bank's off units still carry their current to the
 gt_fine         part not built: gt_fine is still a schematic (the 7-bit res_high_po string and its switches), simulated with its estimated wire loads (gt_fine_wires)
 gartick_layout  part not built: the whole macro's layout (the six drawn blocks placed and routed, supply straps, pins), its DRC, LVS, LEF and rows on its extraction; the routes between the blocks are still the estimates of gartick_wires
 pierce_xo       part not built: the specification's later work, the 32 MHz Pierce crystal oscillator with power-down and fast start
-ci_half_cpu     CI's CPU not yet halved: `bash .ci/run` in clean clones on one 8-core machine, one after the other (2026-12-24): af3b4fb 6,188 CPU s (31 min 3 s), 554615b 4,627 CPU s (25 min 1 s), 75 % of it (600431c, the same netlists and benches: 4,895, 79 %) against the aim of 50 %, with three more drawn blocks and the new rows in it. Three cuts made (mc, start-up, brown-out and reach decks at 50 ns where no figure resolves 0.1 %, the latch bench at 100 ns; the trim search at 37 % of its CPU; the restorer's rows judged once); what is left is the decks that resolve 0.1 % (step 606 s, trim 591 s, drift and supply 351 s at 20 ns) and the 40 mismatch transients (952 s); docs/ci-time.md
+ci_half_cpu     CI's CPU not yet halved: `bash .ci/run` in clean clones on one 8-core machine, one after the other (2026-12-24): af3b4fb 6,188 CPU s (31 min 3 s), 554615b 4,627 CPU s (25 min 1 s), 75 % of it (later runs of the same netlists and benches: 600431c 4,895, 79 %; 2bf227d 5,432, 88 %, the machine slower) against the aim of 50 %, with three more drawn blocks and the new rows in it. Three cuts made (mc, start-up, brown-out and reach decks at 50 ns where no figure resolves 0.1 %, the latch bench at 100 ns; the trim search at 37 % of its CPU; the restorer's rows judged once); what is left is the decks that resolve 0.1 % (step 606 s, trim 591 s, drift and supply 351 s at 20 ns) and the 40 mismatch transients (952 s); docs/ci-time.md
 trio_gate_side  design review minor item not done: MN1's gate contact is still drawn below its fingers and the sense devices' above (a small asymmetry in the trio); moving it puts the rtop strap beside the c1/c2 straps, against the shielding of design review S5
 datasheet_curves  the datasheet's curves (docs/datasheet/*.png) are still those of the CI run of 13f7eb7 (an earlier core): tools/datasheet_plots.py reads the cal bench's record cal.jsonl, which the cal bench of this stage no longer writes, so `make datasheet-plots` on the run of 554615b stops
 ```
