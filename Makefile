@@ -36,6 +36,9 @@ unit: deps
 # each drawn cell's Magic script, run from the root; a script that fails or writes no GDS stops the build
 layout: $(LAYOUTS)
 
+# the macro's script reads every block's GDS
+build/layout/gartick.gds: $(filter-out build/layout/gartick.gds,$(LAYOUTS))
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@

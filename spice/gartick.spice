@@ -15,6 +15,4 @@ xtcap  vdd vss ichg q qb c1 c2 gt_tcap
 xcore  vdd vss pd vbp rtop nref c1 c2 vclk vclkb gt_core
 * level restorer: low-swing latch outputs to full-swing q, qb and clk
 xrest  vdd vss pd vbp vclk vclkb q qb clk gt_restore
-* estimated loads of the routes between the blocks and from the pins (stay when a block is drawn)
-xwires vss c1 c2 rtop nref vbp vclk vclkb ichg q qb fine0 fine1 fine2 fine3 fine4 fine5 fine6 gartick_wires
 .ends gartick
