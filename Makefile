@@ -4,6 +4,7 @@
 #   make layout the drawn cells: each layout/CELL.tcl run in batch Magic writes build/layout/CELL.gds
 #   make flow   the calibration logic through the stock OpenROAD flow (flow/run.sh, the flow bench's script)
 #   make datasheet-plots  the datasheet's curves (docs/datasheet/*.png) from a run folder of signoff/gartick.toml
+#   make osc-model  the oscillator's behavioural model (rtl/gartick_osc.sv): its include regenerated, its bench run
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -18,7 +19,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all deps demo test unit signoff pending clean layout flow
+.PHONY: all deps demo test unit signoff pending clean layout flow osc-model
 
 all: test
 
@@ -45,6 +46,13 @@ build/layout/%.gds: layout/%.tcl
 # gt_cal (rtl/gt_cal.sv) on sky130hd, into build/flow/; prints the flow bench's figures
 flow:
 	bash flow/run.sh
+
+# The oscillator's behavioural model for a chip's digital simulation (rtl/gartick_osc.sv): its parameter include
+# regenerated (tools/osc_params.py: model/params/*.json, the default code, the README's start figures), then its
+# Icarus bench at each corner with gt_cal (gartick/oscsim.py; tests/test_osc_model.py judges the same run)
+osc-model:
+	$(PYTHON) tools/osc_params.py
+	$(PYTHON) -m gartick.oscsim
 
 # signoff's verdict decides: FAIL or ERROR stops the build, OPEN and PASS go on. The pending list is
 # printed whatever the verdict.

@@ -947,3 +947,20 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   weakened; with MNR at w=0.75 the preset releases later at slow (the first edge 26 to 29 us after release).
 - **Fix.** FIRST_LEAD 50 us (about 4 s more a span run); `signoff sim signoff/gartick.toml trim --corner slow
   --at temp=0`: function 0.79 counts, fine_step 0.193 %, nearest_code 0.077 %.
+
+## The oscillator's behavioural model in Icarus 13 (`make osc-model`, 2026-12-25)
+
+- **Failure.** A `string` parameter and a `case` on a string in a task read the wrong set: CORNER "slow" gave
+  tt's values, with "%cmp/u operand width mismatch" at run time. **Fix.** An untyped parameter compared with
+  `==` at elaboration (`GT_CORNER_I` in the include); an unknown name stops the elaboration.
+- **Failure.** A real array as a localparam ("unpacked array parameters are not supported yet"). **Fix.** The
+  generator writes one localparam a list entry and a function by index (`r_seg_ohm(i)`, `units(j)`).
+- **Failure.** `$isunknown({coarse, fine})` printed 1 with every bit known and an `if` on it took the other
+  branch: the bench logged every code as unknown. **Fix.** `^{coarse, fine} === 1'bx` in the model and the
+  bench.
+- **Not a failure, the model's rule.** A step that lands after the trip, in t_d, cannot run part of the ramp
+  at the old current, so the model's lateness term does not apply to it: at fast the bench's step from
+  (15, 127) to (4, 91) at 7.3 us lands 1.1 us after the trip, and the model's first_period_s reads it 4.7 %
+  longer than the behavioural model. The behavioural model keeps that half period and puts the step's
+  other terms on the next ramp; the bench's reader checks such a step against that rule and every step in
+  a ramp against first_period_s (`make osc-model` at tt, slow, fast: all within 6e-11 relative).
