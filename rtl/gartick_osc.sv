@@ -59,6 +59,7 @@
 // times and the first period's start at codes other than the default.
 //
 // Timescale 1 ns / 1 fs: the model needs the 1 fs precision (a period of 32 us is then held to 3e-11).
+// Compile with rtl/ on the include path (iverilog -g2012 -I rtl; +incdir+rtl elsewhere).
 
 `timescale 1ns / 1fs
 

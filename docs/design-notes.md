@@ -948,7 +948,7 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
 - **Fix.** FIRST_LEAD 50 us (about 4 s more a span run); `signoff sim signoff/gartick.toml trim --corner slow
   --at temp=0`: function 0.79 counts, fine_step 0.193 %, nearest_code 0.077 %.
 
-## The oscillator's behavioural model in Icarus 13 (`make osc-model`, 2026-12-25)
+## The oscillator's behavioural model in Icarus 13 (`make osc-model`, 2026-12-24)
 
 - **Failure.** A `string` parameter and a `case` on a string in a task read the wrong set: CORNER "slow" gave
   tt's values, with "%cmp/u operand width mismatch" at run time. **Fix.** An untyped parameter compared with
