@@ -286,7 +286,22 @@ set PIN(pd)  [list metal4 $xpd [expr {$YT - 0.2}]]
 set PIN(vss) [list metal4 1.0 [expr {$YT - 0.5}]]
 set PIN(vdd) [list metal4 [expr {$XE + 1.0}] [expr {$YT - 0.5}]]
 
-# --- gt_fine: FINE ROUTES HERE
+# --- gt_fine: its ports rtop and vss at its top left end, vdd at its top right end (met2 stubs on its top
+# --- edge), fine0..6 on its bottom edge, the macro's pins there
+set yft [expr {$YF + $FH - 0.15}]
+lassign [at gt_fine 2.03 [expr {$FH - 0.15}]] xfr yfr
+wire 2 $xfr $yfr $xfr $LF(rtop) 0.3
+stack $xfr $LF(rtop) 2 3
+lane $LF(rtop) [list $xfr $xrc]
+# vss and vdd straight up into the straps over the two ends
+foreach {n px x0 x1} [list vss 1.2 0 2 vdd 197.68 $XE $WM] {
+    lassign [at gt_fine $px [expr {$FH - 0.15}]] x y
+    if {$x - 0.25 < $x0 || $x + 0.25 > $x1} { error "gt_fine's $n port at x = $x is not under its strap ($x0 to $x1)" }
+    stack $x $y 2 4
+}
+foreach i {0 1 2 3 4 5 6} {
+    set PIN(fine$i) [list metal2 [X gt_fine [expr {145.56 + (6 - $i)*1.8}] 0.2] 0.2]
+}
 
 # --- pins: labels on metal in the top cell, in the schematic's port order
 set i 0

@@ -24,7 +24,7 @@
 # (met2) vss s0t s1t s2t s3t s4t s5t s6t; the switches MS6 .. MS0 in a row, each NMOS as the generator
 # draws it (w vertical, its two diffusion strips rising to the straps, gate contact below); the p-tap row
 # under a met1 vss strap; met2 stubs down to the bottom edge: fine0..6. On the top edge (the side that
-# faces the macro's channel): met2 stubs rtop, vdd, vss. met3 and above stay free over the whole cell.
+# faces the macro's channel): met2 stubs rtop and vss at the left end, vdd at the right end. met3 and above stay free over the whole cell.
 
 # --- device sizes (um): one edit each, as in spice/gt_fine.spice (its header gives the arithmetic)
 set W    0.35        ;# every res_high_po stripe
@@ -218,7 +218,8 @@ foreach x [list [expr {$xEnd - 1.0}] [expr {[xk $K1 ] + 25}]] {
     v1 vss $x [sy vss]
 }
 
-# --- the top edge: rtop (k = 1's top head), vss (the left dummy's line), vdd (a stub alone)
+# --- the top edge: rtop (k = 1's top head) and vss (the left dummy's line) at the left end, vdd (a stub
+# --- alone) at the right end: the macro's vss and vdd straps lie over the two ends
 set YT [expr {$TT + 1.0}]
 set x [xk 1]
 v1 rtop $x [expr {$TT-0.28}]
@@ -227,7 +228,7 @@ set PIN(rtop) [list $x [expr {$YT-0.15}]]
 set x [xk 0]
 r metal2 [expr {$x-0.15}] [expr {$TT-1.2}] [expr {$x+0.15}] $YT
 set PIN(vss) [list $x [expr {$YT-0.15}]]
-set x [xk 3]
+set x [expr {[xk $KE] + 0.6}]
 r metal2 [expr {$x-0.15}] [expr {$YT-1.0}] [expr {$x+0.15}] $YT
 set PIN(vdd) [list $x [expr {$YT-0.15}]]
 
