@@ -11,7 +11,6 @@ Gartick brown-out: supply losses of a few us and of 20 us with pd low, the whole
 *                   to its next fall or the end, both transients
 *   first_ratio     the smallest ratio of the first whole period after a return to the median period of
 *                   that run (1 for a clean restart)
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 * Time step and tolerance: 50 ns and reltol 1e-3 (the decks that time frequency to 0.1 %: 20 ns, 1e-4); the
 * figures here (the restart time and the runt count) resolve microseconds and whole periods, and a runt is a fast edge that the

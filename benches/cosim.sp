@@ -22,7 +22,6 @@ Gartick cosim: a whole calibration, gt_cal (rtl/gt_cal.sv in Icarus through d_co
 * at the end), err_counts = abs(32 MHz / f - 1024) with f the mean over the whole periods after done, and
 * glitches (runts and glitch periods of clk from pd release to the end). Waveforms: cosim_clk.txt (clk,
 * vdd at every time point) and cosim_pins.txt (the 11 pins, busy, done, err on the 20 ns grid).
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
 * supply: the chip's rail through 10 Ohm of grid

@@ -2,7 +2,6 @@ Gartick drift: the macro at 0, 27 and 70 C, default code, the corner's process a
 * Three transients, one a temperature. Figure (benches/figures.py drift): max_pct = the largest change of
 * frequency from 27 C to 0 C or 70 C, in percent; f from the end of the first whole period to the end
 * (three periods at 24 kHz).
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
 Vsup vs 0 {vdd}

@@ -64,6 +64,36 @@ def top():
     return {"f_khz": f / 1e3, "count_err": err, "duty_pct": duty}
 
 
+PARAMS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "params")
+
+
+def model_f_hz(corner, params_dir=None):
+    """The model's frequency at the default code, from the committed parameter set of the corner."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+    import gartick_model as gm
+    path = os.path.join(params_dir or PARAMS_DIR, f"{corner}.json")
+    if not os.path.exists(path):
+        raise m.MeasureError(f"no parameter set for corner {corner!r} ({path})")
+    try:
+        p = gm.Params.from_json(path)
+    except (ValueError, KeyError, TypeError) as exc:
+        raise m.MeasureError(f"{path}: {exc}")
+    return gm.f_hz(p, *DEFAULT_CODE)
+
+
+def top_model():
+    """The top bench's figures and the model's frequency at the same code and corner (the committed
+    parameter set of $SIGNOFF_CORNER): model_err_pct = 100 (f - f_model) / f_model."""
+    figs = top()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise m.MeasureError("SIGNOFF_CORNER is not set")
+    fm = model_f_hz(corner)
+    figs["f_model_khz"] = fm / 1e3
+    figs["model_err_pct"] = 100.0 * (figs["f_khz"] * 1e3 - fm) / fm
+    return figs
+
+
 def power():
     """Average power over whole periods: the macro's supply current times its supply voltage."""
     t, (clk, vdd, imac, irest) = _read("power.txt", 4)
@@ -440,7 +470,7 @@ def cosim():
     return figs
 
 
-BENCHES = {"reach": reach, "top": top, "power": power, "startup": startup, "supply": supply, "drift": drift,
+BENCHES = {"reach": reach, "top": top, "top_model": top_model, "power": power, "startup": startup, "supply": supply, "drift": drift,
            "step": step, "mc": mc, "cosim": cosim, "brownout": brownout}
 
 

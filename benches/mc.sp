@@ -9,7 +9,6 @@ Gartick mismatch sample: pd release at code (0,0), then code (15,127) stepped on
 * (gartick.measure.glitches); f_lo_khz at (0,0) from the whole periods after the first one up to the step
 * (three); f_hi_khz at (15,127) from the whole periods from 20 us after the step to the end (three or four).
 * A window with a runt or a glitch period fails the sample.
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 * Time step and tolerance: 50 ns and reltol 1e-3 (the other decks: 20 ns, 1e-4). No figure here resolves
 * 0.1 %: the rows hold f_lo under 25 kHz and f_hi over 40 kHz with margins of kHz, and a runt or glitch is a

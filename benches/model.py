@@ -7,7 +7,7 @@ temperature and vdd and $SIGNOFF_NETLIST the cells; it works in $SIGNOFF_DIR):
 1. model/blocks.py measure_all: the block runs (dc, loop, lag, noise decks; see there) give the
    parameters of model/gartick_model.py: R_eff per fine bit, each coarse branch's units, C and t_d, the
    first period's lag and injection terms, the jitter's noise terms.
-2. check: the macro (spice/gartick.spice, as the top bench instantiates it: pins from the always-on logic
+2. check: the macro (the listed cell gartick, extracted whole, as the top bench instantiates it: pins from the always-on logic
    through benches/lib/drive.spice's gate, the clk load) from pd release at CHECK_CODES[0], the other
    codes stepped on the pins in mid-run. Each code's f is the mean over 3 whole periods (gartick/measure.py
    frequency: full-swing rising edges, no runt or glitch period), from the end of the first whole period
@@ -62,7 +62,6 @@ def check_schedule(p):
 def check_run(workdir, vdd, p):
     sched, t_stop = check_schedule(p)
     body = "\n".join([
-        f".include {os.path.join(ROOT, 'spice', 'gartick.spice')}",
         "Vsup vs 0 {vdd}", "Rsup vs vdd 10",
         blocks.pin_pwl("pd", [(0.0, 1), (T_RELEASE, 0)], vdd),
         blocks.code_pwl(sched, vdd, coarse="c"),

@@ -2,7 +2,6 @@ Gartick power: the whole macro's analog power at its default code, the restorer'
 * The macro's blocks are wired as in spice/gartick.spice (a test holds the two wirings equal), except that
 * the restorer's supply pin is sensed by its own 0 V ammeter. Figures (benches/figures.py power): analog_nw =
 * mean of vdd * i(vdd) over whole periods from the end of the first one (five at 31 kHz), start-up circuit included; restore_nw likewise.
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
 Vsup vs 0 {vdd}

@@ -4,7 +4,6 @@ Gartick bottom of the reach: the whole macro from pd release at its lowest code 
 * code (15,127), lies near 75 kHz there). Figures (benches/figures.py reach): started (1 if clk runs rail
 * to rail, else 0 and no frequency), glitches (runts and glitch periods from pd release on), f_lo_khz from
 * the end of the first whole period to the end (200 us: three whole periods down to 22 kHz).
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 * Maximum time step 50 ns: 10 samples at this crossing gave a mean plus three sigma of 29.912 kHz against
 * 29.914 at 20 ns (2026-12-24), against the row's 31.25 kHz; at 20 ns the bench cost about 40 % more.

@@ -105,7 +105,7 @@ XMX2_3 vclkb vclk 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.5
 XMPR vclkb pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wiring of the latch outputs: the drawn gt_core's (14.7 / 15.3 fF to all nets, 2.5 fF of it vclk to
 * vclkb, from signoff extract signoff/gt_core.toml gt_core, 2026-12-23) plus the route to gt_restore
-* (2 fF each, gartick_wires)
+* (2 fF each; the drawn route is 1.1 / 1.4 fF, gartick_wires)
 CWCK vclk 0 14.2f
 CWCKB vclkb 0 14.8f
 CWKB vclk vclkb 2.5f
@@ -128,6 +128,9 @@ XLBP1 ich qbl ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58
 XLBP2 ich qbl ich vddl sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBN1 c2 qbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLBN2 0 qbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the drawn routes from gt_restore to gt_tcap along channel M (gartick_wires: the macro's extraction)
+CRQ ql 0 26.2f
+CRQB qbl 0 27.4f
 * off-macro clk load: 20 fF (an estimate of the logic's input and its route)
 CLCK clkl 0 20f
 

@@ -10,7 +10,6 @@ Gartick start-up: power-down releases and supply ramps, the whole macro at its d
 * the runts of clk while the macro runs: from each pd release to the next pd assertion or the end, and
 * from each time the supply reaches 90 % of its level to its next fall below it or the end (the logic that
 * reads clk is held in reset by the chip's power-on reset until the supply is up).
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 * Time step and tolerance: 50 ns and reltol 1e-3 (the decks that time frequency to 0.1 %: 20 ns, 1e-4); the
 * figures here (pd_us, ramp_us, restart times and the runt count) resolve microseconds and whole periods, and a runt is a fast edge that the

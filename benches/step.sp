@@ -12,7 +12,6 @@ Gartick code steps in mid-run: the first and second period after each step the c
 * each run stops when the table's done output rises. Figures (benches/figures.py step): for each step and
 * latency the count errors of the first and second whole periods after the step against the settled
 * period at the new code; err1_counts/err2_counts the worst magnitudes of all.
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 .param lat=100n
 

@@ -4,7 +4,6 @@ Gartick supply sensitivity: the macro at 1.6, 1.8 and 2.0 V, default code, the c
 * setting the time step of all). Figure (benches/figures.py supply): sens_pct_per_v = the largest frequency
 * change per volt between adjacent supplies, in percent of the frequency at 1.8 V; f from the end of the
 * first whole period to the end (three periods at 24 kHz).
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
 Vsup vs 0 {vdd}

@@ -2,7 +2,6 @@ Gartick top: the whole macro from power-down release at its default code
 * Figures (benches/figures.py top): f_khz, count_err = abs(32 MHz / f - 1024), duty_pct; f is the mean over
 * the whole periods of clk from the end of the first one (pd released at 2 us; the bias has settled by then)
 * to the end: five of them at 31 kHz.
-.include $ROOT/spice/gartick.spice
 .include $ROOT/benches/lib/drive.spice
 
 * supply: the chip's rail through 10 Ohm of grid; the macro's current is sensed by Vimac

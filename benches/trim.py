@@ -114,7 +114,6 @@ def run(name, body, control):
         f"trim search: {name}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
-        f".include {os.path.join(ROOT, 'spice', 'gartick.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'lib', 'drive.spice')}",
         ".options klu method=gear reltol=1e-4",
         body,

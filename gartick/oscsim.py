@@ -236,7 +236,7 @@ def _code_steps(changes):
     return out
 
 
-def figures(ev, model, p, startup_pd_s, startup_ramp_s=None, codes=((0, 0), (15, 127), (4, 91)), default_code=(4, 91)):
+def figures(ev, model, p, startup_pd_s, startup_ramp_s=None, codes=None, default_code=None):
     """The figures of one corner's record, against the Python model (module, Params) and the start-up
     bench's figure. Returns a dict:
       periods    {code: (settled periods measured (s), the model's period (s))} at each of `codes`: every
@@ -253,7 +253,13 @@ def figures(ev, model, p, startup_pd_s, startup_ramp_s=None, codes=((0, 0), (15,
       unknown    [(t1, t2, level)] clk's level while a code bit was unknown (pd low)
       cal        {final, flags, iterations, err_model, err_measured, periods_after}
       timeouts   the bench's waits that timed out
+    codes defaults to (0, 0), (15, 127) and the default code (the codes that the bench holds), default_code
+    to the model's (gt_cal's reset value).
     """
+    if default_code is None:
+        default_code = model.DEFAULT_CODE
+    if codes is None:
+        codes = ((0, 0), (15, 127), tuple(default_code))
     t_end = max(c[0] for k in ("clk", "pd", "code") for c in ev[k])
     rises = rising_edges([(t, v) for t, v in ev["clk"]])
     pd = [(t, v) for t, v in ev["pd"]]

@@ -18,96 +18,96 @@ if (GT_CORNER_I < 0) begin : g_no_corner
 end
 
 localparam int  DEFAULT_COARSE = 4;
-localparam int  DEFAULT_FINE   = 91;
+localparam int  DEFAULT_FINE   = 94;
 
 localparam real R_FIX_OHM =  // R_eff at fine 127
-    GT_CORNER_I == 0 ? 16240047.372774046 :  // tt
-    GT_CORNER_I == 1 ? 17656594.422054805 :  // slow
-                        14670045.29662506;   // fast
+    GT_CORNER_I == 0 ? 16217121.766933266 :  // tt
+    GT_CORNER_I == 1 ? 17630772.437031955 :  // slow
+                        14650160.38075801;   // fast
 localparam real N_REF =  // reference mirror's units
     GT_CORNER_I == 0 ? 12.0 :  // tt
     GT_CORNER_I == 1 ? 12.0 :  // slow
                        12.0;   // fast
 localparam real UNITS_BASE =  // N0, the coarse bank's base units
-    GT_CORNER_I == 0 ? 11.049113481632505 :  // tt
-    GT_CORNER_I == 1 ?  10.95757703394627 :  // slow
-                       11.135288333039158;   // fast
+    GT_CORNER_I == 0 ? 11.049060509626429 :  // tt
+    GT_CORNER_I == 1 ?  10.95759718860914 :  // slow
+                        11.13512534524654;   // fast
 localparam real C_F =  // the capacitance the ramp charges to the trip
-    GT_CORNER_I == 0 ? 1.0447883458234113e-12 :  // tt
-    GT_CORNER_I == 1 ? 1.1702653676552182e-12 :  // slow
-                         9.21516029272291e-13;   // fast
+    GT_CORNER_I == 0 ? 1.0518948714182125e-12 :  // tt
+    GT_CORNER_I == 1 ? 1.1778751573953794e-12 :  // slow
+                        9.269813643838684e-13;   // fast
 localparam real TD_S =  // t_d,def: the delay a half period at the default code's fine setting
-    GT_CORNER_I == 0 ? 1.4509553470776362e-06 :  // tt
-    GT_CORNER_I == 1 ? 1.5871971178593287e-06 :  // slow
-                       1.3525633032824935e-06;   // fast
+    GT_CORNER_I == 0 ? 1.4227094057604972e-06 :  // tt
+    GT_CORNER_I == 1 ? 1.5576477154950225e-06 :  // slow
+                       1.3393030494094163e-06;   // fast
 localparam real V_RTOP_V =  // V(rtop): I_R = V(rtop) / R_eff
-    GT_CORNER_I == 0 ? 0.406427 :  // tt
-    GT_CORNER_I == 1 ? 0.457818 :  // slow
-                       0.332114;   // fast
+    GT_CORNER_I == 0 ? 0.406766 :  // tt
+    GT_CORNER_I == 1 ? 0.458126 :  // slow
+                       0.332507;   // fast
 localparam real TAU_UP_S =  // bias loop's lag time, I_R rising
-    GT_CORNER_I == 0 ? 3.951254758090312e-06 :  // tt
-    GT_CORNER_I == 1 ? 4.357239853237344e-06 :  // slow
-                       3.845252153456055e-06;   // fast
+    GT_CORNER_I == 0 ?  4.129996864348946e-06 :  // tt
+    GT_CORNER_I == 1 ?  4.575128878842725e-06 :  // slow
+                       3.9774045557465375e-06;   // fast
 localparam real TAU_DOWN_S =  // bias loop's lag time, I_R falling
-    GT_CORNER_I == 0 ? 3.4235064298382486e-06 :  // tt
-    GT_CORNER_I == 1 ?  3.964905799611501e-06 :  // slow
-                        3.134801023701937e-06;   // fast
+    GT_CORNER_I == 0 ?  3.658299924719057e-06 :  // tt
+    GT_CORNER_I == 1 ?  4.226457198804391e-06 :  // slow
+                       3.3171688097888837e-06;   // fast
 localparam real Q_INJ_C =  // charge the ramp loses per unit of ln(I_new / I_old)
-    GT_CORNER_I == 0 ? 5.9432980148014584e-15 :  // tt
-    GT_CORNER_I == 1 ?  5.404913254389647e-15 :  // slow
-                       6.0709447299989515e-15;   // fast
+    GT_CORNER_I == 0 ?  6.155598094628222e-15 :  // tt
+    GT_CORNER_I == 1 ? 5.4530708471904095e-15 :  // slow
+                        6.264388557896823e-15;   // fast
 localparam real Q_OFF_C =  // charge per fine switch turned off, per unit of k
-    GT_CORNER_I == 0 ?  -3.268657878646227e-16 :  // tt
-    GT_CORNER_I == 1 ?  -3.035131925512495e-16 :  // slow
-                       -3.4835695829163973e-16;   // fast
+    GT_CORNER_I == 0 ? -2.8849643841818243e-16 :  // tt
+    GT_CORNER_I == 1 ?   -2.78177578697528e-16 :  // slow
+                       -3.0121905599458243e-16;   // fast
 localparam real Q_ON_C =  // charge per fine switch turned on, per unit of k
-    GT_CORNER_I == 0 ? -5.943357556040061e-17 :  // tt
-    GT_CORNER_I == 1 ? -8.302282314769796e-17 :  // slow
-                       -3.136864326149542e-17;   // fast
+    GT_CORNER_I == 0 ? 1.1810795462490757e-17 :  // tt
+    GT_CORNER_I == 1 ? 1.2500090966179827e-17 :  // slow
+                       1.2655308981765658e-17;   // fast
 localparam real R_SEG_OHM_0 =  // fine segment 0
-    GT_CORNER_I == 0 ? 34053.152921225876 :  // tt
-    GT_CORNER_I == 1 ?  36900.14664797112 :  // slow
-                       30679.238566789776;   // fast
+    GT_CORNER_I == 0 ?  33683.39847458899 :  // tt
+    GT_CORNER_I == 1 ?  36555.12317083031 :  // slow
+                       30389.750657096505;   // fast
 localparam real R_SEG_OHM_1 =  // fine segment 1
-    GT_CORNER_I == 0 ? 68246.54767177254 :  // tt
-    GT_CORNER_I == 1 ? 74159.19305292144 :  // slow
-                       61608.50124005601;   // fast
+    GT_CORNER_I == 0 ? 67612.52578232437 :  // tt
+    GT_CORNER_I == 1 ? 73490.37361649424 :  // slow
+                       61086.18093128875;   // fast
 localparam real R_SEG_OHM_2 =  // fine segment 2
-    GT_CORNER_I == 0 ? 136726.17831710726 :  // tt
-    GT_CORNER_I == 1 ?  148588.8034221381 :  // slow
-                       123426.42349991575;   // fast
+    GT_CORNER_I == 0 ?  135464.1079086028 :  // tt
+    GT_CORNER_I == 1 ? 147224.08689199015 :  // slow
+                       122489.34278575331;   // fast
 localparam real R_SEG_OHM_3 =  // fine segment 3
-    GT_CORNER_I == 0 ? 273624.65771465003 :  // tt
-    GT_CORNER_I == 1 ? 297456.83259670064 :  // slow
-                       247038.32450355962;   // fast
+    GT_CORNER_I == 0 ? 271324.2192222811 :  // tt
+    GT_CORNER_I == 1 ? 294684.3728078455 :  // slow
+                       245176.5101708956;   // fast
 localparam real R_SEG_OHM_4 =  // fine segment 4
-    GT_CORNER_I == 0 ?  547441.7543076873 :  // tt
-    GT_CORNER_I == 1 ?  595174.1275153644 :  // slow
-                       494415.97102667764;   // fast
+    GT_CORNER_I == 0 ? 542856.0462888777 :  // tt
+    GT_CORNER_I == 1 ? 589809.2419216894 :  // slow
+                         490743.32163845;   // fast
 localparam real R_SEG_OHM_5 =  // fine segment 5
-    GT_CORNER_I == 0 ? 1095207.4801388532 :  // tt
-    GT_CORNER_I == 1 ?   1190643.84710994 :  // slow
-                        989191.0958957672;   // fast
+    GT_CORNER_I == 0 ?  1086297.633772567 :  // tt
+    GT_CORNER_I == 1 ? 1180199.3874695785 :  // slow
+                        981850.2624384463;   // fast
 localparam real R_SEG_OHM_6 =  // fine segment 6
-    GT_CORNER_I == 0 ? 2190717.2046799622 :  // tt
-    GT_CORNER_I == 1 ? 2381661.6175472215 :  // slow
-                       1978537.7460313477;   // fast
+    GT_CORNER_I == 0 ?  2174030.415177945 :  // tt
+    GT_CORNER_I == 1 ? 2362239.9249594435 :  // slow
+                       1964813.2889549658;   // fast
 localparam real UNITS_0 =  // coarse branch 0's units
-    GT_CORNER_I == 0 ? 1.0039683984417656 :  // tt
-    GT_CORNER_I == 1 ? 0.9956168638858542 :  // slow
-                       1.0116442673794097;   // fast
+    GT_CORNER_I == 0 ? 1.0039449970264982 :  // tt
+    GT_CORNER_I == 1 ? 0.9955579674309312 :  // slow
+                       1.0116968773110768;   // fast
 localparam real UNITS_1 =  // coarse branch 1's units
-    GT_CORNER_I == 0 ? 2.0078275749080707 :  // tt
-    GT_CORNER_I == 1 ? 1.9910757769207468 :  // slow
-                       2.0232885347588194;   // fast
+    GT_CORNER_I == 0 ?  2.007835517684392 :  // tt
+    GT_CORNER_I == 1 ? 1.9910109015794388 :  // slow
+                        2.023273012662813;   // fast
 localparam real UNITS_2 =  // coarse branch 2's units
-    GT_CORNER_I == 0 ?  4.01538209487749 :  // tt
-    GT_CORNER_I == 1 ? 3.981677701288615 :  // slow
-                       4.046395521823547;   // fast
+    GT_CORNER_I == 0 ? 4.015344177157153 :  // tt
+    GT_CORNER_I == 1 ? 3.981654186670402 :  // slow
+                       4.046364912386616;   // fast
 localparam real UNITS_3 =  // coarse branch 3's units
-    GT_CORNER_I == 0 ? 8.029453526049442 :  // tt
-    GT_CORNER_I == 1 ? 7.961828544351282 :  // slow
-                       8.091883305176632;   // fast
+    GT_CORNER_I == 0 ?  8.02943539783638 :  // tt
+    GT_CORNER_I == 1 ? 7.961785390745694 :  // slow
+                       8.091824260078182;   // fast
 localparam real STARTUP_PD_S =  // startup_pd (README results table), in s
     GT_CORNER_I == 0 ?              5.332e-05 :  // tt
     GT_CORNER_I == 1 ?  7.840999999999999e-05 :  // slow

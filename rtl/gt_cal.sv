@@ -98,8 +98,9 @@ module gt_cal #(
     parameter int unsigned MAX_PERIODS  = 16,    // rco periods of a search
     parameter int unsigned AVG_BITS     = 2,     // fine bits whose trial periods join the final average
     parameter int unsigned LSB_COUNTS   = 2,     // counts per fine LSB taken by the final average
-    parameter logic [3:0]  COARSE_RESET = 4'd4,  // the default code: nearest 31.25 kHz at tt (top bench)
-    parameter logic [6:0]  FINE_RESET   = 7'd91
+    parameter logic [3:0]  COARSE_RESET = 4'd4,  // the default code: nearest 31.25 kHz at tt (top bench on
+                                                 // the whole macro's extraction: 31.232 kHz)
+    parameter logic [6:0]  FINE_RESET   = 7'd94
 ) (
     input  logic       clk_ref,  // 32 MHz reference
     input  logic       rst_n,    // asynchronous reset, active low

@@ -1,5 +1,7 @@
 * Gartick wake-up timer macro: the top, wiring only.
-* Included by the benches (not a listed cell: a listed parent would hide its children's layouts).
+* Drawn whole by layout/gartick.tcl (the blocks' own layouts placed and routed): a listed cell with its layout
+* in every configuration that simulates the macro, so the benches instantiate its extraction, the routes
+* between the blocks included (under --schematic, this wiring with no route loads).
 * Ports: vdd vss pd coarse0..3 fine0..6 clk
 *   pd = 1: power-down. coarse/fine: trim code, f rises with both. clk: 31.25 kHz at the trimmed code.
 .subckt gartick vdd vss pd coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk

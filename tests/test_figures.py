@@ -164,6 +164,38 @@ def test_main_top_known_answer(tmp_path, monkeypatch, capsys):
     assert float(out["duty_pct"]) == pytest.approx(50.0, abs=0.1)
 
 
+def test_top_model_known_answer_both_signs_and_bad_inputs(tmp_path, monkeypatch, capsys):
+    import json
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+    import gartick_model as gm
+    src = os.path.join(os.path.dirname(__file__), "..", "model", "params", "tt.json")
+    d = json.load(open(src))
+    pdir = tmp_path / "params"
+    pdir.mkdir()
+    (pdir / "tt.json").write_text(json.dumps(d))
+    fm = gm.f_hz(gm.Params.from_json(str(pdir / "tt.json")), *F.DEFAULT_CODE)
+    monkeypatch.setattr(F, "PARAMS_DIR", str(pdir))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for scale in (1.02, 0.97):                     # the clock 2 % fast, then 3 % slow, of the model
+        per = 1.0 / (fm * scale)
+        t, v = clock([per] * 12, t0=100e-6)
+        rows = [f"{a:.12e} {b:.6e} {a:.12e} {VDD:.6e}" for a, b in zip(t, v)]
+        (tmp_path / "clk.txt").write_text("\n".join(rows) + "\n")
+        assert F.main(["figures.py", "top_model"]) == 0
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        assert float(out["f_model_khz"]) == pytest.approx(fm / 1e3, rel=1e-5)
+        assert float(out["model_err_pct"]) == pytest.approx(100 * (scale - 1), abs=0.01)
+    # no parameter set for the corner, a garbled one, and no corner at all: each fails
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert F.main(["figures.py", "top_model"]) == 1
+    (pdir / "tt.json").write_text("{ not json")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert F.main(["figures.py", "top_model"]) == 1
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert F.main(["figures.py", "top_model"]) == 1
+
+
 def write_mc(tmp_path, t, v, t_step):
     pin = [0.0 if a < t_step else VDD for a in t]
     rows = [f"{a:.12e} {b:.6e} {a:.12e} {VDD:.6e} {a:.12e} {p:.6e}" for a, b, p in zip(t, v, pin)]

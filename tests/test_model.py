@@ -40,19 +40,19 @@ def simple(**kw):
 
 def test_frequency_known_answers():
     p = simple()
-    # t_d is 1 us at the default fine code, 91 = 1011011b: bits 2 and 5 off, R = 16e6 + 34e3 (4 + 32) =
-    # 17.224 MOhm, and scales with R at the others
-    assert gm.DEFAULT_CODE == (4, 91), "the default code moved: recompute these known answers"
-    assert gm.r_eff_ohm(p, 91) == pytest.approx(17.224e6, rel=1e-12)
+    # t_d is 1 us at the default fine code, 94 = 1011110b: bits 0 and 5 off, R = 16e6 + 34e3 (1 + 32) =
+    # 17.122 MOhm, and scales with R at the others
+    assert gm.DEFAULT_CODE == (4, 94), "the default code moved: recompute these known answers"
+    assert gm.r_eff_ohm(p, 94) == pytest.approx(17.122e6, rel=1e-12)
     # (4, 79): 79 = 1001111b, bits 4 and 5 off: R = 16e6 + 34e3 (16 + 32) = 17.632 MOhm; k = 15/12 = 1.25;
-    # t_d = 1 us * 17.632 / 17.224 = 1.023688 us; half = 14.1056 us + 1.023688 us = 15.129288 us
+    # t_d = 1 us * 17.632 / 17.122 = 1.029786 us; half = 14.1056 us + 1.029786 us = 15.135386 us
     assert gm.r_eff_ohm(p, 79) == pytest.approx(17.632e6, rel=1e-12)
     assert gm.k_ratio(p, 4) == pytest.approx(1.25, rel=1e-12)
-    assert gm.f_hz(p, 4, 79) == pytest.approx(1 / (2 * 15.129288e-6), rel=1e-6)    # 33,049.5 Hz
-    # (4, 127): R = R_fix = 16 MOhm, t_d = 1 us * 16 / 17.224; half = 12.8 us + 0.928936 us = 13.728936 us
-    assert gm.f_hz(p, 4, 127) == pytest.approx(1 / (2 * 13.728936e-6), rel=1e-6)   # 36,419.5 Hz
-    # (0, 0): R = 16e6 + 34e3 * 127 = 20.318 MOhm, k = 11/12; t_d = 1 us * 20.318 / 17.224
-    half = 20.318e6 * 1e-12 / (11 / 12) + 1e-6 * 20.318 / 17.224
+    assert gm.f_hz(p, 4, 79) == pytest.approx(1 / (2 * 15.135386e-6), rel=1e-6)    # 33,036.2 Hz
+    # (4, 127): R = R_fix = 16 MOhm, t_d = 1 us * 16 / 17.122; half = 12.8 us + 0.934470 us = 13.734470 us
+    assert gm.f_hz(p, 4, 127) == pytest.approx(1 / (2 * 13.734470e-6), rel=1e-6)   # 36,404.8 Hz
+    # (0, 0): R = 16e6 + 34e3 * 127 = 20.318 MOhm, k = 11/12; t_d = 1 us * 20.318 / 17.122
+    half = 20.318e6 * 1e-12 / (11 / 12) + 1e-6 * 20.318 / 17.122
     assert gm.f_hz(p, 0, 0) == pytest.approx(1 / (2 * half), rel=1e-9)              # 21,451 Hz
     assert gm.period_s(p, 0, 0) == pytest.approx(2 * half, rel=1e-9)
     # a factor of 2 in C is far outside the tolerance

@@ -1,5 +1,6 @@
 """The power bench wires the macro's blocks itself (to sense the restorer's supply apart): its wiring must
-stay that of the top, spice/gartick.spice, under the bench's renaming of the top's ports and nets."""
+stay that of the top, spice/gartick.spice, under the bench's renaming of the top's ports and nets, with the
+drawn routes' loads (gartick_wires) on the same nets, where the top has them drawn."""
 
 import os
 
@@ -51,8 +52,17 @@ def top_as_power(top):
 def blocks(text):
     """The power bench's instances of the macro's blocks (its drivers and load are left out)."""
     return {k: v for k, v in instances(text).items()
-            if (v[-1].startswith("gt_") or v[-1] == "gartick_wires") and v[-1] not in
-            ("gt_pin", "gt_code", "gt_clkload")}
+            if v[-1].startswith("gt_") and v[-1] not in ("gt_pin", "gt_code", "gt_clkload")}
+
+
+# gartick_wires' ports -> the top's nets (the routes' loads sit on these nets)
+WIRES = ("vss c1 c2 rtop nref vbp vclk vclkb ichg q qb "
+         "fine0 fine1 fine2 fine3 fine4 fine5 fine6").split()
+
+
+def route_loads(text):
+    """The nets of the bench's gartick_wires instances (one expected)."""
+    return [v[:-1] for v in instances(text).values() if v[-1] == "gartick_wires"]
 
 
 def read(path):
@@ -62,8 +72,16 @@ def read(path):
 
 def test_power_bench_wires_the_macro_as_the_top():
     top = instances(read("spice/gartick.spice"), "gartick")
-    assert len(top) == 7          # six blocks and the routes between them (gartick_wires)
-    assert blocks(read("benches/power.sp")) == top_as_power(top)
+    assert len(top) == 6          # the six blocks; the routes are drawn (layout/gartick.tcl)
+    power = read("benches/power.sp")
+    assert blocks(power) == top_as_power(top)
+    # the routes' loads once, on the top's nets renamed
+    assert route_loads(power) == [tuple(RENAME.get(n, n) for n in WIRES)]
+
+
+def test_route_loads_on_a_wrong_net_are_seen():
+    power = read("benches/power.sp").replace("vclk vclkb ichg q qb f0", "vclk vclkb ichg qb q f0")
+    assert route_loads(power) != [tuple(RENAME.get(n, n) for n in WIRES)]
 
 
 def test_a_swapped_net_is_seen():

@@ -4,7 +4,7 @@
 * edges. The logic value is v0 before t1 and v1 after it.
 
 * The default code: the code nearest 31.25 kHz at the typical corner (the reset value of the code register).
-.param coarse_def=4 fine_def=91
+.param coarse_def=4 fine_def=94
 
 .subckt gt_pin out vdd vss params: v0=0 v1=0 t1=1
 * the PWL drives the gate's input with the inverse of the logic value

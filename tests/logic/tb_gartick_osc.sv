@@ -36,7 +36,7 @@ module tb_gartick_osc;
     // ---- the model driven here --------------------------------------------------------------------------
     logic       pd = 1'b1;
     logic [3:0] coarse = 4'd4;
-    logic [6:0] fine = 7'd91;
+    logic [6:0] fine = 7'd94;                      // the default code (gt_cal's reset value; the test checks it)
     wire        clk;
 
 `ifdef USE_POWER_PINS
@@ -151,22 +151,22 @@ module tb_gartick_osc;
         #100 fine = 7'd64;
         rises(4, "step to (8, 64)");
         #100 coarse = 4'd4;
-        #0 fine = 7'd91;
-        rises(4, "step to (4, 91)");
+        #0 fine = 7'd94;
+        rises(4, "step to (4, 94)");
         // three codes held for whole periods; each set 7.3 us after a rising edge (inside the ramp)
         #7300 {coarse, fine} = {4'd0, 7'd0};
         rises(5, "code (0, 0)");
         #7300 {coarse, fine} = {4'd15, 7'd127};
         rises(5, "code (15, 127)");
-        #7300 {coarse, fine} = {4'd4, 7'd91};
-        rises(5, "code (4, 91)");
+        #7300 {coarse, fine} = {4'd4, 7'd94};
+        rises(5, "code (4, 94)");
         // a pd pulse 5 us after a rising edge (clk high), 20 us long; the second release
         #5000 pd = 1'b1;
         #20000 pd = 1'b0;
         rises(4, "release 2");
         // a fine bit unknown for 10 us, 5 us after a rising edge; known again at the default code
         #5000 fine = 7'bxxx_xxxx;
-        #10000 fine = 7'd91;
+        #10000 fine = 7'd94;
         rises(4, "code known again");
 `ifdef USE_POWER_PINS
         // the supply lost for 20 us, 5 us after a rising edge, pd low; then back
