@@ -964,3 +964,49 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   longer than the behavioural model. The behavioural model keeps that half period and puts the step's
   other terms on the next ramp; the bench's reader checks such a step against that rule and every step in
   a ramp against first_period_s (`make osc-model` at tt, slow, fast: all within 6e-11 relative).
+
+## gt_fine drawn and the macro assembled (layout/gt_fine.tcl, layout/gartick.tcl)
+
+- **The string's shape is set by the macro's area.** The five drawn blocks with their two channels of lanes
+  take a band 199.24 um wide and 71.27 um tall (14,200 um2, `layout/gartick.tcl` with gt_fine left out,
+  2026-12-24). At 35,000 um2 and that width, gt_fine may be at most 104 um tall. A first cut of the string
+  (never landed) had 118 R_fix stripes and binary stripes of 4 R_u (l about 137 um): 128 x 155 um, which
+  fits no floorplan under the budget. Drawn: one row of 237 stripes at the macro's width, R_fix as 171
+  stripes of l = 94.49, the binary part as 63 stripes of 2 R_u (l = 67.87) and R_u in a column, the
+  switches and their straps in the 27 um that R_fix's longer stripes leave under the binary ones: 197.5 x
+  101.2 um, the macro 199.24 x 172.41 um (34,351 um2).
+- **A trap in the resistor's model.** The lengths were first solved from the kit's ngspice library, where
+  sky130_fd_pr__res_high_po_0p35 (the device that Magic extracts from a w = 0.35 stripe) has a model of its
+  own: one end of 590 Ohm and 1112.41 Ohm/um at tt, 13 % more R than the width-scaled
+  sky130_fd_pr__res_high_po at the same l. signoff simulates the kit's combined model set, where the 0p35
+  device is the width-scaled model at w = 0.35: the fine bench read R(0) = 18.08 MOhm against the earlier
+  string's 20.59. Fix: the lengths solved from the width-scaled model, as the schematic's header shows.
+  `signoff sim signoff/gt_fine.toml fine --corner C` on the extraction against the earlier schematic
+  (c53bed0's gt_fine with its wire estimate, `--schematic`), 2026-12-24: R at codes 0 / 64 / 127 =
+  20.590 / 18.398 / 16.243 MOhm against 20.589 / 18.398 / 16.242 at tt (slow 22.388 / 20.005 / 17.661
+  against 22.385 / 20.002 / 17.658; fast equal to 0.001 MOhm); steps at the carries 0.165 to 0.209 % at
+  every corner.
+- **The string's capacitance on rtop.** `signoff sim signoff/gartick.toml loop --corner C`, 2026-12-24:
+  bias_stability 113.2 / 115.4 / 111.6 degrees at tt / slow / fast with the extracted string (237 stripes,
+  each with its body's capacitance), against 112.4 / 114.2 / 111.8 with c53bed0's 15-segment schematic.
+- **The drawn routes against the estimates: the default code moved.** First run of the top bench on the
+  whole extraction (`signoff sim signoff/gartick.toml top --corner tt`, 2026-12-24): 31.05 kHz, count_err
+  6.60 against function_tt's 5 (c53bed0 on the same machine: 31.246 kHz, 0.12). Cause: the routes load the
+  timing nodes more than `gartick_wires` estimated. Each net's capacitance in the whole extraction less
+  that of the blocks' own extractions on their ports (fF, estimate in brackets): c1 7.6 (2), c2 6.3 (2),
+  rtop 27.8 (10), nref 15.1 (8), vbp 30.3 (30), vclk 1.1 (2), vclkb 1.4 (2), ichg 6.0 (3), q 26.2 (3), qb
+  27.4 (3), fine0..6 under 0.1 (15: the pins lie on gt_fine's own stubs). About 5 fF more on each timing
+  node is 0.5 % of its MIM, and f fell by as much. Fix: the default code re-centred, (4, 91) to (4, 94):
+  31.232 kHz, 0.59 counts at tt (`signoff run signoff/gartick_macro.toml`); `gartick_wires` now holds the
+  extracted loads above, so that the model's block runs (which wire the blocks apart) see the drawn routes:
+  `make model-params` again, and the top bench on the extraction against the model's committed parameter
+  sets at the default code: -0.37 / -0.36 / -0.44 % at tt / slow / fast (macro_model_agreement), 25.693 kHz
+  at slow and 38.845 kHz at fast. The restorer's bench takes the q and qb routes (26.2 / 27.4 fF) as load:
+  restore_edges 5.56 ns at tt (limit 20).
+- **What the whole extraction costs.** The top bench at tt: 27.7 CPU s on the whole extraction (1,868
+  elements: 504 devices, 1,364 capacitors), 25.1 s for c53bed0's blocks extracted apart with the estimated
+  routes, one after the other on one machine, 2026-12-24.
+- **The LEF.** `lef write -hide` covers each metal used with an obstruction (no routing of the chip over
+  the analog block on met1 to met4); Magic gives the vss and vdd straps' pins from y 101.16 up, the part
+  beside gt_fine under the obstruction. signoff's LEF check passes: 15 pins, each on its net's metal, no
+  metal outside a PIN or OBS.
