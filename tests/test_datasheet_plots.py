@@ -95,41 +95,106 @@ def cal_records(cases, end=True):
     return "".join(json.dumps(x) + "\n" for x in lines)
 
 
+CAL_PASS1 = [
+    {"name": "c3_at1020", "final": [2, 100], "iterations": 16, "err_counts": -4.5},
+    {"name": "corner", "final": [6, 13], "iterations": 2, "err_counts": 0.46,
+     "trace": [[8, 0, 961.5], [4, 0, 1070.0]]},
+    {"name": "c3_at1022", "final": [2, 98], "iterations": 15, "err_counts": 1.25},
+]
+CAL_PASS2 = [
+    {"name": "c3_at1020/d0", "final": [2, 100], "iterations": 16, "err_counts": -4.5},
+    {"name": "c3_at1020/d1", "final": [2, 101], "iterations": 17, "err_counts": 4.8765},
+    {"name": "c3_at1022/d0", "final": [2, 98], "iterations": 14, "err_counts": 1.25},
+    {"name": "c3_at1022/d1", "final": [2, 97], "iterations": 15, "err_counts": -0.75},
+]
+CAL_LOG = ("case corner: scale 1.00000, code (6, 13), error +0.46 counts, 2 periods\n"
+           "draws of case c3_at1020: 2, worst 4.877 counts; final code, error, draws: (2, 100) -4.50 x 1\n"
+           "worst error in case c3_at1020/d1, most periods in case c3_at1020/d1 (pass 1: 3 cases)\n"
+           "err_counts = 4.877\niterations = 17\ndraws = 2\n")
+
+
+def cal_folder(tmp_path, pass1=CAL_PASS1, pass2=CAL_PASS2, log=CAL_LOG):
+    d = tmp_path / "cal"
+    d.mkdir(exist_ok=True)
+    (d / "cal_pass1.jsonl").write_text(cal_records(pass1))
+    (d / "cal_pass2.jsonl").write_text(cal_records(pass2))
+    (d / "command.log").write_text(log)
+    return d
+
+
 def test_cal_searches_known_answer(tmp_path):
-    p = tmp_path / "cal.jsonl"
-    p.write_text(cal_records([
-        {"name": "c3_at1020", "final": [2, 100], "iterations": 16, "err_counts": -4.5},
-        {"name": "corner", "final": [6, 13], "iterations": 2, "err_counts": 0.46,
-         "trace": [[8, 0, 961.5], [4, 0, 1070.0]]},
-    ]))
-    s = dp.cal_searches(str(p))
-    assert s[0]["trace"][1] == [4, 0, 1070.0]
-    assert [x["name"] for x in s] == ["corner", "c3_at1020"]      # the corner's own part first
-    assert s[0]["final"] == (6, 13) and s[0]["err_counts"] == 0.46 and s[0]["iterations"] == 2
-    assert s[1]["err_counts"] == -4.5 and s[1]["iterations"] == 16
+    s = dp.cal_searches(str(cal_folder(tmp_path)))
+    cases = s["cases"]
+    assert [x["name"] for x in cases] == ["corner", "c3_at1020", "c3_at1022"]   # the corner's own part first
+    assert cases[0]["trace"][1] == [4, 0, 1070.0]
+    assert cases[0]["final"] == (6, 13) and cases[0]["err_counts"] == 0.46 and cases[0]["iterations"] == 2
+    assert cases[1]["err_counts"] == -4.5 and cases[1]["iterations"] == 16
+    assert list(s["draws"]) == ["c3_at1020", "c3_at1022"]
+    assert [x["err_counts"] for x in s["draws"]["c3_at1020"]] == [-4.5, 4.8765]
+    assert [x["iterations"] for x in s["draws"]["c3_at1022"]] == [14, 15]
+    assert (s["err_counts"], s["iterations"], s["draws_each"]) == (4.877, 17, 2)
+
+
+@pytest.mark.parametrize("log", [
+    CAL_LOG.replace("err_counts = 4.877", "err_counts = 4.5"),        # the worst of pass 1 only
+    CAL_LOG.replace("err_counts = 4.877", "err_counts = 9.754"),      # twice the worst
+    CAL_LOG.replace("iterations = 17", "iterations = 16"),            # the most periods of pass 1 only
+    CAL_LOG.replace("draws = 2", "draws = 100"),                      # more draws than recorded
+    CAL_LOG.replace("iterations = 17\n", ""),                         # a figure missing
+    CAL_LOG.replace("draws = 2", "draws = two"),                       # a figure garbled
+    CAL_LOG + "draws = 2\n",                                          # a figure given twice
+])
+def test_cal_searches_refuse_records_that_are_not_the_bench_figures(tmp_path, log):
+    with pytest.raises(dp.PlotError):
+        dp.cal_searches(str(cal_folder(tmp_path, log=log)))
+
+
+def test_cal_searches_worst_is_the_absolute_error_in_either_order(tmp_path):
+    flip = [dict(c, err_counts=-c["err_counts"]) for c in CAL_PASS2]
+    s = dp.cal_searches(str(cal_folder(tmp_path, pass2=flip)))          # -4.8765 is the worst, not 4.5
+    assert s["err_counts"] == 4.877
+    swap = [dict(c, err_counts=9.0 if c["name"] == "c3_at1022" else c["err_counts"]) for c in CAL_PASS1]
+    d = cal_folder(tmp_path, pass1=swap, log=CAL_LOG.replace("4.877", "9.000"))   # the worst in pass 1
+    assert dp.cal_searches(str(d))["err_counts"] == 9.0
 
 
 def test_cal_searches_refuse_a_partial_run_or_a_search_without_result(tmp_path):
-    p = tmp_path / "cal.jsonl"
-    p.write_text(cal_records([{"name": "corner", "final": [6, 13], "iterations": 13, "err_counts": 0.4}], end=False))
-    with pytest.raises(dp.PlotError):
-        dp.cal_searches(str(p))
-    p.write_text(cal_records([{"name": "corner", "final": None, "iterations": None, "err_counts": None,
-                               "finished": False, "ok": False, "why": "no done"}]))
-    with pytest.raises(dp.PlotError):
-        dp.cal_searches(str(p))
-    p.write_text(cal_records([{"name": "c1_at1020", "final": [0, 44], "iterations": 13, "err_counts": 2.5}]))
-    with pytest.raises(dp.PlotError):              # no search of the corner's own part
-        dp.cal_searches(str(p))
-    p.write_text(cal_records([{"name": "corner", "final": [6, 13], "iterations": 3, "err_counts": 0.4,
-                               "trace": [[8, 0, 961.5], [4, 0, 1070.0]]}]))
-    with pytest.raises(dp.PlotError):              # a trace shorter than the search
-        dp.cal_searches(str(p))
-    p.write_text('{"kind": "plan", "cases": ["corner"]}\n{"kind": "case", "name": "corner", "ok": tr\n')
-    with pytest.raises(dp.PlotError):
-        dp.cal_searches(str(p))
-    with pytest.raises(dp.PlotError):
-        dp.cal_searches(str(tmp_path / "none.jsonl"))
+    d = cal_folder(tmp_path)
+    own = [{"name": "corner", "final": [6, 13], "iterations": 2, "err_counts": 0.4,
+            "trace": [[8, 0, 961.5], [4, 0, 1070.0]]}]
+    bad = [
+        ("cal_pass1.jsonl", cal_records(CAL_PASS1, end=False)),
+        ("cal_pass2.jsonl", cal_records(CAL_PASS2, end=False)),
+        ("cal_pass1.jsonl", cal_records([{"name": "corner", "final": None, "iterations": None,
+                                          "err_counts": None, "finished": False, "ok": False, "why": "no done"}])),
+        ("cal_pass1.jsonl", cal_records([c for c in CAL_PASS1 if c["name"] != "corner"])),   # no own part
+        ("cal_pass1.jsonl", cal_records([dict(own[0], iterations=3)] + CAL_PASS1[::2])),   # trace too short
+        ("cal_pass2.jsonl", cal_records(CAL_PASS2 + [{"name": "c9_at1040/d0", "final": [8, 1],
+                                                      "iterations": 14, "err_counts": 0.1}])),   # not of pass 1
+        ("cal_pass2.jsonl", cal_records([dict(c, name=c["name"].replace("/d", "-")) for c in CAL_PASS2])),
+        ("cal_pass1.jsonl", '{"kind": "plan", "cases": ["corner"]}\n{"kind": "case", "name": "corner", "ok": tr\n'),
+    ]
+    for name, text in bad:
+        good = (d / name).read_text()
+        (d / name).write_text(text)
+        with pytest.raises(dp.PlotError):
+            dp.cal_searches(str(d))
+        (d / name).write_text(good)
+    dp.cal_searches(str(d))
+    for name in ("cal_pass1.jsonl", "cal_pass2.jsonl", "command.log"):
+        os.rename(d / name, d / "away")
+        with pytest.raises(dp.PlotError):
+            dp.cal_searches(str(d))
+        os.rename(d / "away", d / name)
+
+
+def test_cal_searches_refuse_the_old_single_record(tmp_path):
+    d = tmp_path / "cal"
+    d.mkdir()
+    (d / "cal.jsonl").write_text(cal_records(CAL_PASS1))
+    (d / "command.log").write_text(CAL_LOG)
+    with pytest.raises(dp.PlotError, match="cal_pass1.jsonl"):
+        dp.cal_searches(str(d))
 
 
 def test_case_position_order():

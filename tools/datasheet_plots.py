@@ -18,7 +18,8 @@ the folder, the configuration and its verdict. Generated files, each drawn here 
   startup.png           the start-up bench's waveforms (clk, supply, pd) at tt, slow and fast: two pd
                         releases, and a fresh supply ramp with a ramp after a supply loss
   cal_searches.png      the cal bench (gt_cal in Icarus around the model): the final code's error and the
-                        periods of every search at each corner, the 5-count band and the 16-period limit
+                        periods of every search at each corner, both passes (every case once; the draws
+                        of its three worst cases), the 5-count band and the 16-period limit
   cal_trace.png         the cal bench's search of each corner's own part, period by period: the code in
                         force and the period's count of reference cycles (with its jitter), and the final
                         code's true count
@@ -216,10 +217,40 @@ def trim_point(path):
     return (int(code) // 128, int(code) % 128), f_khz * 1e3
 
 
-def cal_searches(path):
-    """Every search of a cal run (cal.jsonl, read and checked by gartick.calsim): [{name, scale, final,
-    err_counts, iterations, ok}], the corner's own part (name `corner`, scale 1) first. A search that
-    gave no result fails: it has no point to draw."""
+def read_printed(path, names):
+    """Some figures of a bench that prints other lines too (the cal bench's case lines): each of `names`
+    from its one line `NAME = number`. Raises on a missing file, a name on no line or on two, or a line
+    `NAME = ...` whose value is not a finite number; lines that begin with no name of `names` are the bench's
+    own text and are not read."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise PlotError(f"cannot read {path}: {exc}") from exc
+    out = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        head = line.split("=", 1)[0].strip()
+        if "=" not in line or head not in names:
+            continue
+        hit = FIGURE_LINE.match(line.strip())
+        if not hit:
+            raise PlotError(f"{path}:{n}: not a `NAME = number` line: {line[:60]!r}")
+        try:
+            x = float(hit.group(2))
+        except ValueError:
+            raise PlotError(f"{path}:{n}: {head} = {hit.group(2)!r} is not a number") from None
+        if not math.isfinite(x):
+            raise PlotError(f"{path}:{n}: {head} = {hit.group(2)}: not finite")
+        if head in out:
+            raise PlotError(f"{path}:{n}: {head} given twice")
+        out[head] = x
+    return need(out, names, path)
+
+
+def _searches(path):
+    """The searches of one record of the cal bench (a JSONL file, read and checked by gartick.calsim):
+    [{name, scale, final, err_counts, iterations, ok, trace}] in the record's order. A search that gave no
+    result fails: it has no point to draw."""
     try:
         run = calsim.read_results(path)
     except calsim.CalSimError as exc:
@@ -232,14 +263,47 @@ def cal_searches(path):
             raise PlotError(f"{path}: case {c['name']}: the search gave no result ({c['why'] or 'no figures'})")
         out.append({"name": c["name"], "scale": c.get("scale"), "final": tuple(fin), "err_counts": float(e),
                     "iterations": int(n), "ok": c["ok"], "trace": c.get("trace")})
-    own = [c for c in out if c["name"] == "corner"]
+    return out
+
+
+CAL_PASS1, CAL_PASS2 = "cal_pass1.jsonl", "cal_pass2.jsonl"
+
+
+def cal_searches(path):
+    """The cal bench's searches at one corner, from its folder (benches/cal.py): pass 1, every case once
+    (cal_pass1.jsonl), the corner's own part (name `corner`) first, with its period trace; pass 2, the draws
+    NAME/dJ of the cases that pass 1 left worst (cal_pass2.jsonl), grouped by NAME in the order first met.
+    Returns {"cases": [search], "draws": {NAME: [search]}, "err_counts", "iterations", "draws_each"}: the
+    figures that the bench printed (command.log), which must be the worst over both records (the error
+    to its printed 3 decimals, the periods exactly) and the draws of each drawn case: a record that is not
+    the run's, or one cut short, fails."""
+    cases = _searches(os.path.join(path, CAL_PASS1))
+    own = [c for c in cases if c["name"] == "corner"]
     if len(own) != 1:
         raise PlotError(f"{path}: no search of the corner's own part (case `corner`)")
     tr = own[0]["trace"]
     if not (isinstance(tr, list) and len(tr) == own[0]["iterations"] and all(
             isinstance(x, list) and len(x) == 3 and all(isinstance(v, (int, float)) for v in x) for x in tr)):
         raise PlotError(f"{path}: the corner's own search has no period trace of {own[0]['iterations']} periods")
-    return own + [c for c in out if c["name"] != "corner"]
+    names = {c["name"] for c in cases}
+    draws = {}
+    for c in _searches(os.path.join(path, CAL_PASS2)):
+        base, sep, j = c["name"].rpartition("/d")
+        if not sep or not j.isdigit() or base not in names:
+            raise PlotError(f"{path}: pass 2: {c['name']!r} is not a draw NAME/dJ of a case of pass 1")
+        draws.setdefault(base, []).append(c)
+    err, n, each = read_printed(os.path.join(path, "command.log"), ("err_counts", "iterations", "draws"))
+    every = cases + [c for g in draws.values() for c in g]
+    worst_e = max(abs(c["err_counts"]) for c in every)
+    worst_n = max(c["iterations"] for c in every)
+    if abs(worst_e - err) > 0.0006 or worst_n != n:
+        raise PlotError(f"{path}: the records' worst, {worst_e:.3f} counts and {worst_n} periods, are not the "
+                        f"bench's printed {err:g} counts and {n:g} periods")
+    if not draws or any(len(g) != each for g in draws.values()):
+        raise PlotError(f"{path}: pass 2 holds {', '.join(f'{k} x {len(g)}' for k, g in draws.items()) or 'no draw'}"
+                        f", the bench printed {each:g} draws of each")
+    return {"cases": own + [c for c in cases if c["name"] != "corner"], "draws": draws, "err_counts": err,
+            "iterations": int(n), "draws_each": int(each)}
 
 
 BOUNDARY_CASE = re.compile(r"^c(\d+)_at(\d+)$")
@@ -294,7 +358,7 @@ class RunData:
     drift: dict            # corner: (the corner's vdd, {temp: kHz}, max_pct)
     supply: dict           # corner: (the corner's temperature, {vdd: kHz}, sens_pct_per_v)
     startup: dict          # corner: {pd: (t, [clk, vdd, pd]), ramp: (t, [clk, vdd]), figs, releases, ramps}
-    cal: dict              # corner: [search]
+    cal: dict              # corner: cal_searches()
 
 
 def default_label(run):
@@ -337,7 +401,7 @@ def collect(run, label=None):
         *fs, sens = need(bench_figures("supply", s), ("f_16v_khz", "f_18v_khz", "f_20v_khz", "sens_pct_per_v"), s)
         supply[c] = (setting[c][1], dict(zip((1.6, 1.8, 2.0), fs)), sens)
         startup[c] = startup_data(folder(run, "startup", c))
-        cal[c] = cal_searches(os.path.join(folder(run, "cal", c), "cal.jsonl"))
+        cal[c] = cal_searches(folder(run, "cal", c))
     return RunData(label=label, netlist=netlists.pop(), model=model, model_same=same, check=check,
                    top=(gm.DEFAULT_CODE, f_top * 1e3), trim=trim, drift=drift, supply=supply,
                    startup=startup, cal=cal)
@@ -495,28 +559,38 @@ def draw_startup(d):
 
 def draw_cal(d):
     title = "Calibration on the model: each search's final error and periods (cal bench, every corner)"
-    fig = Figure(figsize=(7.6, 5.4))
+    fig = Figure(figsize=(7.6, 5.6))
     a1, a2 = fig.subplots(2, 1, sharex=True, height_ratios=(3, 2))
     a1.axhspan(-CAL_BAND_COUNTS, CAL_BAND_COUNTS, color="0.92", lw=0)
-    handles = []
+    handles, periods = [], []
     for k, c in enumerate(CORNERS):
-        xs = [case_position(s["name"]) + (k - 1) * 0.06 for s in d.cal[c]]
-        own = d.cal[c][0]
-        a1.plot(xs[1:], [s["err_counts"] for s in d.cal[c][1:]], ".", ms=3, color=COLOURS[c])
+        r = d.cal[c]
+        cases, own = r["cases"], r["cases"][0]
+        xs = [case_position(s["name"]) + (k - 1) * 0.06 for s in cases]
+        a1.plot(xs[1:], [s["err_counts"] for s in cases[1:]], ".", ms=3, color=COLOURS[c])
         a1.plot([xs[0]], [own["err_counts"]], "o", ms=6, color=COLOURS[c])
-        a2.plot(xs[1:], [s["iterations"] for s in d.cal[c][1:]], ".", ms=3, color=COLOURS[c])
+        a2.plot(xs[1:], [s["iterations"] for s in cases[1:]], ".", ms=3, color=COLOURS[c])
         a2.plot([xs[0]], [own["iterations"]], "o", ms=6, color=COLOURS[c])
-        worst = max(d.cal[c], key=lambda s: abs(s["err_counts"]))
+        for name, g in r["draws"].items():       # pass 2: each draw a short bar beside its case
+            x = case_position(name) + (k - 1) * 0.06 + 0.12
+            a1.plot([x] * len(g), [s["err_counts"] for s in g], "_", ms=5, mew=0.8, color=COLOURS[c])
+            a2.plot([x] * len(g), [s["iterations"] for s in g], "_", ms=5, mew=0.8, color=COLOURS[c])
+        every = cases + [s for g in r["draws"].values() for s in g]
+        periods += [s["iterations"] for s in every]
+        worst = max(every, key=lambda s: abs(s["err_counts"]))
         handles.append(Line2D([], [], ls="", marker="o", color=COLOURS[c], label=(
             f"{c}: own part {own['final']}, {own['err_counts']:+.2f} counts, {own['iterations']} periods; "
-            f"largest of {len(d.cal[c])} searches {worst['err_counts']:+.2f} counts ({worst['name']}), "
-            f"most periods {max(s['iterations'] for s in d.cal[c])}")))
+            f"largest of {len(every)} searches {worst['err_counts']:+.2f} counts ({worst['name']}), "
+            f"most periods {r['iterations']}")))
+    handles.append(Line2D([], [], ls="", marker="_", color="k", mew=0.8, label=(
+        "pass 2: each of the " + str(d.cal[CORNERS[0]]["draws_each"]) + " draws of the pass's three worst "
+        "cases at each corner (beside its case)")))
     for y in (-CAL_BAND_COUNTS, CAL_BAND_COUNTS):
         a1.axhline(y, color="0.3", lw=0.8, ls="--")
     a2.axhline(CAL_PERIODS_MAX, color="0.3", lw=0.8, ls="--")
     a1.set_ylabel("final error (counts)")
     a2.set_ylabel("periods to done")
-    a2.set_ylim(12.5, 16.5)
+    a2.set_ylim(min(periods + [CAL_PERIODS_MAX]) - 0.5, max(periods + [CAL_PERIODS_MAX]) + 0.5)
     a2.set_xticks(range(16))
     a2.set_xticklabels(["own"] + [str(x) for x in range(1, 16)])
     a2.set_xlabel("case: the corner's own part (own), or coarse boundary c (parts whose count at (c, 0) runs "
@@ -526,9 +600,9 @@ def draw_cal(d):
     fig.legend(handles=handles, fontsize=6.5, frameon=False, loc="upper center", bbox_to_anchor=(0.53, 0.955))
     fig.suptitle(title, fontsize=10)
     _footer(fig, d, "gt_cal (RTL) in Icarus around the model at each corner's block-run parameters, every search "
-                    f"from reset (code {gm.DEFAULT_CODE}); error: the model's count at the final code less 1024; "
-                    "band: 5 counts; limit: 16 periods.")
-    fig.subplots_adjust(left=0.09, right=0.99, top=0.83, bottom=0.17, hspace=0.08)
+                    f"from reset (code {gm.DEFAULT_CODE}); pass 1 (dots): every case once; error: the model's "
+                    "count at the final code less 1024; band: 5 counts; limit: 16 periods.")
+    fig.subplots_adjust(left=0.09, right=0.99, top=0.8, bottom=0.17, hspace=0.08)
     return fig, title
 
 
@@ -538,7 +612,7 @@ def draw_cal_trace(d):
     a1, a2 = fig.subplots(2, 1, sharex=True)
     a1.axhspan(1024 - CAL_BAND_COUNTS, 1024 + CAL_BAND_COUNTS, color="0.92", lw=0)
     for c in CORNERS:
-        own = d.cal[c][0]
+        own = d.cal[c]["cases"][0]
         tr = own["trace"]
         n = list(range(1, len(tr) + 1))
         a1.plot(n, [x[2] for x in tr], "o-", ms=3, lw=0.8, color=COLOURS[c],
@@ -552,7 +626,7 @@ def draw_cal_trace(d):
     a2.set_ylabel("code in force (c*128 + f)")
     a2.set_xlabel("period of the search (1-4 coarse bits, 5 settling, 6-11 fine bits 6..1, 12-16 walk); "
                   "star: the final code's true count", fontsize=7.5)
-    a2.set_xticks(range(1, 18))
+    a2.set_xticks(range(1, max(len(d.cal[c]["cases"][0]["trace"]) for c in CORNERS) + 2))
     for ax in (a1, a2):
         _grid(ax)
     a1.legend(fontsize=7, frameon=False, loc="upper right")
