@@ -1,5 +1,6 @@
 """The datasheet's curves: generates the PNGs of docs/datasheet/ from the run folder of one
-`signoff run signoff/gartick.toml`, and from the model with its committed parameter sets.
+`signoff run signoff/gartick.toml` (or a folder that gathers the spec/BENCH/ folders of `signoff sim
+signoff/gartick.toml BENCH --corner C` runs), and from the model with its committed parameter sets.
 
     python3 tools/datasheet_plots.py RUN_FOLDER OUT_DIR [--label TEXT]
     make datasheet-plots [RUN=build/signoff/gartick] [LABEL="..."]
@@ -466,7 +467,7 @@ def draw_f_vs_code(d):
     for marker, what in (("o", "model bench's check codes"), ("s", f"top bench, default code {gm.DEFAULT_CODE}"),
                          ("^", "trim search's nearest code, at 0 and 70 C")):
         handles.append(Line2D([], [], ls="", marker=marker, mfc="none", mec="k",
-                              label=f"transistor (extracted core): {what}"))
+                              label=f"transistors: {what}"))
     ax.legend(handles=handles, fontsize=7, loc="upper left", frameon=False)
     fig.suptitle(title, fontsize=10)
     same = "equal to" if all(d.model_same.values()) else "NOT equal to"

@@ -188,15 +188,14 @@ Made by `tools/datasheet_plots.py` from one run's bench outputs (`make datasheet
 - Frequency at the default code against temperature and supply: `docs/datasheet/f_vs_temp_supply.png`
 - Start-up from power-down release: `docs/datasheet/startup.png`
 - A calibration trace, period by period (model with gt_cal, each corner's own part):
-  `docs/datasheet/cal_trace.png`; every search of the cal bench, its final error and periods:
-  `docs/datasheet/cal_searches.png`. A whole calibration on transistors at tt (gt_cal in d_cosim):
+  `docs/datasheet/cal_trace.png`; every search of the cal bench (both passes), its final error
+  and periods: `docs/datasheet/cal_searches.png`. A whole calibration on transistors at tt (gt_cal in d_cosim):
   `docs/cosim.md`
 - The drawn cells: `docs/gt_core.png`, `docs/gt_tcap.png`, `docs/gt_bias.png`, `docs/gt_coarse.png`,
   `docs/gt_restore.png`, from `layout/png.py`
-- The curves above are those of the run that docs/datasheet/README.md names (an earlier core, before the
-  latch and the preset were re-sized and three more blocks drawn): `make datasheet-plots` on this run stops
-  because the cal bench no longer writes the record (cal.jsonl) that the calibration curves read; listed in
-  signoff/pending
+- The curves of docs/datasheet come from `signoff sim signoff/gartick.toml BENCH --corner C`, one bench and
+  corner at a time, on the sources of c53bed0, 2026-12-24: top at tt; model, cal, startup, drift, supply and
+  trim at tt, slow and fast (docs/datasheet/README.md says what the runs held); each figure's footer names them
 
 ## Power and area
 
@@ -231,6 +230,5 @@ gartick_layout  part not built: the whole macro's layout (the six drawn blocks p
 pierce_xo       part not built: the specification's later work, the 32 MHz Pierce crystal oscillator with power-down and fast start
 ci_half_cpu     CI's CPU not yet halved: `bash .ci/run` in clean clones on one 8-core machine, one after the other (2026-12-24): af3b4fb 6,188 CPU s (31 min 3 s), 554615b 4,627 CPU s (25 min 1 s), 75 % of it (later runs of the same netlists and benches: 600431c 4,895, 79 %; 2bf227d 5,432, 88 %, the machine slower) against the aim of 50 %, with three more drawn blocks and the new rows in it. Three cuts made (mc, start-up, brown-out and reach decks at 50 ns where no figure resolves 0.1 %, the latch bench at 100 ns; the trim search at 37 % of its CPU; the restorer's rows judged once); what is left is the decks that resolve 0.1 % (step 606 s, trim 591 s, drift and supply 351 s at 20 ns) and the 40 mismatch transients (952 s); docs/ci-time.md
 trio_gate_side  design review minor item not done: MN1's gate contact is still drawn below its fingers and the sense devices' above (a small asymmetry in the trio); moving it puts the rtop strap beside the c1/c2 straps, against the shielding of design review S5
-datasheet_curves  the datasheet's curves (docs/datasheet/*.png) are still those of the CI run of 13f7eb7 (an earlier core): tools/datasheet_plots.py reads the cal bench's record cal.jsonl, which the cal bench of this stage no longer writes, so `make datasheet-plots` on the run of 554615b stops
 ```
 <!-- pending: end -->
