@@ -1010,3 +1010,7 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   the analog block on met1 to met4); Magic gives the vss and vdd straps' pins from y 101.16 up, the part
   beside gt_fine under the obstruction. signoff's LEF check passes: 15 pins, each on its net's metal, no
   metal outside a PIN or OBS.
+- **Not done: the MIMs over the string.** The plan stacks the timing MIMs over gt_fine with their vss
+  bottom plates as its shield. The macro meets its area without it (34,351 um2 of 35,000) with gt_tcap in
+  row A beside gt_core, its ports facing the lanes; gt_fine has nothing above it but the two supply straps
+  at its ends, and its taps and switches lie under no signal route.
