@@ -7,8 +7,9 @@ in 1024. The oscillator draws about 270 nW at 1.8 V and 27 C; it starts within 1
 release or of a supply ramp. It is for a sensor-node chip that keeps only this clock while it sleeps and
 recalibrates it whenever the 32 MHz reference runs.
 
-Every figure on this page names the run that made it, and whether it comes from transistors (the
-schematic blocks with the drawn cells' extracted netlists), from the model, or from the logic. Rows that
+Every figure on this page names the run that made it, and whether it comes from transistors (the whole
+drawn macro's extracted netlist, or a drawn block's where a bench runs the block alone), from the model, or
+from the logic. Rows that
 are not met, and parts not yet built, are listed at the end as they stand in `signoff/pending`.
 
 ## Operating range
@@ -58,7 +59,7 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
             pd ──┬───────────────┬──────────────────────┬───────────────────────┐
                  │               │                      │                       │
   fine0..6 ─► gt_fine ── rtop ─► gt_bias ── vbp ──┬─► gt_coarse ◄── coarse0..3   │
-             (7-bit R,    ▲      [drawn]          │   [drawn]                    │
+             [drawn]      ▲      [drawn]          │   [drawn]                    │
               res_high_po)│      (self-biased,    │   (4-bit PMOS bank:          │
                           │       start-up, pd)   │    ichg = (11 + c)/12 I_R)   │
                           │        │ nref         │        │ ichg                │
@@ -203,10 +204,32 @@ Made by `tools/datasheet_plots.py` from one run's bench outputs (`make datasheet
   periods (row power); the restorer's share 25.6 nW. Power-down: 0.35 / 0.30 / 0.50 nA at tt / slow / fast
   (power and startup benches of the CI run of a clean clone of 554615b, 2026-12-24).
   gt_cal's power is not estimated here (the flow's power report is not read).
-- Area of the drawn cells (signoff's CELL.area_um2 in the CI run of a clean clone of 554615b, 2026-12-24):
-  gt_core 2,628 um2, gt_tcap 1,447 um2, gt_bias 1,490 um2, gt_coarse 2,403 um2, gt_restore 1,150 um2
-  (9,118 um2 together). gt_fine is not drawn yet and the blocks are not assembled, so the macro's area is not
-  known; gt_cal on sky130hd sits on a 110 um square die (flow/config.mk).
+- Area: the whole macro 199.24 x 172.41 um, 34,351 um2, aspect 1.16 (`signoff run
+  signoff/gartick_macro.toml`, row macro_area, at most 35,000 um2, 2026-12-24). Its blocks (signoff's
+  CELL.area_um2, same run): gt_fine 19,981 um2, gt_core 2,628 um2, gt_coarse 2,403 um2, gt_bias 1,490 um2,
+  gt_tcap 1,447 um2, gt_restore 1,150 um2; the rest is the channels, straps and gaps. gt_cal on sky130hd
+  sits on a 110 um square die of its own (flow/config.mk).
+
+## Layout and pin map
+
+![the whole macro's layout](gartick.png)
+
+The macro as drawn (`layout/gartick.tcl`; picture `docs/gartick.png` by `layout/png.py`): gt_fine's
+resistor string along the bottom; above it row A (gt_tcap, gt_core, gt_restore) and row B (gt_coarse,
+gt_bias), each under a channel of lanes. vss and vdd are met4 straps along the left and right edges, full
+height, for the chip's met5 grid. The LEF (`build/layout/gartick.lef`, written by Magic with its
+obstructions hiding the inside: no chip routing over the macro on met1 to met4) gives:
+
+| side | pins, in order (x or y in um from the lower left corner) | metal |
+|---|---|---|
+| left | vss: strap x 0 to 2 (the LEF's pin from y 101.16 to 172.21; the strap runs full height) | met4 |
+| right | vdd: strap x 197.04 to 199.04 (likewise); clk at y 121.09, from x 185.0 to the edge | met4; clk met3 |
+| top, left to right | coarse0 (x 10.8), coarse1 (13.43), coarse2 (16.05), coarse3 (18.66), pd (133.7) | met3; pd met4 |
+| bottom, left to right | fine6 (x 145.53), fine5 (147.33), fine4 (149.13), fine3 (150.93), fine2 (152.73), fine1 (154.53), fine0 (156.33) | met2 |
+
+Views: SPICE `spice/gartick.spice` (by hand); GDS and LEF `build/layout/gartick.gds` and `.lef` (`make
+layout`); the extracted netlist `build/extracted/gartick.spice` (`signoff extract signoff/gartick_macro.toml
+gartick`); the behavioural Verilog `rtl/gartick_osc.sv` (its include by `make osc-model`).
 
 ## Full linearity
 
