@@ -35,13 +35,14 @@ set_input_delay  -min 0.0     -clock clk_ref [get_ports start]
 set_output_delay -max $io_max -clock clk_ref [all_outputs]
 set_output_delay -min 0.0     -clock clk_ref [all_outputs]
 
-# Asynchronous inputs. rco (the oscillator's clock) meets the two-flop synchroniser and rst_n meets the
-# reset synchroniser's asynchronous clear; neither has a phase relation to clk_ref. Each keeps a bound
+# Asynchronous inputs. rco (the oscillator's clock) meets the two-flop synchroniser, rst_n meets the
+# reset synchroniser's asynchronous clear, and ref_ok (with rst_n, through one gate) meets the search's
+# clear synchroniser; none has a phase relation to clk_ref. Each keeps a bound
 # instead of a clocked budget: its path from the port to the first register may take at most 3 ns (a
 # tenth of the period: an input buffer and a short wire, so that the first stage sees a clean edge),
 # timed without the tree's latency; hold (and removal) have no meaning for them and are cut. The input
 # delay of 0 gives the bound a start point; set_max_delay then replaces the setup (recovery) check.
-set async_inputs [get_ports {rco rst_n}]
+set async_inputs [get_ports {rco rst_n ref_ok}]
 set_input_delay 0.0 -clock clk_ref $async_inputs
 # bound of the asynchronous inputs, replacing their setup and recovery checks against clk_ref
 set_max_delay 3.0 -ignore_clock_latency -from $async_inputs

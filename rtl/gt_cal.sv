@@ -5,20 +5,61 @@
 // 31.25 kHz). The frequency rises with both codes, so the count falls as the code rises.
 //
 // Interface
-//   rst_n   asynchronous reset, active low: every register, the code register among them, takes its reset
+//   rst_n   asynchronous reset, active low: every register, the committed code among them, takes its reset
 //           value at once, with clk_ref running or stopped; the release is synchronised to clk_ref (two
 //           flops), so the logic leaves reset on a clock edge. Reset code: (COARSE_RESET, FINE_RESET).
+//   ref_ok  high while clk_ref runs (the reference's detector, or tied high where the reference never
+//           stops). Low: the search is cut at once, without a clock (below, Reference loss); its rise is
+//           synchronised to clk_ref (two flops), so the logic takes no start before the third clk_ref
+//           edge after it.
 //   start   synchronous to clk_ref. A search begins on a rising edge of start seen while the logic is not
-//           busy. A rising edge while busy is ignored (the running search goes on unchanged), and so is a
-//           level held high through the reset's release: only a fresh rising edge starts a search.
+//           busy and ref_ok has been high for two edges. A rising edge while busy is ignored (the running
+//           search goes on unchanged), and so is a level held high through the release of rst_n or ref_ok:
+//           only a fresh rising edge starts a search. A rising edge while the search is held (ref_ok low,
+//           or risen less than three edges before) starts nothing and clears done and err.
 //   rco     the oscillator's clock, asynchronous to clk_ref: two flops synchronise it; only its rising
 //           edges are used.
-//   busy    high from the clock edge that takes start to the end of the search.
-//   done    set at the end of every search, whether it converged or was aborted; held until the next
-//           search starts.
-//   err     set when the search was aborted (below); held until the next search starts. On an abort done
-//           and err rise together.
-//   coarse, fine: the code register. Held between searches; during a search it holds the trial code.
+//   busy    high from the clock edge that takes start to the end of the search, or until ref_ok falls.
+//   done    set at the end of a search, whether it converged or was aborted by the counter; held until
+//           the next start. A search cut by ref_ok ends with done and err low.
+//   err     set with done when the counter aborted the search (below); held until the next start.
+//   coarse, fine: the code pins. While busy, the trial code of the search; otherwise the committed code,
+//           a register written only when a search converges (at reset, the default code). An aborted or
+//           cut search leaves the committed code as it was.
+//
+// Reference loss (ref_ok)
+//   When clk_ref stops during a search (the reference powered down), nothing that waits for a clock edge
+//   can end the search, so ref_ok low clears busy and the search's state asynchronously, through the
+//   clear of a two-flop synchroniser (ok_q) whose release comes on the second clk_ref edge after ref_ok
+//   and rst_n are both high. busy falling switches the code pins from the trial code to the committed
+//   code at once: the committed code is in force for as long as the reference is away, and no register
+//   waits for the clock to say so. Nothing else changes while clk_ref is stopped; when it runs again the
+//   search stays idle (no stale count is resumed) until a fresh start.
+//   done and err are not cleared by ref_ok: a search cut by it has them low (a start clears them), so a
+//   user sees busy low with done low; done and err from a search that ended before ref_ok fell are held.
+//   One exception, at the end of a search: from the clock edge two after the one that takes its last
+//   period (see The end of a search), the result is written whatever ref_ok does: the committed code on
+//   the next edge, done on the one after (if clk_ref stops there, on the first edges after it runs again).
+//
+//   Why the end takes three edges. ref_ok falls at any moment, also just before a clock edge; a register
+//   that the cleared state feeds can then take either value, each bit its own. The trial code, the period
+//   counter and the average are such registers and are reloaded at the next start, but the committed code,
+//   done and err must never take a mixed value. So they are written only from single flops (end2, end3)
+//   whose one decision is made a full cycle before it is used, and end2 takes ref_ok's synchronised state
+//   (run_n) on the edge after the last period's: if ref_ok fell before that edge the state that the end
+//   reads may have been mixed, and run_n, held low for two edges after any fall, stops the write.
+//
+//   The code pins' mux (coarse, fine = busy ? trial : committed) has one select, busy. On a clock edge it
+//   switches only between equal codes: while idle the trial register follows the committed code, so at the
+//   start edge both hold the same code; at the end the committed code is written one edge before busy
+//   falls. Its one switch between different codes is ref_ok's asynchronous clear of busy: each pin then
+//   goes from its trial bit to its committed bit once, and the pins may show a bitwise mix of the two codes
+//   (any one of them: from (8, 0) and (4, 91), as far as (12, 91) or (0, 0)) for as long as busy's edge
+//   takes to reach the eleven muxes, a buffer and a mux delay apart, under 1 ns. That transient is
+//   harmless: the analog trim settles on the bias loop's time constant of a few us, so 1 ns at any code moves
+//   the period by at most about 1 ns times the relative step (under 0.1 count of 1024, a count being 31 ns),
+//   against the first-period error of some counts that any code step brings (the step bench). Registering
+//   the pins is no cure: with clk_ref stopped no register can take the committed code.
 //
 // Period counter
 //   A 12-bit counter of clk_ref cycles since the last accepted rising edge of rco, saturating at 4095.
@@ -32,9 +73,10 @@
 // Abort
 //   A search is aborted when the counter saturates: no accepted rco edge for 4095 reference cycles after
 //   the last one (or after start), or a period of 4095 counts or more (the oscillator stopped, stuck high
-//   or low, powered down during the search, or slower than 7.8 kHz). On an abort err and done are set and
-//   the code register returns to the code it held when the search started: a trial code such as (8, 0),
-//   about 19 % fast, is never left in force.
+//   or low, powered down during the search, or slower than 7.8 kHz). On an abort the committed code stays
+//   as it was, and three edges later (as at every end of a search) busy falls, which puts it back on the
+//   pins, and done and err rise together: a trial code such as (8, 0), about 19 % fast, is never left in
+//   force. The counter runs on clk_ref: a stopped reference is ref_ok's to see, not the counter's.
 //
 // The search: every rco period is an iteration
 //   The search waits for the first rco rising edge after start. From then on the code changes only on the
@@ -76,7 +118,7 @@
 //   defaults). A period timed at fine code n with count N estimates the target at n + (N - TARGET) / S,
 //   S = LSB_COUNTS counts per fine LSB (the count falls as the code rises); the final code is
 //       fine = round( sum(S n_i + N_i - TARGET) / (S AVG_N) ),   clamped to 0..127,
-//   put in force one reference cycle after the last period's edge, when done rises. One period's count
+//   put on the pins (the trial code) one reference cycle after the last period's edge. One period's count
 //   carries the period jitter (the model's estimate: 62 to 85 ns rms, 2 to 2.7 counts), so a decision on
 //   one period between two codes 1.7 counts apart is wrong about one time in four near the target;
 //   the average of 7 divides that noise by 2.6. S = 2: the count per LSB at the target is 1.6 to 2.4 over
@@ -85,10 +127,18 @@
 //   first-period error of about 0.6 and 0.3 LSB, small against the noise that they average out.
 //   So a search takes 16 periods (MAX_PERIODS), every time.
 //
+// The end of a search
+//   Edge E takes the last period (or the counter saturates); E+1 puts the final fine code in the trial
+//   register, on the pins, and end2 takes run_n; E+2 writes the committed code (when the search converged
+//   and end2 is set); E+3 sets done (and err, on an abort) and clears busy. E comes 2 to 3 reference cycles
+//   after the rco edge that ends the last period, so the pins' code changes 3 to 4 cycles after it (about
+//   0.1 us) and done rises 5 to 6 cycles after it (about 0.2 us).
+//
 //   SETTLE_BITS trades the walk for settling: with 2 the trials of fine bits 6 and 5 each get a settling
 //   period (bit 4's error, 2.2 LSB, is then the largest) and the walk has four periods.
 //
-// Synthesisable SystemVerilog; one clock (clk_ref), one asynchronous reset.
+// Synthesisable SystemVerilog; one clock (clk_ref); two asynchronous clears: rst_n (every register) and
+// ref_ok (busy and the search's state), each released through two flops.
 
 module gt_cal #(
     parameter int unsigned TARGET       = 1024,  // reference cycles in one period at 31.25 kHz (32 MHz)
@@ -103,9 +153,10 @@ module gt_cal #(
 ) (
     input  logic       clk_ref,  // 32 MHz reference
     input  logic       rst_n,    // asynchronous reset, active low
+    input  logic       ref_ok,   // high while clk_ref runs; low cuts a search at once (asynchronous)
     input  logic       start,    // rising edge starts a search (synchronous to clk_ref)
     input  logic       rco,      // the oscillator's clock (asynchronous)
-    output logic [3:0] coarse,
+    output logic [3:0] coarse,   // the trial code while busy, else the committed code
     output logic [6:0] fine,
     output logic       busy,
     output logic       done,
@@ -138,6 +189,16 @@ module gt_cal #(
         else        rst_q <= {rst_q[0], 1'b1};
     assign rst_i_n = rst_q[1];
 
+    // ---- ref_ok: the search's clear, asserted asynchronously, released on the second clk_ref edge -----
+    // Cleared while ref_ok or rst_n is low; run_n clears busy and the search's state.
+    wire        ok_clr_n = rst_n & ref_ok;
+    logic [1:0] ok_q;
+    logic       run_n;    // the search may run, active high; falls at once with ref_ok
+    always_ff @(posedge clk_ref or negedge ok_clr_n)
+        if (!ok_clr_n) ok_q <= 2'b00;
+        else           ok_q <= {ok_q[0], 1'b1};
+    assign run_n = ok_q[1];
+
     // ---- rco synchroniser and edge detector ------------------------------------------------------
     // Reset to 1: a synchroniser that starts low would make a false rising edge out of an rco that is
     // high at the reset's release.
@@ -154,22 +215,34 @@ module gt_cal #(
         else          start_last <= start;
     wire start_rise = start & ~start_last;
 
-    // ---- search state ------------------------------------------------------------------------------
+    // ---- registers -----------------------------------------------------------------------------------
     typedef enum logic [2:0] {IDLE, WAIT, COARSE, SETTLE, FINE, WALK_S, FINISH} state_t;
+    // the search's state: cleared by run_n (ref_ok) and by the reset
     state_t          state;
+    // the search's data: cleared by the reset only; reloaded at every start, so a value left mixed by
+    // ref_ok's clear near a clock edge is never used
+    logic [3:0]      trial_c;      // the trial code (on the pins while busy)
+    logic [6:0]      trial_f;
     logic [CW-1:0]   count;        // reference cycles since the last accepted edge (or since start)
     logic [1:0]      bit_i;        // coarse bit under trial
     logic [2:0]      fbit;         // fine bit under trial (6..1)
     logic [2:0]      walk_left;    // walk periods left
     logic signed [AW-1:0] acc;     // sum of S n + N - TARGET over the averaged periods so far
-    logic [3:0]      saved_coarse; // the code held when the search started
-    logic [6:0]      saved_fine;
+    // the end of a search (The end of a search, in the header): single flops, cleared by the reset only
+    logic            fin1, abt1;   // edge E took the last period / the counter saturated
+    logic            end2, err2;   // E+1: the search ends (ref_ok held through E+1), by an abort
+    logic            end3, err3;   // E+2
+    // the committed code and the flags: cleared by the reset only
+    logic [3:0]      com_c;        // the committed code
+    logic [6:0]      com_f;
 
     // An edge ends a period when the search waits for its first edge (any edge will do) or when it comes
     // MIN_COUNT cycles or more after the last accepted one.
-    wire accept  = rco_rise & (state == WAIT || count >= MIN_CNT);
-    wire running = (state != IDLE);
+    wire running = (state != IDLE) && (state != FINISH);
     wire abort   = running & (count == CNT_MAX);
+    wire accept  = rco_rise & (state == WAIT || count >= MIN_CNT);
+    wire take    = accept & ~abort;   // an accepted edge that the search acts on
+    wire last    = take & (state == WALK_S) & (walk_left == 3'd1);
 
     // Comparisons of the count that just ended (valid at an accepted edge)
     wire           slow       = (count >= TGT);                    // period long: frequency at or under target
@@ -179,17 +252,23 @@ module gt_cal #(
     wire [6:0]     f_bit      = 7'b0000001 << fbit;
 
     // The period that just ended, as its estimate of the target code (times S, less S times nothing):
-    // S n + N - TARGET, with n the fine code that was in force during it (the code register).
-    wire signed [AW-1:0] term    = $signed(AW'(LSB_COUNTS) * AW'(fine)) + $signed(AW'(count)) - $signed(AW'(TARGET));
+    // S n + N - TARGET, with n the fine code that was in force during it (the trial code).
+    wire signed [AW-1:0] term    = $signed(AW'(LSB_COUNTS) * AW'(trial_f)) + $signed(AW'(count)) - $signed(AW'(TARGET));
     wire signed [AW-1:0] acc_new = acc + term;
     wire           averaged   = (state == FINE && 32'(fbit) <= AVG_BITS) || (state == WALK_S);
-    wire           at_end     = (slow && fine == 7'd127) || (!slow && fine == 7'd0);
+    wire           at_end     = (slow && trial_f == 7'd127) || (!slow && trial_f == 7'd0);
 
     // The final code from the sum: round(acc / DIV) clamped to 0..127 (acc + DIV/2 floored by DIV).
     wire signed [AW-1:0] acc_r  = acc + $signed(AW'(DIV / 2));
     localparam int unsigned TOP = DIV * 128;
     wire [AW-1:0]  acc_c      = acc_r[AW-1] ? '0 : (acc_r >= $signed(AW'(TOP)) ? AW'(TOP - 1) : acc_r);
     wire [6:0]     fine_avg   = 7'(acc_c / AW'(DIV));           // under 128: acc_c < DIV * 128
+
+    // ---- the code pins -------------------------------------------------------------------------------
+    // One select, busy (a flop): on a clock edge it switches only between equal codes; ref_ok's
+    // asynchronous clear of busy is its one switch between different codes (the header, Reference loss).
+    assign coarse = busy ? trial_c : com_c;
+    assign fine   = busy ? trial_f : com_f;
 
     // ---- period counter ----------------------------------------------------------------------------
     // Held while idle; restarted at start and at every accepted edge; saturates at CNT_MAX.
@@ -199,93 +278,121 @@ module gt_cal #(
         else if (state == IDLE || accept)     count <= CW'(1);
         else if (count != CNT_MAX)            count <= count + CW'(1);
 
-    // ---- the search --------------------------------------------------------------------------------
-    always_ff @(posedge clk_ref or negedge rst_i_n) begin
-        if (!rst_i_n) begin
-            state        <= IDLE;
-            coarse       <= COARSE_RESET;
-            fine         <= FINE_RESET;
-            saved_coarse <= COARSE_RESET;
-            saved_fine   <= FINE_RESET;
-            busy         <= 1'b0;
-            done         <= 1'b0;
-            err          <= 1'b0;
-            bit_i        <= 2'd3;
-            fbit         <= 3'd6;
-            walk_left    <= WALK_N;
-            acc          <= '0;
-        end else if (state == IDLE) begin
-            if (start_rise) begin
-                state        <= WAIT;
-                saved_coarse <= coarse;
-                saved_fine   <= fine;
-                busy         <= 1'b1;
-                done         <= 1'b0;
-                err          <= 1'b0;
-                acc          <= '0;
-            end
-        end else if (state == FINISH) begin
-            // one cycle after the last period's edge: the average's code in force, the search ends
-            fine  <= fine_avg;
+    // ---- the search's state and busy (cleared by ref_ok) --------------------------------------------
+    always_ff @(posedge clk_ref or negedge run_n) begin
+        if (!run_n) begin
             state <= IDLE;
             busy  <= 1'b0;
-            done  <= 1'b1;
+        end else if (state == IDLE) begin
+            if (start_rise) begin
+                state <= WAIT;
+                busy  <= 1'b1;
+            end
+        end else if (state == FINISH) begin
+            // the end's three edges (E+1 to E+3): busy falls with done
+            if (end3) begin
+                state <= IDLE;
+                busy  <= 1'b0;
+            end
         end else if (abort) begin
-            // no accepted edge for 4095 cycles, or a saturated period: the code held before the search
-            state  <= IDLE;
-            coarse <= saved_coarse;
-            fine   <= saved_fine;
-            busy   <= 1'b0;
-            done   <= 1'b1;
-            err    <= 1'b1;
+            // no accepted edge for 4095 cycles, or a saturated period
+            state <= FINISH;
         end else if (accept) begin
+            case (state)
+                WAIT:    state <= COARSE;           // the first edge: the first coarse trial from here
+                COARSE:  if (bit_i == 2'd0) state <= (SETTLE_BITS >= 1) ? SETTLE : FINE;
+                SETTLE:  state <= FINE;             // the settling period: not used
+                FINE: begin
+                    if (fbit == 3'd1)                          state <= WALK_S;  // bit 0's trial: the walk's first period
+                    else if (32'(fbit) - 1 >= 7 - SETTLE_BITS) state <= SETTLE;
+                end
+                WALK_S:  if (walk_left == 3'd1) state <= FINISH;   // the last period: no step
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // ---- the search's data -------------------------------------------------------------------------
+    always_ff @(posedge clk_ref or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            trial_c   <= COARSE_RESET;
+            trial_f   <= FINE_RESET;
+            bit_i     <= 2'd3;
+            fbit      <= 3'd6;
+            walk_left <= WALK_N;
+            acc       <= '0;
+        end else if (fin1) begin
+            // E+1: the average's code in force (on the pins while busy)
+            trial_f <= fine_avg;
+        end else if (state == IDLE) begin
+            // idle: the trial register follows the committed code, so a start changes no pin
+            trial_c <= com_c;
+            trial_f <= com_f;
+            acc     <= '0;
+        end else if (take) begin
             case (state)
                 WAIT: begin
                     // the first edge: the first coarse trial (8, 0) is timed from here
-                    state  <= COARSE;
-                    bit_i  <= 2'd3;
-                    coarse <= 4'b1000;
-                    fine   <= '0;
+                    bit_i   <= 2'd3;
+                    trial_c <= 4'b1000;
+                    trial_f <= '0;
                 end
                 COARSE: begin
                     // the trial with bit bit_i set has been timed
                     if (bit_i != 2'd0) begin
-                        coarse <= (keep_c ? coarse : (coarse & ~c_bit)) | (c_bit >> 1);
-                        bit_i  <= bit_i - 2'd1;
+                        trial_c <= (keep_c ? trial_c : (trial_c & ~c_bit)) | (c_bit >> 1);
+                        bit_i   <= bit_i - 2'd1;
                     end else begin
-                        coarse <= keep_c ? coarse : (coarse & ~c_bit);
-                        fine   <= 7'b1000000;
-                        fbit   <= 3'd6;
-                        state  <= (SETTLE_BITS >= 1) ? SETTLE : FINE;
+                        trial_c <= keep_c ? trial_c : (trial_c & ~c_bit);
+                        trial_f <= 7'b1000000;
+                        fbit    <= 3'd6;
                     end
-                end
-                SETTLE: begin
-                    // the period that held a large fine step: not used; the same trial is timed again
-                    state <= FINE;
                 end
                 FINE: begin
                     // the trial with fine bit fbit set has been timed; the next bit's trial goes in
-                    fine <= (keep_f ? fine : (fine & ~f_bit)) | (f_bit >> 1);
-                    fbit <= fbit - 3'd1;
+                    trial_f <= (keep_f ? trial_f : (trial_f & ~f_bit)) | (f_bit >> 1);
+                    fbit    <= fbit - 3'd1;
                     if (averaged) acc <= acc_new;
-                    if (fbit == 3'd1) begin
-                        state      <= WALK_S;   // bit 0's trial is the walk's first period
-                        walk_left  <= WALK_N;
-                    end else if (32'(fbit) - 1 >= 7 - SETTLE_BITS) begin
-                        state <= SETTLE;
-                    end
+                    if (fbit == 3'd1) walk_left <= WALK_N;
                 end
                 WALK_S: begin
                     acc <= acc_new;
-                    if (walk_left == 3'd1) begin
-                        state <= FINISH;        // the last period: no step, the average next cycle
-                    end else begin
-                        if (!at_end) fine <= slow ? fine + 7'd1 : fine - 7'd1;
+                    if (walk_left != 3'd1) begin
+                        if (!at_end) trial_f <= slow ? trial_f + 7'd1 : trial_f - 7'd1;
                         walk_left <= walk_left - 3'd1;
                     end
                 end
-                default: state <= IDLE;
+                default: ;
             endcase
+        end
+    end
+
+    // ---- the end of a search, the committed code and the flags (cleared by the reset only) --------
+    always_ff @(posedge clk_ref or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            {fin1, abt1, end2, err2, end3, err3} <= '0;
+            com_c <= COARSE_RESET;
+            com_f <= FINE_RESET;
+            done  <= 1'b0;
+            err   <= 1'b0;
+        end else begin
+            fin1 <= last;                          // E
+            abt1 <= abort;
+            end2 <= (fin1 | abt1) & run_n;         // E+1: only if ref_ok held through E+1
+            err2 <= abt1;
+            end3 <= end2;                          // E+2
+            err3 <= err2;
+            if (end2 && !err2) begin               // E+2: a converged search's code committed
+                com_c <= trial_c;
+                com_f <= trial_f;
+            end
+            if (end3) begin                        // E+3: with busy's fall
+                done <= 1'b1;
+                err  <= err3;
+            end else if (state == IDLE && start_rise) begin
+                done <= 1'b0;
+                err  <= 1'b0;
+            end
         end
     end
 

@@ -5,6 +5,7 @@
 //   out = {coarse[3:0], fine[6:0], busy, done, err}   (coarse[3] first, err last)
 // d_cosim times the Verilog in its module's time unit: 1 ns, with 1 ps precision (32 MHz's half period,
 // 15.625 ns, is not a whole ns).
+// ref_ok is tied high here: the cosim bench's clk_ref (a pulse source in benches/cosim.sp) never stops.
 `timescale 1ns / 1ps
 module gt_cal_cosim (
     input  logic [3:0]  in,
@@ -15,7 +16,7 @@ module gt_cal_cosim (
     logic       busy, done, err;
 
     gt_cal cal (
-        .clk_ref(in[3]), .rst_n(in[2]), .start(in[1]), .rco(in[0]),
+        .clk_ref(in[3]), .rst_n(in[2]), .ref_ok(1'b1), .start(in[1]), .rco(in[0]),
         .coarse(coarse), .fine(fine), .busy(busy), .done(done), .err(err)
     );
 

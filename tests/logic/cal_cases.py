@@ -26,6 +26,7 @@ async def cal(dut):
     dut.start.value = 0
     dut.rco.value = 0
     dut.rst_n.value = 1
+    dut.ref_ok.value = 1      # tied high: this bench's clk_ref never stops
     await d.clock_on(dut)
     for c in cases:
         part = d.Part(model, p, c["scale"])

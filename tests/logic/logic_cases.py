@@ -117,6 +117,7 @@ def search_data(part, s):
 async def idle_inputs(dut):
     dut.start.value = 0
     dut.rco.value = 0
+    dut.ref_ok.value = 1      # high: the reference runs; only the ref_ok cases stop it and drive it low
 
 
 @cocotb.test()
@@ -145,7 +146,7 @@ async def reset_clk_stopped(dut):
     res.reset("clk_stopped_then_started", unknown_bits(dut))
     res.case("reset_values_clk_stopped", ok_in and ok_rel and ok_run,
              "" if ok_in and ok_rel and ok_run else
-             f"not at the reset values (4, 79), idle: in reset {ok_in}, released {ok_rel}, clock on {ok_run}")
+             f"not at the reset values {d.RESET_CODE}, idle: in reset {ok_in}, released {ok_rel}, clock on {ok_run}")
     res.end()
 
 
@@ -234,8 +235,9 @@ async def _settle_reset(dut):
 
 
 async def _abort_checks(dut, log, t_from, t_ref, saved, ref_name):
-    """Wait for an abort and check it: done and err set, busy low, the code back at `saved`, and the
-    abort 4095 reference cycles (plus the synchroniser's 2 to 3) after t_ref."""
+    """Wait for an abort and check it: done and err set, busy low, the committed code `saved` on the pins,
+    and done 4095 reference cycles after t_ref, plus the synchroniser's 2 to 3 and the end's 3 (gt_cal's
+    header, The end of a search)."""
     why = []
     if not await d.wait_for(dut.done, 1, 4200 * d.T_REF_PS):
         return [f"no done within 4200 reference cycles of {ref_name}"]
@@ -249,8 +251,8 @@ async def _abort_checks(dut, log, t_from, t_ref, saved, ref_name):
     if code != tuple(saved):
         why.append(f"code {code} after the abort, expected the code before the search {tuple(saved)}")
     cycles = (t - t_ref) / d.T_REF_PS
-    if not 4094 <= cycles <= 4100:
-        why.append(f"abort {cycles:.1f} reference cycles after {ref_name}, expected 4095 to 4099")
+    if not 4097 <= cycles <= 4103:
+        why.append(f"abort {cycles:.1f} reference cycles after {ref_name}, expected 4098 to 4102")
     # nothing moves afterwards
     await ClockCycles(dut.clk_ref, 50)
     if d.code_of(dut) != tuple(saved) or int(dut.done.value) != 1 or int(dut.err.value) != 1:
@@ -519,7 +521,7 @@ async def _reset_mid_search(dut, model, p, seed, stop_clock):
     await ReadOnly()
     if not at_reset_values(dut):
         why.append(f"1 ns into the reset: code {d.code_of(dut)}, busy {dut.busy.value}, done "
-                   f"{dut.done.value}, err {dut.err.value}; expected (4, 79) idle")
+                   f"{dut.done.value}, err {dut.err.value}; expected {d.RESET_CODE} idle")
     await Timer(300, unit="ns")
     dut.rst_n.value = 1
     if stop_clock:
