@@ -6,7 +6,9 @@ the reset test with clk_ref stopped, with it running, and with rst_n low from ti
 (frequency errors across the whole reach, each end of the code range and every coarse boundary; the clock
 stuck low and high; pd during a search; a clock too slow for the counter; start while busy and held high;
 reset during a search with the clock running and stopped; a double edge on every period; a second search
-after a drift).
+after a drift; clk_ref stopped with ref_ok low in each state of a search for 1 us, 100 us and 10 ms, then
+restarted and a fresh search started; ref_ok with no clock at all, a start while it is low, and a start on
+the second and third clk_ref edges of its release).
 
 Prints a line for every case (failed ones first) and every reset check, then
     failures = N    cases that failed

@@ -11,6 +11,10 @@ starts from reset, so from the default code, and checks: done, no err, busy low;
 periods from the first edge after start to done; the final code's true error (the model's, not the
 count) within 5 counts; the code changing only 2 to 3 reference cycles after an rco rising edge; the
 code and the flags held for three periods after done.
+
+The reference-loss cases (at the end of the file) stop clk_ref in each state of a search for 1 us, 100 us
+and 10 ms with ref_ok low, restart it, and give a fresh start; and drive ref_ok with no clock at all, with
+a start while it is low, and with a start on the second and third edges of its release.
 """
 
 import os
@@ -60,6 +64,7 @@ OTHER_CASES = ["rco_stuck_low", "rco_stuck_high", "pd_in_coarse", "pd_in_fine", 
                "first_edge_too_late", "restart_after_abort", "start_while_busy", "start_held_high",
                "reset_mid_search", "reset_mid_search_clk_stopped", "double_edge_glitch",
                "recalibrate_after_drift"]
+# and the reference-loss cases (REF_CASES, REF_OTHER), added at the end of this file
 
 RESET_CHECKS = {
     "reset_clk_stopped": ["clk_stopped_in_reset", "clk_stopped_released", "clk_stopped_then_started"],
@@ -565,4 +570,352 @@ async def case_recalibrate_after_drift(dut, model, p, seed):
     why += ["second search: " + w for w in check_search(part2, s2)]
     if s.final == s2.final:
         why.append(f"the second search ended at the first one's code {s.final} after a 2 % move")
+    return why
+
+
+# ---- reference loss: clk_ref stopped in each state of a search (ref_ok) ---------------------------------
+#
+# gt_cal's header, Reference loss: ref_ok low clears busy and the search's state without a clock, so the
+# committed code is on the pins for as long as clk_ref is away; when it runs again the logic stays idle
+# until a fresh start, which begins a new search (no frozen count resumed). Each case stops clk_ref in one
+# state of a search for a time, restarts it and raises ref_ok, checks that nothing moved, then gives a
+# start (what a stale search would have swallowed) and checks that a fresh search of 16 periods from the
+# first coarse trial (8, 0) converges.
+#
+# Two orders of the loss, one per stop time:
+#   ref_ok first (1 us): ref_ok falls (pd_xo), clk_ref runs REF_EDGES_AFTER more cycles, then stops;
+#   clock first (100 us, 10 ms): clk_ref stops, and ref_ok falls REF_DETECT_PS later (a detector's delay)
+#   with no clock edge at all after it.
+# On restart clk_ref runs first and ref_ok rises REF_DETECT_PS later, between clock edges. The oscillator
+# (rco) keeps running throughout at the code on the pins.
+#
+# The states: the wait for the first rco edge, a coarse trial (period 3), the settling period (5), a fine
+# trial (8), the walk (13), and the end's three edges (gt_cal's header, The end of a search): after E (the
+# last period taken), after E+1 (the final code in the trial register) and after E+2 (the code committed).
+# The bench finds the period by counting rco edges and the end's edges from gt_cal's own flops (fin1,
+# end2, end3), and checks gt_cal's state register at the stop so that a case shows the state it names;
+# everything else it checks at the pins. A loss before E+1 leaves the committed code as it was and done
+# low; from E+1 on, the result is written whatever ref_ok does (the committed code on the pins at E+2,
+# done at E+3, on the first edges after the restart if clk_ref stopped before them).
+
+REF_PHASES = {  # name: (timed periods before the stop, or the end's flop set at the stop; gt_cal's state)
+    "wait": (0, 1), "coarse": (2, 2), "settle": (4, 3), "fine": (7, 4), "walk": (12, 5),
+    "end_e": ("fin1", 6), "end_e1": ("end2", 6), "end_e2": ("end3", 6),
+}
+REF_STOPS = {"1us": (1_000_000, True), "100us": (100_000_000, False), "10ms": (10_000_000_000, False)}
+REF_DETECT_PS = 200_017          # detector's delay: off the clock's 15.625 ns grid, so between edges
+REF_EDGES_AFTER = 3              # clk_ref rising edges between ref_ok's fall and the stop (ref_ok first)
+REF_PART_CODE = (5, 70)          # the part's target code: away from the default code (4, 91)
+
+REF_CASES = [f"ref_stop_{ph}_{t}" for ph in REF_PHASES for t in REF_STOPS]
+REF_OTHER = ["ref_stop_idle_after_done", "ref_ok_low_no_clock", "start_while_ref_ok_low",
+             "start_edges_after_ref_ok"]
+OTHER_CASES += REF_CASES + REF_OTHER
+
+
+def _outputs(dut):
+    """(code, busy, done, err) at the pins; None for a bit unknown."""
+    flags = tuple(int(x.value) if x.value.is_resolvable else None for x in (dut.busy, dut.done, dut.err))
+    return (d.code_of(dut),) + flags
+
+
+async def _sample(dut):
+    """The pins now (read-only phase), then out of it."""
+    await ReadOnly()
+    out = _outputs(dut)
+    await Timer(1, unit="ps")
+    return out
+
+
+async def _clock_off(dut):
+    dut.clk_en.value = 0
+    await Timer(1, unit="ns")
+
+
+async def _ref_restart(dut):
+    """clk_ref runs again; ref_ok rises REF_DETECT_PS later, between edges."""
+    await d.clock_on(dut)
+    await Timer(REF_DETECT_PS - 1000, unit="ps")
+    dut.ref_ok.value = 1
+
+
+async def _fresh_search(dut, part, rco, log, seed, what="search after the restart"):
+    """A start with the clock running: a fresh search of 16 periods from the first coarse trial (8, 0)
+    that converges (check_search)."""
+    s = await d.run_search(dut, part, seed, do_reset=False, rco=rco, log=log)
+    why = check_search(part, s)
+    if s.iterations is not None and s.iterations != PERIODS_MAX:
+        why.append(f"{s.iterations} periods, a fresh search takes {PERIODS_MAX}")
+    if s.trace and tuple(s.trace[0][:2]) != (8, 0):
+        why.append(f"first period at {tuple(s.trace[0][:2])}, a fresh search's first trial is (8, 0)")
+    return [f"{what}: {w}" for w in why], s
+
+
+async def _reach_phase(dut, rco, t_busy, phase):
+    """Wait, with the search running, until the point of `phase`: mid-period of its period, or just after
+    the clock edge that sets the end's flop."""
+    when, _ = REF_PHASES[phase]
+    if when == 0:
+        await Timer(1, unit="us")                      # start was mid-period: the first edge is far off
+        return
+    if isinstance(when, int):
+        while sum(1 for r in rco.rises if r > t_busy) < when + 1:
+            await RisingEdge(dut.rco)
+        await FallingEdge(dut.rco)                     # mid-period, past the code change
+        return
+    while sum(1 for r in rco.rises if r > t_busy) < PERIODS_MAX + 1:
+        await RisingEdge(dut.rco)
+    flop = getattr(dut.dut, when)
+    for _ in range(8):                                 # E is 2 to 3 cycles after the edge, E+3 at most 6
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        if flop.value.is_resolvable and int(flop.value) == 1:
+            break
+    await Timer(2, unit="ns")
+
+
+async def _ref_stop(dut, model, p, seed, phase, stop):
+    stop_ps, ref_first = REF_STOPS[stop]
+    _, state_want = REF_PHASES[phase]
+    await _settle_reset(dut)
+    saved = d.RESET_CODE
+    part = d.Part(model, p, d.Part.scale_for(model, p, REF_PART_CODE, 1024))
+    rco = d.Rco(dut, part, seed)
+    log = d.CodeLog(dut)
+    rco.start()
+    why = []
+    t_busy = await _start_search(dut, rco, log)
+    await _reach_phase(dut, rco, t_busy, phase)
+    state = int(dut.dut.state.value) if dut.dut.state.value.is_resolvable else None
+    at_stop = _outputs(dut)
+    if state != state_want or at_stop[1] != 1:
+        why.append(f"at the stop gt_cal's state is {state}, busy {at_stop[1]}, expected state {state_want} "
+                   "busy: the case shows nothing")
+    trial = at_stop[0]
+    if phase != "wait" and trial == saved:
+        why.append(f"the trial code at the stop equals the committed code {saved}: the case shows nothing")
+    result = phase in ("end_e1", "end_e2")           # the end is past E+1: the result is written
+    # the loss
+    if ref_first:
+        await FallingEdge(dut.clk_ref)
+        await Timer(3, unit="ns")
+        dut.ref_ok.value = 0
+        t_loss = d.now_ps()
+        first = await _sample(dut)                     # before the next clock edge (12 ns off)
+        want_first = (trial if phase == "end_e2" else saved, 0, 0, 0)
+        if first != want_first:
+            why.append(f"1 ps after ref_ok fell (clock running): {first}, expected {want_first}")
+        await ClockCycles(dut.clk_ref, REF_EDGES_AFTER)
+        await _clock_off(dut)
+        # E+2 and E+3 came in the edges after the fall
+        want = (trial if result else saved, 0, 1 if result else 0, 0)
+    else:
+        await _clock_off(dut)
+        await Timer(REF_DETECT_PS - 1000, unit="ps")
+        dut.ref_ok.value = 0
+        t_loss = d.now_ps()
+        want = (trial if phase == "end_e2" else saved, 0, 0, 0)
+    during = await _sample(dut)
+    if during != want:
+        why.append(f"with no clock and ref_ok low: {during}, expected {want} (code, busy, done, err)")
+    t_from = d.now_ps()
+    await Timer(stop_ps - (d.now_ps() - t_loss), unit="ps")
+    moved = [e for e in log.events if e[0] > t_from]
+    if moved:
+        why.append(f"{len(moved)} output change(s) while the clock was stopped, first {moved[0]}")
+    # the restart: for as long as a whole search (17 rco edges), nothing moves but the end's writes (from
+    # E+1 on: the result committed, done set), and no search resumes
+    t_restart = d.now_ps()
+    await _ref_restart(dut)
+    for _ in range(PERIODS_MAX + 1):
+        await RisingEdge(dut.rco)
+    await ClockCycles(dut.clk_ref, 8)
+    after = await _sample(dut)
+    want_after = (trial if result else saved, 0, 1 if result else 0, 0)
+    if after != want_after:
+        why.append(f"{PERIODS_MAX + 1} rco periods after the restart: {after}, expected {want_after}")
+    if log.rises_of(2, t_restart, d.now_ps()):
+        why.append("busy rose after the restart with no start: the stale search resumed")
+    stray = [e for e in log.events if e[0] > t_restart and (not result or e[1] != trial or e[2:] not in
+                                                          ((0, 0, 0), (0, 1, 0)))]
+    if stray:
+        why.append(f"{len(stray)} output change(s) after the restart with no start, first {stray[0]}")
+    if result and trial is not None and abs(part.count_error(trial)) > ERR_MAX:
+        why.append(f"the committed result {trial} is {part.count_error(trial):+.2f} counts from 1024")
+    # the start that a frozen search would have swallowed
+    w, _ = await _fresh_search(dut, part, rco, log, seed + 1)
+    why += w
+    rco.stop(0)
+    log.stop()
+    return why
+
+
+def _ref_case(phase, stop):
+    async def case(dut, model, p, seed):
+        return await _ref_stop(dut, model, p, seed, phase, stop)
+    case.__doc__ = f"clk_ref stopped in the search's {phase} for {stop} with ref_ok low, then restarted."
+    return case
+
+
+for _ph in REF_PHASES:
+    for _st in REF_STOPS:
+        globals()[f"case_ref_stop_{_ph}_{_st}"] = _ref_case(_ph, _st)
+
+
+async def case_ref_stop_idle_after_done(dut, model, p, seed):
+    """A search converges; clk_ref stops for 100 us and ref_ok falls: code, done and err held (ref_ok does
+    not clear them), and held after the restart; a fresh search then converges."""
+    part = d.Part(model, p, d.Part.scale_for(model, p, REF_PART_CODE, 1024))
+    s = await d.run_search(dut, part, seed)
+    why = ["first search: " + w for w in check_search(part, s)]
+    rco = d.Rco(dut, part, seed + 1)
+    log = d.CodeLog(dut)
+    rco.start()
+    await RisingEdge(dut.rco)
+    want = (s.final, 0, 1, 0)
+    await _clock_off(dut)
+    await Timer(REF_DETECT_PS, unit="ps")
+    dut.ref_ok.value = 0
+    got = await _sample(dut)
+    if got != want:
+        why.append(f"ref_ok low after done: {got}, expected {want}")
+    await Timer(100, unit="us")
+    await _ref_restart(dut)
+    for _ in range(3):
+        await RisingEdge(dut.rco)
+    got = await _sample(dut)
+    if got != want:
+        why.append(f"after the restart: {got}, expected {want}")
+    if len(log.events) > 1:
+        why.append(f"outputs moved: {log.events[1:3]}")
+    w, _ = await _fresh_search(dut, part, rco, log, seed + 2)
+    rco.stop(0)
+    log.stop()
+    return why + w
+
+
+async def case_ref_ok_low_no_clock(dut, model, p, seed):
+    """No clock at all: clk_ref stopped, reset asserted and released, ref_ok low and high again, all
+    without an edge: the reset values throughout, no unknown bit; then the clock runs, nothing starts by
+    itself, and a search converges."""
+    why = []
+    await _clock_off(dut)
+    dut.start.value = 0
+    dut.rst_n.value = 0
+    await Timer(200, unit="ns")
+    level = 0
+    dut.ref_ok.value = level
+    await Timer(100, unit="ns")
+    dut.rst_n.value = 1
+    for label in ("ref_ok low, rst_n released, no clock", "ref_ok high, no clock", "ref_ok low again, no clock"):
+        await Timer(500, unit="ns")
+        await ReadOnly()
+        if not at_reset_values(dut) or unknown_bits(dut):
+            why.append(f"{label}: {_outputs(dut)}, {unknown_bits(dut)} unknown bits")
+        await Timer(1, unit="ps")
+        level = 1 - level
+        dut.ref_ok.value = level
+    # ref_ok is high now; the clock runs after 1 us
+    await Timer(1, unit="us")
+    await d.clock_on(dut)
+    part = d.Part(model, p, d.Part.scale_for(model, p, REF_PART_CODE, 1024))
+    rco = d.Rco(dut, part, seed)
+    log = d.CodeLog(dut)
+    rco.start()
+    for _ in range(2):
+        await RisingEdge(dut.rco)
+    await ReadOnly()
+    if not at_reset_values(dut):
+        why.append(f"clock on, no start: {_outputs(dut)}, expected the reset values")
+    await Timer(1, unit="ps")
+    w, _ = await _fresh_search(dut, part, rco, log, seed + 1, what="search")
+    rco.stop(0)
+    log.stop()
+    return why + w
+
+
+async def case_start_while_ref_ok_low(dut, model, p, seed):
+    """A search converges (done high); clk_ref stops and ref_ok falls; clk_ref runs again with ref_ok still
+    low and a start is given: nothing starts, done and err clear, the code stays; ref_ok rises: still idle
+    (the start is not remembered); a new start begins a fresh search."""
+    part = d.Part(model, p, d.Part.scale_for(model, p, REF_PART_CODE, 1024))
+    s = await d.run_search(dut, part, seed)
+    why = ["first search: " + w for w in check_search(part, s)]
+    rco = d.Rco(dut, part, seed + 1)
+    log = d.CodeLog(dut)
+    rco.start()
+    await _clock_off(dut)
+    dut.ref_ok.value = 0
+    await Timer(10, unit="us")
+    await d.clock_on(dut)                  # ref_ok still low: the detector has not seen the clock yet
+    await ClockCycles(dut.clk_ref, 10)
+    await d.pulse_start(dut)
+    await ClockCycles(dut.clk_ref, 10)
+    got = await _sample(dut)
+    if got != (s.final, 0, 0, 0):
+        why.append(f"start with ref_ok low: {got}, expected {(s.final, 0, 0, 0)} (nothing started, done cleared)")
+    await Timer(5, unit="us")
+    dut.ref_ok.value = 1
+    for _ in range(3):
+        await RisingEdge(dut.rco)
+    got = await _sample(dut)
+    if got != (s.final, 0, 0, 0):
+        why.append(f"3 rco periods after ref_ok rose: {got}, expected {(s.final, 0, 0, 0)}")
+    if log.rises_of(2, 0, d.now_ps()):
+        why.append("busy rose before a start with ref_ok high")
+    w, _ = await _fresh_search(dut, part, rco, log, seed + 2)
+    rco.stop(0)
+    log.stop()
+    return why + w
+
+
+async def case_start_edges_after_ref_ok(dut, model, p, seed):
+    """ref_ok's release takes two clk_ref edges (clock running): a start whose rise is taken on the second
+    edge after ref_ok rose starts nothing; one taken on the third starts a search on that edge, which
+    converges in 16 periods."""
+    part = d.Part(model, p, d.Part.scale_for(model, p, REF_PART_CODE, 1024))
+    await _settle_reset(dut)
+    rco = d.Rco(dut, part, seed)
+    log = d.CodeLog(dut)
+    rco.start()
+    why = []
+    for taken_on, starts in ((2, False), (3, True)):
+        await RisingEdge(dut.rco)
+        await d.wait_mid_period(dut, rco)
+        dut.ref_ok.value = 0
+        await ClockCycles(dut.clk_ref, 20)     # the clock runs with ref_ok low: nothing moves
+        await FallingEdge(dut.clk_ref)
+        dut.ref_ok.value = 1                   # edge 1 is the next rising edge
+        for _ in range(taken_on - 1):
+            await FallingEdge(dut.clk_ref)
+        dut.start.value = 1                    # taken first on edge `taken_on`
+        await RisingEdge(dut.clk_ref)
+        t_edge = d.now_ps()
+        await FallingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        dut.start.value = 0
+        rises = log.rises_of(2, t_edge - 1, d.now_ps())
+        if starts:
+            if rises != [t_edge]:
+                why.append(f"start taken on edge {taken_on} after ref_ok rose: busy rose at {rises}, "
+                           f"expected on that edge at {t_edge} ps")
+        elif rises:
+            why.append(f"start taken on edge {taken_on} after ref_ok rose started a search")
+    s = d.Search()
+    s.t_start = t_edge
+    if not await d.wait_for(dut.done, 1, 24 * int(part.period_s((0, 0)) * 1e12)):
+        why.append("no done after the start on edge 3")
+    else:
+        s.t_done = d.now_ps()
+        await ReadOnly()
+        s.final = d.code_of(dut)
+        s.flags = tuple(int(x.value) for x in (dut.busy, dut.done, dut.err))
+        await Timer(1, unit="ps")
+        s.iterations = d.whole_periods(rco.rises, s.t_start, s.t_done)
+        s.late_changes = d.late_changes(log, rco.all_rises, s.t_start, s.t_done)
+        why += check_search(part, s)
+        if s.iterations != PERIODS_MAX:
+            why.append(f"{s.iterations} periods, a search takes {PERIODS_MAX}")
+    rco.stop(0)
+    log.stop()
     return why
