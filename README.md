@@ -51,6 +51,14 @@ procedure, every row with its figures, curves in `docs/datasheet/`).
 Ports of the macro (`spice/gartick.spice`): `vdd vss pd coarse0..3 fine0..6 clk`. pd = 1 powers down
 (clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 91
 (its one source: gt_cal's reset parameters in `rtl/gt_cal.sv`).
+Pins of gt_cal (`rtl/gt_cal.sv`, synchronous to clk_ref): `clk_ref rst_n ref_ok start rco` in, `coarse[3:0]
+fine[6:0] busy done err` out. The code pins show the trial code while busy, otherwise the committed code (a
+register written only when a search converges). ref_ok is high while clk_ref runs (tie it high where the
+reference never stops); its fall clears busy and the search asynchronously, with no clock edge, so the
+committed code is on the pins at once for as long as clk_ref is stopped; its rise is released through two
+flops, and a start is taken from the third clk_ref edge after it, beginning a fresh search (no stale count
+resumes). rst_n clears every register asynchronously, its release synchronised the same way. The
+datasheet's pin table and calibration procedure give the timing.
 [drawn]: the cell is a Magic layout (`layout/CELL.tcl`, pictures `docs/CELL.png`, made by `layout/png.py`),
 simulated as its extraction; gt_fine is a schematic with estimated wire loads.
 

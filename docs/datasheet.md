@@ -43,14 +43,15 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
 
 | pin | dir | function |
 |---|---|---|
-| clk_ref | in | 32 MHz reference |
-| rst_n | in | asynchronous reset, active low; the code register takes the default code (4, 91) at once, with clk_ref running or stopped; the release is synchronised (two flops) |
-| start | in | a rising edge while not busy starts a search; ignored while busy, and a level held through reset's release starts nothing |
+| clk_ref | in | 32 MHz reference; it may stop at any time (with ref_ok low) |
+| rst_n | in | asynchronous reset, active low; every register, the committed code among them, takes its reset value at once (the default code (4, 91)), with clk_ref running or stopped; the release is synchronised (two flops) |
+| ref_ok | in | high while clk_ref runs (the reference's detector; tie high where the reference never stops). Low: busy and the search's state clear at once, asynchronously, with no clock edge, so the pins show the committed code within a mux delay and hold it for as long as clk_ref is away. Its rise is released through two flops: the logic takes no start before the third clk_ref edge after ref_ok rises (a start taken on the second edge starts nothing). done, err and the committed code are not cleared by it |
+| start | in | a rising edge while not busy (and ref_ok high for two clk_ref edges) starts a search; ignored while busy, and a level held through the release of rst_n or ref_ok starts nothing; a rising edge while ref_ok holds the search off starts nothing and clears done and err |
 | rco | in | the macro's clk (asynchronous: two-flop synchroniser; rising edges only) |
-| coarse[3:0], fine[6:0] | out | the code register, to the macro's code pins |
-| busy | out | high from the edge that takes start to the end of the search |
-| done | out | set at the end of every search (converged or aborted), held until the next start |
-| err | out | set with done when the search was aborted; the code held before the search is restored |
+| coarse[3:0], fine[6:0] | out | to the macro's code pins: the trial code while busy, otherwise the committed code (a register written only when a search converges; an aborted search, or one cut by ref_ok, leaves it as it was) |
+| busy | out | high from the edge that takes start to the end of the search (three edges after its last period), or until ref_ok falls |
+| done | out | set at the end of every search (converged or aborted), held until the next start; a search cut by ref_ok ends with done and err low |
+| err | out | set with done when the search was aborted; the committed code stays the one held before the search |
 
 ## Block diagram
 
@@ -73,7 +74,7 @@ The calibration logic (`rtl/gt_cal.sv`, module `gt_cal`, synchronous to clk_ref)
                                    ▼              ▼                           │  │
                                  gt_restore [drawn] (regenerative restorer) ──┴──┘
                                    │
-                                   ▼ clk ──────────► gt_cal (rco) ◄── clk_ref 32 MHz, rst_n, start
+                                   ▼ clk ──────────► gt_cal (rco) ◄── clk_ref 32 MHz, rst_n, ref_ok, start
                                                        │
                                       coarse[3:0], fine[6:0] ──► the macro's code pins; busy, done, err
 ```
@@ -103,11 +104,21 @@ half period is R C / k plus a small delay t_d of the clamped latch and the resto
      n + (N - 1024) / 2 for a period at fine code n with count N (the trials of fine bits 2 and 1 and the
      five walk periods): one period's count carries 0.8 to 1.2 counts rms of jitter (the noise bench's
      estimate, 23.7 to 36.7 ns at each corner's code nearest 31.25 kHz), and the mean
-     of seven brings the search within 5 counts (row calibration_error). It is in force one reference
-     cycle after the last period's edge, when done rises and busy falls.
+     of seven brings the search within 5 counts (row calibration_error). The end takes three clk_ref
+     edges after E, the edge that takes the last period (2 to 3 reference cycles after its rco edge): at
+     E+1 the final code is on the pins (the trial code), at E+2 it is committed, at E+3 done rises and
+     busy falls; done comes 5 to 6 reference cycles (about 0.2 us) after the last rco edge.
 4. An rco edge sooner than 256 reference cycles after the last accepted one is a glitch, not a period. No
    accepted edge for 4095 cycles, or a saturated period, aborts the search: err and done rise and the code
    held before the search returns (rows logic_bench; design review R5, C3).
+5. The reference may stop at any time (pd_xo, or the radio's reference stopping): drive ref_ok low while
+   clk_ref is stopped. ref_ok's fall clears busy and the search asynchronously, so the committed code is
+   on the pins at once, with no clock, for the whole sleep; when clk_ref runs again and ref_ok rises, the
+   logic stays idle (no stale search resumes) and takes a start from the third clk_ref edge after ref_ok's
+   rise; that start begins a fresh search of 16 periods. A loss from E+1 of a search's end on still writes
+   its result (the committed code at E+2, done at E+3, on the first edges after the clock runs again); a
+   loss before E+1 leaves the committed code as it was, with done and err low (logic bench: clk_ref stopped in each
+   state of a search for 1 us, 100 us and 10 ms; design review X2).
 
 The code is held after done; the macro's frequency then drifts with temperature and supply only (rows
 drift, supply). Recalibrate after a temperature change of more than a few degrees where 5 counts matter:

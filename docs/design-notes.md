@@ -947,3 +947,27 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   weakened; with MNR at w=0.75 the preset releases later at slow (the first edge 26 to 29 us after release).
 - **Fix.** FIRST_LEAD 50 us (about 4 s more a span run); `signoff sim signoff/gartick.toml trim --corner slow
   --at temp=0`: function 0.79 counts, fine_step 0.193 %, nearest_code 0.077 %.
+
+## gt_cal and a stopped reference (design review X2)
+
+- **Failure.** Every change of gt_cal happened on a clk_ref edge, the abort included: a reference stopped
+  during a search (pd_xo, or the radio's reference) left busy high and the trial code in force for the
+  whole sleep (from period 1, (8, 0), about 19 % fast); at the next wake the frozen count resumed and the
+  fresh start was ignored (design review X2, by reading; not run on the old logic).
+- **Fix.** A committed code register written only when a search converges, the pins on the trial code
+  only while busy, and ref_ok, which clears busy and the search's state asynchronously (release through
+  two flops); the committed code and done are written from single flops that take ref_ok's synchronised
+  state on the edge after the last period's (gt_cal's header, Reference loss). The logic bench stops
+  clk_ref in each state of a search for 1 us, 100 us and 10 ms: 142 cases, 0 failures
+  (`signoff sim signoff/gartick.toml logic`, 2026-12-24). The first version of its restart check looked
+  at the pins once, three rco periods after the restart, and passed the walk's cases with a copy of gt_cal
+  whose state ref_ok did not clear (the frozen walk resumed and committed its code unseen before the fresh
+  start); the check now watches every output change for 17 rco periods.
+- **Open: the flow's route time.** With the same die (110 um) the new logic (769 instances at the
+  floorplan, 61 % of the core; 67 % after placement with its padding, against PLACE_DENSITY 0.65) took
+  the detailed router 12 iterations from 1,237 violations and a second pass for 4 antenna faults: route
+  step 17 min 51 s, the flow bench 19 min 40 s wall and 27 min CPU (`signoff sim signoff/gartick.toml
+  flow`, 2026-12-24, 2 threads), against about 110 s before. Its rows are met (flow_routed 0, setup
+  2.259 ns, hold 0.117 ns); a larger die or a lower placement density, kept clear of the met4 straps as
+  the flow's configuration explains, is not tried yet.
+
