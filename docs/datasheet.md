@@ -117,8 +117,8 @@ half period is R C / k plus a small delay t_d of the clamped latch and the resto
    logic stays idle (no stale search resumes) and takes a start from the third clk_ref edge after ref_ok's
    rise; that start begins a fresh search of 16 periods. A loss from E+1 of a search's end on still writes
    its result (the committed code at E+2, done at E+3, on the first edges after the clock runs again); a
-   loss before E+1 leaves the committed code as it was, with done and err low (logic bench: clk_ref stopped in each
-   state of a search for 1 us, 100 us and 10 ms; design review X2).
+   loss before E+1 leaves the committed code as it was, with done and err low (logic bench: clk_ref
+   stopped in each state of a search for 1 us, 100 us and 10 ms; design review X2).
 
 The code is held after done; the macro's frequency then drifts with temperature and supply only (rows
 drift, supply). Recalibrate after a temperature change of more than a few degrees where 5 counts matter:
