@@ -35,16 +35,18 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # Hold repair aims 0.1 ns past zero, so that the final extraction's small changes keep the figure >= 0
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan: a fixed die of 110 um square, core 103.5 x 103.4 um, its corners on the site grid
-# (0.46 x 2.72 um). gt_cal synthesises to about 70 registers and 400 gates: 6,570 um2 of movable cells
-# with their placement padding, 62 % of the core (first runs of this configuration); the rest is room
-# for the repair buffers and for changes of the RTL.
+# Floorplan: a fixed die of 123.34 x 123.6 um, core 116.84 x 116.96 um, its corners on the site grid
+# (0.46 x 2.72 um). gt_cal with its committed code register and ref_ok's clear synthesises to 769 cells:
+# 6,551 um2 of movable cells with their placement padding, 48 % of the core (53 % after the repair
+# buffers). On the earlier die of 110 um (103.5 x 103.4 um of core) the same netlist filled 61 % (67 % after
+# placement, against PLACE_DENSITY 0.65) and the detailed router took 12 iterations from 1,237 violations
+# and a pass for 4 antenna faults: 18 minutes of route (design notes).
 # The width is set against the power grid: sky130hd's met4 straps stand 12.77 um + n x 13.57 um from the
 # core's left edge. A core 108.6 um wide (CORE_UTILIZATION = 40) put one at its right edge, whose
 # met1-to-met4 via stacks left no room for the met3 pins beside them: four met3 spacing faults that the
-# detailed router took 7 minutes to clear. Here the last strap lies 7.7 um inside the core's edge.
-export DIE_AREA      = 0 0 110 110
-export CORE_AREA     = 2.76 2.72 106.26 106.08
+# detailed router took 7 minutes to clear. Here the last strap (n = 7) lies 7.5 um inside the core's edge.
+export DIE_AREA      = 0 0 123.34 123.6
+export CORE_AREA     = 2.76 2.72 119.6 119.68
 export PLACE_DENSITY = 0.65
 # One empty site on each side of every cell, in global and detailed placement. Without it (105 um die)
 # the detailed router left one met1 short, the clock's root net against a VSS rail beside a clkbuf_16's

@@ -218,7 +218,7 @@ Made by `tools/datasheet_plots.py` from one run's bench outputs (`make datasheet
 - Area of the drawn cells (signoff's CELL.area_um2 in the CI run of a clean clone of 554615b, 2026-12-24):
   gt_core 2,628 um2, gt_tcap 1,447 um2, gt_bias 1,490 um2, gt_coarse 2,403 um2, gt_restore 1,150 um2
   (9,118 um2 together). gt_fine is not drawn yet and the blocks are not assembled, so the macro's area is not
-  known; gt_cal on sky130hd sits on a 110 um square die (flow/config.mk).
+  known; gt_cal on sky130hd sits on a die of 123.34 x 123.6 um (flow/config.mk).
 
 ## Full linearity
 

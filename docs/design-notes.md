@@ -963,11 +963,12 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   at the pins once, three rco periods after the restart, and passed the walk's cases with a copy of gt_cal
   whose state ref_ok did not clear (the frozen walk resumed and committed its code unseen before the fresh
   start); the check now watches every output change for 17 rco periods.
-- **Open: the flow's route time.** With the same die (110 um) the new logic (769 instances at the
-  floorplan, 61 % of the core; 67 % after placement with its padding, against PLACE_DENSITY 0.65) took
-  the detailed router 12 iterations from 1,237 violations and a second pass for 4 antenna faults: route
-  step 17 min 51 s, the flow bench 19 min 40 s wall and 27 min CPU (`signoff sim signoff/gartick.toml
-  flow`, 2026-12-24, 2 threads), against about 110 s before. Its rows are met (flow_routed 0, setup
-  2.259 ns, hold 0.117 ns); a larger die or a lower placement density, kept clear of the met4 straps as
-  the flow's configuration explains, is not tried yet.
-
+- **The flow's route time.** On the flow's die of 110 um the new logic (769 instances at the floorplan,
+  61 % of the core; 67 % after placement with its padding, against PLACE_DENSITY 0.65) took the detailed
+  router 12 iterations from 1,237 violations and a second pass for 4 antenna faults: route step 17 min
+  51 s, the flow bench 19 min 40 s wall and 27 min CPU (`signoff sim signoff/gartick.toml flow`,
+  2026-12-24, 2 threads), against about 110 s before; its rows were met (flow_routed 0, setup 2.259 ns,
+  hold 0.117 ns). Fix: a die of 123.34 x 123.6 um (core 116.84 x 116.96 um on the site grid, 48 % full,
+  the last met4 strap 7.5 um inside the core's right edge): route clean after 5 iterations, no antenna
+  fault, route step 1 min 36 s; the flow bench 2 min 59 s wall, 3 min 51 s CPU, flow_routed 0, setup
+  2.379 ns, hold 0.139 ns (`signoff sim signoff/gartick.toml flow`, 2026-12-24).

@@ -94,4 +94,4 @@ belong to the stages not built yet.
 
 | id | finding | shown handled by | figure | run | status |
 |---|---|---|---|---|---|
-| X2 | gt_cal hangs when its reference stops during a search | gt_cal: a committed code register written only at the end of a converged search, the trial code on the pins only while busy (one mux on busy), a ref_ok input that clears busy and the search's state asynchronously, its release through two flops; the end of a search in three edges, the result written only when ref_ok held through E+1. Logic bench: clk_ref stopped with ref_ok low in each state of a search (the wait for the first edge, a coarse trial, the settling period, a fine trial, the walk, and after E, E+1 and E+2 of the end) for 1 us, 100 us and 10 ms, the pins checked with no clock (committed code, busy low), then restarted: nothing moves for 17 rco periods and a start begins a fresh search of 16 periods from (8, 0) that converges (ref_stop_*); ref_ok with no clock at all (ref_ok_low_no_clock), after done (ref_stop_idle_after_done), a start while it is low (start_while_ref_ok_low), a start on the second and third edges of its release (start_edges_after_ref_ok) | logic.failures 0 of 142 cases (28 of them these), reset_x 0; deliberate test bugs on copies of gt_cal: ref_ok left out of the clear fails 26 cases, the coarse pins without the mux 23, the release without its two flops 1, the end's write not held by ref_ok 3, the search's state not cleared by ref_ok 31; cal bench at tt unchanged (calibration_error 2.419 counts, iterations 16); flow_routed 0, flow_setup 2.259 ns, flow_hold 0.117 ns | `signoff sim signoff/gartick.toml logic`, `... cal --corner tt`, `... flow`, 2026-12-24; the test bugs by `python3 benches/logic.py --rtl COPY`, 2026-12-24 | handled in the logic; the squarer's xo_ok and the clock-gate latch of the fix belong to the XO's stage (not built) |
+| X2 | gt_cal hangs when its reference stops during a search | gt_cal: a committed code register written only at the end of a converged search, the trial code on the pins only while busy (one mux on busy), a ref_ok input that clears busy and the search's state asynchronously, its release through two flops; the end of a search in three edges, the result written only when ref_ok held through E+1. Logic bench: clk_ref stopped with ref_ok low in each state of a search (the wait for the first edge, a coarse trial, the settling period, a fine trial, the walk, and after E, E+1 and E+2 of the end) for 1 us, 100 us and 10 ms, the pins checked with no clock (committed code, busy low), then restarted: nothing moves for 17 rco periods and a start begins a fresh search of 16 periods from (8, 0) that converges (ref_stop_*); ref_ok with no clock at all (ref_ok_low_no_clock), after done (ref_stop_idle_after_done), a start while it is low (start_while_ref_ok_low), a start on the second and third edges of its release (start_edges_after_ref_ok) | logic.failures 0 of 142 cases (28 of them these), reset_x 0; deliberate test bugs on copies of gt_cal: ref_ok left out of the clear fails 26 cases, the coarse pins without the mux 23, the release without its two flops 1, the end's write not held by ref_ok 3, the search's state not cleared by ref_ok 31; cal bench at tt unchanged (calibration_error 2.419 counts, iterations 16); flow_routed 0, flow_setup 2.379 ns, flow_hold 0.139 ns (on a die of 123.34 x 123.6 um; on the 110 um die 0, 2.259 and 0.117 in 19 min 40 s, design notes) | `signoff sim signoff/gartick.toml logic`, `... cal --corner tt`, `... flow`, 2026-12-24; the test bugs by `python3 benches/logic.py --rtl COPY`, 2026-12-24 | handled in the logic; the squarer's xo_ok and the clock-gate latch of the fix belong to the XO's stage (not built) |
