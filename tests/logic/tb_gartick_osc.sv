@@ -72,6 +72,7 @@ module tb_gartick_osc;
     gt_cal cal (
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
+        .ref_ok  (1'b1),                             // the reference runs throughout
         .start   (start),
         .rco     (clkc),
         .coarse  (coarse_c),

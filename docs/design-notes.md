@@ -1014,3 +1014,28 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   bottom plates as its shield. The macro meets its area without it (34,351 um2 of 35,000) with gt_tcap in
   row A beside gt_core, its ports facing the lanes; gt_fine has nothing above it but the two supply straps
   at its ends, and its taps and switches lie under no signal route.
+
+## gt_cal and a stopped reference (design review X2)
+
+- **Failure.** Every change of gt_cal happened on a clk_ref edge, the abort included: a reference stopped
+  during a search (pd_xo, or the radio's reference) left busy high and the trial code in force for the
+  whole sleep (from period 1, (8, 0), about 19 % fast); at the next wake the frozen count resumed and the
+  fresh start was ignored (design review X2, by reading; not run on the old logic).
+- **Fix.** A committed code register written only when a search converges, the pins on the trial code
+  only while busy, and ref_ok, which clears busy and the search's state asynchronously (release through
+  two flops); the committed code and done are written from single flops that take ref_ok's synchronised
+  state on the edge after the last period's (gt_cal's header, Reference loss). The logic bench stops
+  clk_ref in each state of a search for 1 us, 100 us and 10 ms: 142 cases, 0 failures
+  (`signoff sim signoff/gartick.toml logic`, 2026-12-24). The first version of its restart check looked
+  at the pins once, three rco periods after the restart, and passed the walk's cases with a copy of gt_cal
+  whose state ref_ok did not clear (the frozen walk resumed and committed its code unseen before the fresh
+  start); the check now watches every output change for 17 rco periods.
+- **The flow's route time.** On the flow's die of 110 um the new logic (769 instances at the floorplan,
+  61 % of the core; 67 % after placement with its padding, against PLACE_DENSITY 0.65) took the detailed
+  router 12 iterations from 1,237 violations and a second pass for 4 antenna faults: route step 17 min
+  51 s, the flow bench 19 min 40 s wall and 27 min CPU (`signoff sim signoff/gartick.toml flow`,
+  2026-12-24, 2 threads), against about 110 s before; its rows were met (flow_routed 0, setup 2.259 ns,
+  hold 0.117 ns). Fix: a die of 123.34 x 123.6 um (core 116.84 x 116.96 um on the site grid, 48 % full,
+  the last met4 strap 7.5 um inside the core's right edge): route clean after 5 iterations, no antenna
+  fault, route step 1 min 36 s; the flow bench 2 min 59 s wall, 3 min 51 s CPU, flow_routed 0, setup
+  2.379 ns, hold 0.139 ns (`signoff sim signoff/gartick.toml flow`, 2026-12-24).
