@@ -605,7 +605,7 @@ REF_PHASES = {  # name: (timed periods before the stop, or the end's flop set at
 REF_STOPS = {"1us": (1_000_000, True), "100us": (100_000_000, False), "10ms": (10_000_000_000, False)}
 REF_DETECT_PS = 200_017          # detector's delay: off the clock's 15.625 ns grid, so between edges
 REF_EDGES_AFTER = 3              # clk_ref rising edges between ref_ok's fall and the stop (ref_ok first)
-REF_PART_CODE = (5, 70)          # the part's target code: away from the default code (4, 91)
+REF_PART_CODE = (5, 70)          # the part's target code: away from the default code (4, 94)
 
 REF_CASES = [f"ref_stop_{ph}_{t}" for ph in REF_PHASES for t in REF_STOPS]
 REF_OTHER = ["ref_stop_idle_after_done", "ref_ok_low_no_clock", "start_while_ref_ok_low",
