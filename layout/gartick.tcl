@@ -58,6 +58,8 @@ proc at {c px py} {
     return [list [expr {$x + $px - $x0}] [expr {$y + $py - $y0}]]
 }
 proc W {c} { global BB; lassign $BB($c) x0 y0 x1 y1; expr {$x1 - $x0} }
+# x of a point dx left of block c's right edge, in its own coordinates (ports at a block's right end)
+proc XR {c dx} { global BB; expr {[lindex $BB($c) 2] - $dx} }
 proc H {c} { global BB; lassign $BB($c) x0 y0 x1 y1; expr {$y1 - $y0} }
 
 # --- wiring primitives: metal level n (1..5), lane width 0.4 (met5 1.6)
@@ -219,13 +221,14 @@ foreach n {vbp pd} {
     stack $xg($n) $LM($n) 3 4
 }
 set xs [list $xg(vbp)]
-foreach {c px py a} {gt_bias 23.5 -20.9 3  gt_coarse 142.27 -16.75 2  gt_restore 18.48 15.76 2} {
+# (gt_coarse's vbp and pd straps end at its right end: their points follow that edge)
+foreach {c px py a} [list gt_bias 23.5 -20.9 3  gt_coarse [XR gt_coarse 3.63] -16.75 2  gt_restore 18.48 15.76 2] {
     set x [X $c $px $py]; lappend xs $x
     drop $c $px $py $a $x $LM(vbp)
 }
 lane $LM(vbp) $xs
 set xs [list $xg(pd)]
-foreach {c px py a} {gt_bias 21.9 -11.2 3  gt_coarse 141.13 -9.8 2  gt_restore 61.49 14.36 2} {
+foreach {c px py a} [list gt_bias 21.9 -11.2 3  gt_coarse [XR gt_coarse 4.77] -9.8 2  gt_restore 61.49 14.36 2] {
     set x [X $c $px $py]; lappend xs $x
     drop $c $px $py $a $x $LM(pd)
 }

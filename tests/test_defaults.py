@@ -44,3 +44,19 @@ def test_python_users_agree():
         assert getattr(mod, name) == defaults.DEFAULT_CODE, path
     text = open(os.path.join(ROOT, "tests", "logic", "drive.py")).read()
     assert "RESET_CODE = DEFAULT_CODE" in text
+
+
+def _step_states_tool():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("step_states", os.path.join(ROOT, "tools", "step_states.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_step_table_is_its_generators_output():
+    # the step bench's table starts at the default code: it is regenerated when that moves
+    committed = open(os.path.join(ROOT, "benches", "lib", "step.states")).read()
+    assert committed == _step_states_tool().table(), \
+        "benches/lib/step.states differs from tools/step_states.py's output: regenerate it"
+
