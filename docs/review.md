@@ -81,7 +81,8 @@ schematic); tt / slow / fast are the locked corners.
 
 Minor findings of the same review: the default code has one source (gt_cal's reset parameters, read by
 `gartick/defaults.py`; the SPICE literal held to it by a test) and moved to (4,91) on the drawn macro
-(function_tt 0.12 counts); the search's first trial, the default code to (8,0), is the step bench's first
+(function_tt 0.12 counts), then to (4,94) on the whole macro's extraction with its routes drawn (0.59
+counts; docs/design-notes.md, gt_fine drawn and the macro assembled); the search's first trial, the default code to (8,0), is the step bench's first
 step (its first period 26.5 / 29.1 / 26.2 counts short, a coarse trial read short, which can only drop bit 3);
 the device comments of gt_core and gt_restore give a reason a device, the sizes tried in the design notes;
 not done: the coarse bank's dumped current (about 37 nW) and MN1's gate contact on the sense devices' side
