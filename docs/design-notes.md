@@ -1039,3 +1039,7 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   the last met4 strap 7.5 um inside the core's right edge): route clean after 5 iterations, no antenna
   fault, route step 1 min 36 s; the flow bench 2 min 59 s wall, 3 min 51 s CPU, flow_routed 0, setup
   2.379 ns, hold 0.139 ns (`signoff sim signoff/gartick.toml flow`, 2026-12-24).
+- **The timing nodes' coupling to the clock nets** in the whole extraction (`signoff extract
+  signoff/gartick_macro.toml gartick`, build/extracted/gartick.spice, 2026-12-24; inside the blocks and on
+  the routes together), aF: c1 to q 352, qb 156, vclk 602; c2 to qb 205, vclkb 638; ichg to q 463, qb 576;
+  rtop to vclk 360, vclkb 534; none of them to clk. Each is under 0.1 % of a timing node's 1 pF.
