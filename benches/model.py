@@ -24,6 +24,7 @@ supporting figures. Writes params.json (the parameter set, with the run's record
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
 
+import dataclasses
 import datetime
 import os
 import sys
@@ -95,6 +96,37 @@ def coarse_step_min_pct(p):
     return min(100 * (gm.f_hz(p, c + 1, f) / gm.f_hz(p, c, f) - 1) for c in range(15) for f in range(128))
 
 
+PARAMS_DIR = os.path.join(ROOT, "model", "params")
+
+
+def committed_dev_pct(p, q):
+    """The largest relative difference, in %, of any parameter of set q from set p, |q - p| / |p| (two
+    Params of one corner): the committed set (model/params, which the cal and logic benches and the behavioural view
+    read) against this run's block runs. 0 where every value is equal."""
+    if p.corner != q.corner:
+        raise BenchError(f"parameter sets of corners {p.corner} and {q.corner}")
+    worst = 0.0
+    for field in dataclasses.fields(p):
+        if field.name == "corner":
+            continue
+        a, b = getattr(p, field.name), getattr(q, field.name)
+        xs, ys = (a, b) if isinstance(a, list) else ([a], [b])
+        if not isinstance(ys, list) or len(xs) != len(ys):
+            raise BenchError(f"parameter {field.name}: {a!r} against {b!r}")
+        for x, y in zip(xs, ys):
+            if x != y:
+                worst = max(worst, float("inf") if x == 0 else abs(y - x) / abs(x) * 100)
+    return worst
+
+
+def committed_params(corner):
+    path = os.path.join(PARAMS_DIR, f"{corner}.json")
+    try:
+        return gm.Params.from_json(path)
+    except gm.ParamsError as exc:
+        raise BenchError(f"the committed parameter set: {exc}")
+
+
 def agreement_pct(f_model, f_tran):
     if len(f_model) != len(f_tran) or not f_tran:
         raise BenchError("the model's and the transistors' frequencies do not pair up")
@@ -154,6 +186,7 @@ def main():
     f_tran = check_run(workdir, vdd, p)
     cpu_all = children_cpu()
     out = figures(p, fig, f_tran)
+    out["committed_dev_pct"] = committed_dev_pct(p, committed_params(p.corner))
     out["cpu_blocks_s"] = cpu_blocks
     out["cpu_check_s"] = cpu_all - cpu_blocks
     record = {"generator": "benches/model.py (model/blocks.py block runs)",

@@ -467,3 +467,40 @@ def test_check_schedule_leaves_room_for_the_periods():
             else (1 + bench.N_PERIODS) * per
         assert t1 - t0 >= need + 0.5 * per
     assert [(c, f) for _, c, f in sched] == bench.CHECK_CODES
+
+
+# --- the committed parameter set against a run's block runs (benches/model.py committed_dev_pct) -----
+
+def test_committed_dev_known_answers_both_orders():
+    p = simple()
+    assert bench.committed_dev_pct(p, simple()) == 0.0
+    q = simple(c_f=1.02e-12)                                        # the committed C 2 % high
+    assert bench.committed_dev_pct(p, q) == pytest.approx(2.0, rel=1e-9)
+    assert bench.committed_dev_pct(q, p) == pytest.approx(100 * 0.02 / 1.02, rel=1e-9)
+    # a list's entry, and the worst of two differences whichever comes first
+    r = simple(r_seg_ohm=[34e3 * 2 ** i * (1.5 if i == 6 else 1) for i in range(7)], td_s=1.01e-6)
+    assert bench.committed_dev_pct(p, r) == pytest.approx(50.0, rel=1e-9)
+    r2 = simple(r_seg_ohm=[34e3 * 2 ** i * (1.01 if i == 0 else 1) for i in range(7)], td_s=1.5e-6)
+    assert bench.committed_dev_pct(p, r2) == pytest.approx(50.0, rel=1e-9)
+    # a value that was zero and is not
+    assert bench.committed_dev_pct(p, simple(q_inj_c=1e-15)) == float("inf")
+
+
+def test_committed_dev_refuses_other_corners_and_shapes():
+    with pytest.raises(bench.BenchError):
+        bench.committed_dev_pct(simple(), dataclasses.replace(simple(), corner="slow"))
+    short = copy.copy(simple())
+    short.units = [1.0, 2.0, 4.0]                  # set past the set's own check: a garbled file's shape
+    with pytest.raises(bench.BenchError):
+        bench.committed_dev_pct(simple(), short)
+
+
+def test_committed_params_missing_or_garbled(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "PARAMS_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.committed_params("tt")
+    (tmp_path / "tt.json").write_text("{ not json")
+    with pytest.raises(bench.BenchError):
+        bench.committed_params("tt")
+    monkeypatch.setattr(bench, "PARAMS_DIR", os.path.join(ROOT, "model", "params"))
+    assert bench.committed_params("tt").corner == "tt"
