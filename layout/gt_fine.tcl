@@ -24,7 +24,8 @@
 # (met2) vss s0t s1t s2t s3t s4t s5t s6t; the switches MS6 .. MS0 in a row, each NMOS as the generator
 # draws it (w vertical, its two diffusion strips rising to the straps, gate contact below); the p-tap row
 # under a met1 vss strap; met2 stubs down to the bottom edge: fine0..6. On the top edge (the side that
-# faces the macro's channel): met2 stubs rtop and vss at the left end, vdd at the right end. met3 and above stay free over the whole cell.
+# faces the macro's channel): met2 stubs rtop and vss at the left end, vdd at the right end. met3 and above
+# stay free over the whole cell.
 
 # --- device sizes (um): one edit each, as in spice/gt_fine.spice (its header gives the arithmetic)
 set W    0.35        ;# every res_high_po stripe
@@ -40,7 +41,7 @@ set HE 4.16          ;# a stripe's poly is l + 4.16 long (two heads of 2.08)
 set X0 1.2           ;# centre of stripe 0
 set YA 1.5           ;# bottom of R_fix's stripes (poly)
 set P  0.7           ;# strap pitch (0.4 wide met2, 0.3 apart)
-set OX 80            ;# the cell is drawn right of x = OX, clear of the generators' origin, and moved back at the end
+set OX 80            ;# drawn right of x = OX, clear of the generators' origin; moved back at the end
 
 proc u {v} { format %.3fum [expr {round($v*200)/200.0}] }
 proc r {layer x0 y0 x1 y1} {

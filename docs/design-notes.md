@@ -1043,3 +1043,26 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   signoff/gartick_macro.toml gartick`, build/extracted/gartick.spice, 2026-12-24; inside the blocks and on
   the routes together), aF: c1 to q 352, qb 156, vclk 602; c2 to qb 205, vclkb 638; ichg to q 463, qb 576;
   rtop to vclk 360, vclkb 534; none of them to clk. Each is under 0.1 % of a timing node's 1 pF.
+
+## CI's CPU with gt_fine drawn (the aim: at or under stage 4's, c53bed0)
+
+- **The drawn string costs each macro simulation about 30 %.** The drift bench at tt, one run after the
+  other on a quiet machine (`signoff sim signoff/gartick.toml drift --corner tt`, 2026-12-24): 60.3 CPU s
+  for c53bed0, 78.1 s on the whole extraction. The top bench's deck at tt with ngspice's `rusage all`
+  (c53bed0 / the whole extraction): 11,904 / 12,106 time points, matrix load 7.05 / 11.89 s, factor 2.85 /
+  4.00 s, solve 0.75 / 1.03 s. The time points are the same; each costs more: 237 stripes, each four
+  elements of the kit's model (head, body, and its two halves of capacitance to the substrate) and their
+  nodes, where c53bed0's schematic string had 15 instances.
+- **Tried: the blocks wired apart.** The drift bench with gartick.spice wiring the blocks' own extractions and
+  `gartick_wires` (the extracted route loads) in place of the whole extraction: 78.9 CPU s, the same as the
+  whole extraction's 78.1. The flat extraction costs nothing; the string costs the same either way.
+- **Not possible: fewer stripes.** R_fix is 16.27 MOhm of res_high_po at w = 0.35 (the specification's
+  device), 16,300 um of body; at the 104 um of height that the area leaves (the string as wide as the
+  macro) each stripe is at most about 95 um long, so R_fix takes at least 171 stripes; the binary part
+  keeps its units (the issue's matching).
+- **Tried: the cal bench from the committed parameter sets** (the model bench already makes the same block
+  runs at each corner): signoff refuses the figures of a command bench that never reads the run's netlist
+  ("its figures are not this circuit's"), rightly, and the block runs are only about 30 of the cal bench's
+  about 75 CPU s a corner (its Icarus searches take the rest). Kept from it: the model bench now holds the
+  committed sets equal to its block runs (row model_params_committed, 0 % at tt), since the logic bench and
+  the behavioural view read them.
