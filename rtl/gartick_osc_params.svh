@@ -4,7 +4,7 @@
 //   slow: model/params/slow.json (make model-params MODEL_CONFIG=signoff/gartick.toml MODEL_CORNERS=tt,slow,fast, 2026-12-24)
 //   fast: model/params/fast.json (make model-params MODEL_CONFIG=signoff/gartick.toml MODEL_CORNERS=tt,slow,fast, 2026-12-24)
 //   startup_pd and startup_ramp: the README's results table (section Results), the run `bash .ci/run`
-//     in a clean clone of commit 554615b, 2026-12-24 (transistors, at the default code)
+//     in a clean clone of commit f6fa8ff, 2026-12-24 (transistors, at the default code)
 //   the default code: gt_cal's reset parameters COARSE_RESET and FINE_RESET (gartick/defaults.py)
 // Included inside module gartick_osc, whose parameter CORNER picks a set; units in the names.
 
@@ -109,13 +109,13 @@ localparam real UNITS_3 =  // coarse branch 3's units
     GT_CORNER_I == 1 ? 7.961785390745694 :  // slow
                        8.091824260078182;   // fast
 localparam real STARTUP_PD_S =  // startup_pd (README results table), in s
-    GT_CORNER_I == 0 ?              5.332e-05 :  // tt
-    GT_CORNER_I == 1 ?  7.840999999999999e-05 :  // slow
-                       4.2579999999999996e-05;   // fast
+    GT_CORNER_I == 0 ? 5.2369999999999995e-05 :  // tt
+    GT_CORNER_I == 1 ?  7.821999999999999e-05 :  // slow
+                       4.1689999999999996e-05;   // fast
 localparam real STARTUP_RAMP_S =  // startup_ramp (README results table), in s
-    GT_CORNER_I == 0 ? 6.489e-05 :  // tt
-    GT_CORNER_I == 1 ? 8.177e-05 :  // slow
-                       5.515e-05;   // fast
+    GT_CORNER_I == 0 ? 6.463e-05 :  // tt
+    GT_CORNER_I == 1 ? 8.145e-05 :  // slow
+                       5.532e-05;   // fast
 
 // the list fields by index
 function automatic real r_seg_ohm(input int i);

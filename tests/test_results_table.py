@@ -61,3 +61,9 @@ def test_samples_table_fails_without_samples(tmp_path):
     write(tmp_path, ["drift,tt,2.5,%,schematic"])
     with pytest.raises(SystemExit):
         st.samples(str(tmp_path), ["drift"])
+
+
+def test_a_layout_figure_goes_to_other(tmp_path, capsys):
+    write(tmp_path, ["macro_area,the bounding box of gartick,34350.97,um2,layout"])
+    assert rt.main(["results_table.py", str(tmp_path)]) == 0
+    assert "| macro_area | um2 | - | - | - | layout: 3.435e+04 |" in capsys.readouterr().out

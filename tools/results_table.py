@@ -38,6 +38,8 @@ def read(root):
             except ValueError:
                 raise SystemExit(f"results_table: {values}: row {name}: not a number: {rec['value']!r}")
             corner = where.split(",")[0].split()[0]
+            if where.startswith("the bounding box"):      # a layout's figure (CELL.area_um2): no corner
+                corner = "layout"
             if name not in rows:
                 rows[name] = {"unit": rec["unit"], "netlist": rec["netlist"], "by": {}}
                 order.append(name)

@@ -97,97 +97,106 @@ The views, each made by one command (nothing generated is committed but the PNGs
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit 554615b,
-2026-12-24 (25 min 1 s on 8 cores, 4,627 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit f6fa8ff,
+2026-12-24 (24 min 45 s on 8 cores, 4,673 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
 each configuration, tabled from its `spec/values.csv` by `tools/results_table.py` (this table is
-generated). gt_core, gt_tcap, gt_bias, gt_coarse and gt_restore are their extracted layouts in every bench
-(DRC clean, LVS matched); gt_fine is a schematic with estimated wire loads, and `gartick_wires` holds the
-routes between the blocks. The model, calibration and logic rows judge the Python model (its parameters
-from block runs on those netlists) with gt_cal in Icarus; the flow rows judge gt_cal through the stock
-OpenROAD flow. Corners of the locked table: tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast
-(ff, 2.0 V, 70 C, R and C low). Where a corner has several values (the trim rows at 0 and 70 C, the 20
-mismatch samples at 1.6 V, 70 C) the column gives the least and the greatest and their count.
+generated). Every bench that instantiates the macro simulates the whole drawn macro's extraction
+(`gartick` listed with its layout: the six drawn blocks and the routes between them); the block benches
+simulate their block's extraction. The model, calibration and logic rows judge the Python model (its
+parameters from block runs on the blocks' extractions with the drawn routes' loads, `gartick_wires`) with
+gt_cal in Icarus; the flow rows judge gt_cal through the stock OpenROAD flow. Corners of the locked table:
+tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, R and C high), fast (ff, 2.0 V, 70 C, R and C low). Where a corner
+has several values (the trim rows at 0 and 70 C, the 20 mismatch samples at 1.6 V, 70 C) the column gives
+the least and the greatest and their count.
 
-Verdicts of that run: `gartick.toml`, `gt_tcap.toml`, `gt_bias.toml`, `gt_coarse.toml`, `gt_restore.toml`,
-`crossing_reach.toml` and `brownout.toml` SIGNOFF PASS (gartick: 29 of 29 spec items, the three planted
-faults of its configuration caught); `gt_core.toml` SIGNOFF OPEN, its one open row the latch's offset at
-70 C (latch_offset_hot, 0.64 / 0.70 % of f against the plan's 0.5 %, on the pending list). The four planted
+Verdicts of that run: `gartick.toml`, `gartick_macro.toml`, `gt_fine.toml`, `gt_tcap.toml`, `gt_bias.toml`,
+`gt_coarse.toml`, `gt_restore.toml`, `crossing_reach.toml` and `brownout.toml` SIGNOFF PASS (gartick: 29
+of 29 spec items, the three planted faults of its configuration caught; gartick_macro: DRC, LVS of the whole
+macro, its LEF, area and rows); `gt_core.toml` SIGNOFF OPEN, its one open row the latch's offset at 70 C
+(latch_offset_hot, 0.64 / 0.70 % of f against the plan's 0.5 %, on the pending list). The four planted
 faults are caught: the start-up kick not re-armed (schematic and layout) fails bias_startup; gt_tcap's
 plates swapped fail LVS; one coarse branch at half its units (schematic and layout) fails model_code_sense;
-the fine bits' comparison turned round fails logic_bench. Every locked transistor row is met on the
-extracted blocks at tt, slow and fast, and calibration_error (2.42 / 2.15 / 2.52 counts against 5, the worst
-over 100 noise draws of each corner's three worst cases) with it.
+the fine bits' comparison turned round fails logic_bench. Every locked transistor row is met on the whole
+macro's extraction at tt, slow and fast, and calibration_error (1.86 / 1.67 / 1.96 counts against 5, the
+worst over 100 noise draws of each corner's three worst cases) with it.
 
 | configuration | row | unit | tt | slow | fast | other |
 |---|---|---|---|---|---|---|
-| gartick | function_tt | counts | 0.1242 | - | - | - |
-| gartick | function | counts | 0.07493 to 1.399 (2) | 0.1125 to 0.7851 (2) | 0.2694 to 0.7179 (2) | - |
-| gartick | fine_step | % | 0.1919 to 0.1932 (2) | 0.1929 to 0.1949 (2) | 0.1914 to 0.2012 (2) | - |
-| gartick | nearest_code | % | 0.007317 to 0.1364 (2) | 0.01098 to 0.07661 (2) | 0.0263 to 0.07005 (2) | - |
+| gartick | function_tt | counts | 0.5875 | - | - | - |
+| gartick | function | counts | 0.7467 to 0.8048 (2) | 0.0005169 to 0.2204 (2) | 0.02844 to 0.5011 (2) | - |
+| gartick | fine_step | % | 0.1926 to 0.1934 (2) | 0.1936 to 0.1945 (2) | 0.192 to 0.1981 (2) | - |
+| gartick | nearest_code | % | 0.07297 to 0.07853 (2) | 5.047e-05 to 0.02153 (2) | 0.002777 to 0.04891 (2) | - |
 | gartick | mc_start | 1 = starts | 1 to 1 (20) | 1 to 1 (20) | - | - |
-| gartick | mc_reach_low | kHz | 18.78 to 20.63 (20) | 15.35 to 16.83 (20) | - | - |
-| gartick | mc_reach_high | kHz | 51.03 to 55.06 (20) | 41.77 to 45.01 (20) | - | - |
-| gartick | startup_pd | us | 53.32 | 78.41 | 42.58 | - |
-| gartick | startup_ramp | us | 64.89 | 81.77 | 55.15 | - |
-| gartick | bias_startup | us | 11.56 | 13.16 | 9.805 | - |
-| gartick | bias_stability | degrees | 112.4 | 114.2 | 111.8 | - |
-| gartick | power | nW | 264.5 | - | - | - |
-| gartick | supply | %/V | 1.903 | 2.272 | 1.822 | - |
-| gartick | drift | % | 1.895 | 1.876 | 1.967 | - |
-| gartick | drift_stretch | % | 1.895 | 1.876 | 1.967 | - |
-| gartick | jitter_stretch | ns rms | 27.51 | 23.71 | 36.7 | - |
-| gartick | model_agreement | % | 0.162 | 0.1143 | 0.3647 | - |
-| gartick | calibration_error | counts | 2.419 | 2.151 | 2.518 | - |
+| gartick | mc_reach_low | kHz | 18.36 to 20.79 (20) | 15.02 to 16.99 (20) | - | - |
+| gartick | mc_reach_high | kHz | 49.92 to 55.34 (20) | 40.9 to 45.46 (20) | - | - |
+| gartick | startup_pd | us | 52.37 | 78.22 | 41.69 | - |
+| gartick | startup_ramp | us | 64.63 | 81.45 | 55.32 | - |
+| gartick | bias_startup | us | 11.03 | 13.63 | 9.322 | - |
+| gartick | bias_stability | degrees | 113.2 | 115.4 | 111.6 | - |
+| gartick | power | nW | 271 | - | - | - |
+| gartick | supply | %/V | 2.055 | 2.513 | 1.989 | - |
+| gartick | drift | % | 1.916 | 1.828 | 1.948 | - |
+| gartick | drift_stretch | % | 1.916 | 1.828 | 1.948 | - |
+| gartick | jitter_stretch | ns rms | 27.22 | 23.29 | 36.34 | - |
+| gartick | model_agreement | % | 0.4607 | 0.479 | 0.3325 | - |
+| gartick | calibration_error | counts | 1.862 | 1.67 | 1.957 | - |
 | gartick | calibration_iterations | periods | 16 | 16 | 16 | - |
 | gartick | logic_bench | cases | 0 | - | - | - |
 | gartick | logic_reset | outputs | 0 | - | - | - |
 | gartick | flow_routed | violations | 0 | - | - | - |
-| gartick | flow_setup | ns | 2.312 | - | - | - |
-| gartick | flow_hold | ns | 0.1013 | - | - | - |
-| gartick | restart_after_supply_loss | us | 56.71 | 63.3 | 55.15 | - |
-| gartick | bias_restart_after_supply_loss | us | 10.5 | 13.16 | 8.799 | - |
-| gartick | startup_clean | periods | 0 | 0 | 0 | - |
-| gartick | step_first_period | counts | 26.5 | 29.09 | 26.17 | - |
-| gartick | step_second_period | counts | 0.003681 | 0.003866 | 0.004865 | - |
-| gartick | fine_step_rises | % | 0.1649 to 0.1653 (2) | 0.1646 to 0.1649 (2) | 0.165 to 0.1651 (2) | - |
+| gartick | flow_setup | ns | 2.386 | - | - | - |
+| gartick | flow_hold | ns | 0.0936 | - | - | - |
+| gartick | restart_after_supply_loss | us | 56.35 | 62.82 | 55.32 | - |
+| gartick | bias_restart_after_supply_loss | us | 10.8 | 13.63 | 8.94 | - |
+| gartick | step_first_period | counts | 29.61 | 32.56 | 28.9 | - |
+| gartick | step_second_period | counts | 0.003912 | 0.003821 | 0.004553 | - |
+| gartick | fine_step_rises | % | 0.1649 to 0.1653 (2) | 0.1645 to 0.1649 (2) | 0.165 to 0.1654 (2) | - |
 | gartick | mc_glitches | runts and glitch periods | 0 to 0 (20) | 0 to 0 (20) | - | - |
-| gartick | model_code_sense | % | 3.41 | 3.466 | 3.322 | - |
-| gartick | model_coarse_units | % | 0.4465 | 0.4771 | 1.23 | - |
+| gartick | model_code_sense | % | 3.419 | 3.474 | 3.327 | - |
+| gartick | model_params_committed | % | 0 | 0 | 0 | - |
+| gartick | model_coarse_units | % | 0.446 | 0.4777 | 1.228 | - |
+| gartick_macro | macro_area | um2 | - | - | - | layout: 3.435e+04 |
+| gartick_macro | macro_function_tt | counts | 0.5875 | - | - | - |
+| gartick_macro | macro_model_agreement | % | -0.371 | -0.3617 | -0.4364 | - |
+| gartick_macro | startup_clean | periods | 0 | 0 | 0 | - |
+| gt_fine | fine_lsb | % | 0.2093 | 0.2092 | 0.2092 | - |
+| gt_fine | fine_monotonic | % | 0.1653 | 0.1653 | 0.1653 | - |
 | gt_core | core_delay | us | 0.3332 | 0.4062 | 0.2266 | - |
 | gt_core | latch_offset_cold | % of f (sigma) | - | - | - | slow (sigma of 30 samples): 0.4651 |
 | gt_core | latch_offset_hot | % of f (sigma) | - | - | - | tt (sigma of 30 samples): 0.6441; fast (sigma of 30 samples): 0.7037 |
 | gt_tcap | tcap_charge | % | 1.093 | 0.9166 | 1.267 | - |
 | gt_bias | bias_block_start | us | 2.964 | 7.754 | 1.921 | - |
 | gt_coarse | coarse_units | % | 0.1214 | 0.1507 | 0.1541 | - |
-| gt_restore | restore_edges | ns | 3.786 | 5.88 | 2.833 | - |
-| gt_restore | restore_short_circuit | pC | 0.1401 | 0.1181 | 0.1641 | - |
+| gt_restore | restore_edges | ns | 5.562 | 8.724 | 4.143 | - |
+| gt_restore | restore_short_circuit | pC | 0.1406 | 0.1182 | 0.1663 | - |
 | gt_restore | restore_clean | 1 = clean | 1 | 1 | 1 | - |
 | gt_restore | restore_clean_mc | 1 = clean | - | 1 to 1 (20) | - | - |
-| gt_restore | restore_short_circuit_cold_2v0 | pC | - | - | 0.1568 | - |
-| gt_restore | restore_short_circuit_hot_2v0 | pC | - | 0.1648 | - | - |
-| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 24.84 to 29.91 (2) |
+| gt_restore | restore_short_circuit_cold_2v0 | pC | - | - | 0.1579 | - |
+| gt_restore | restore_short_circuit_hot_2v0 | pC | - | 0.1659 | - | - |
+| crossing_reach | crossing_reach_low | kHz | - | - | - | ss_rclow_cold (3sigma of 10 samples): 23.51 to 29.57 (2) |
 | crossing_reach | crossing_start | 1 = starts | - | - | - | ss_rclow_cold: 1 to 1 (10) |
 | crossing_reach | crossing_glitches | runts and glitch periods | - | - | - | ss_rclow_cold: 0 to 0 (10) |
 | brownout | startup_clean | periods | - | - | - | fs_cold_1v6: 0 |
-| brownout | restart_after_supply_loss | us | - | - | - | fs_cold_1v6: 71.63 |
+| brownout | restart_after_supply_loss | us | - | - | - | fs_cold_1v6: 71.19 |
 
 crossing_reach_low gives the mean less and plus three sigma of its 10 samples (the limit holds the
-latter); on 30 samples (`make mc-long`'s reach, seed 7) the mean plus three sigma is 29.04 kHz
-(docs/crossings.md). The latch offset rows give the sigma of the period's change over 30 samples.
-Areas of the drawn cells (signoff's CELL.area_um2 in that run): gt_core 2,628 um2, gt_tcap 1,447 um2,
-gt_bias 1,490 um2, gt_coarse 2,403 um2, gt_restore 1,150 um2 (9,118 um2 together); pictures in
-`docs/gt_*.png`.
+latter). The latch offset rows give the sigma of the period's change over 30 samples. The macro's area is
+34,351 um2 (199.24 x 172.41 um); its blocks (signoff's CELL.area_um2 in that run): gt_fine 19,981 um2,
+gt_core 2,628 um2, gt_coarse 2,403 um2, gt_bias 1,490 um2, gt_tcap 1,447 um2, gt_restore 1,150 um2;
+pictures in `docs/gartick.png` and `docs/gt_*.png`.
 
 Limits: the locked table's (`signoff/gartick.limits.toml`) and the project's own rows in
 `signoff/gartick.toml` and `signoff/*.toml`; stretch rows (drift_stretch, jitter_stretch,
 step_first_period, step_second_period) gate nothing. Not met, and listed in `signoff/pending` with their
 figures: the latch's offset at 70 C, the stretch row step_first_period, the plan's t_d budget over supply
-(td_budget), the coarse bank's dumped current, CI's CPU against half of af3b4fb's (75 %, ci_half_cpu), a
-minor layout item of the trio, the datasheet's curves (still an earlier run's), and the parts not built (gt_fine's layout, the whole macro's layout, the
-crystal oscillator). The crossings of the ranges, the process skews and the long mismatch runs are in
-`docs/crossings.md`; the model at all 2,048 codes in `docs/linearity.md` (monotonic, largest fine
-step 0.211 %, coarse overlap 172 counts or more, on this core's parameter sets); a whole calibration on transistors at tt in `docs/cosim.md` (an earlier core: not run again on this
-one); the calibration over 1000 noise draws in `docs/cal-long.md`.
+(td_budget), the coarse bank's dumped current, CI's CPU (against half of af3b4fb's, ci_half_cpu, and
+against stage 4's c53bed0: 127 % of it, ci_stage4_cpu), a minor layout item of the trio, and the part not
+built (the crystal oscillator). The crossings of the ranges, the process skews and the long mismatch runs
+are in `docs/crossings.md` (an earlier netlist: the blocks apart with estimated routes, not run again on the
+whole extraction); the model at all 2,048 codes in `docs/linearity.md` (monotonic, largest fine step
+0.210 %, coarse overlap 170.6 counts or more, on this stage's parameter sets); a whole calibration on
+transistors at tt in `docs/cosim.md` (an earlier core: not run again); the calibration over 1000 noise
+draws in `docs/cal-long.md` (an earlier parameter set: not run again).
 
 ## Use
 

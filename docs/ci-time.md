@@ -111,3 +111,87 @@ and cal benches' block runs (about 40 s a corner each, made twice since benches 
 of the model bench (block runs alone for the coarse-bank fault's rerun) was measured and not kept: about
 50 s saved over the corners. On a 2-core machine as slow as this one a run would take about 40 minutes
 (4,627 CPU s over two jobs), inside CI's 120.
+
+## Stage 5: gt_fine drawn and the whole macro (2026-12-24, one 8-core machine)
+
+The aim of this stage: at or under stage 4's CPU (c53bed0, the last landed commit), measured side by side.
+Both runs: `bash .ci/run` in a clean clone, an empty HOME, `make test`'s half the cores, one after the other
+with nothing else running on the machine.
+
+| commit | exit | wall | CPU s (user + system) |
+|---|---|---|---|
+| c53bed0 (stage 4, landed) | 0 | 19 min 40 s | **3,677** (3,604 + 73) |
+| f6fa8ff (this stage) | 0 | 24 min 45 s | **4,673** (4,594 + 78) |
+
+4,673 is 127 % of 3,677: the aim is **not met** (signoff/pending, ci_stage4_cpu). The longest single run:
+the step bench at slow, 240 s. Where it goes: every simulation of the macro carries the drawn gt_fine,
+237 res_high_po stripes where c53bed0's schematic had 15 instances, about 30 % more CPU a run at the same
+time points (docs/design-notes.md, CI's CPU with gt_fine drawn); the new configurations add the macro's
+top and start-up benches at every corner (182 s), and each configuration that lists the macro extracts it.
+An earlier clean-clone run of this stage (2026-12-24, while other simulations ran on the machine) took 4,920
+CPU s; it is not a measure.
+
+CPU seconds of each bench (tools/ci_time.py, generated):
+
+c53bed0:
+
+| configuration | bench | runs | CPU s, all runs | longest run (s) |
+|---|---|---|---|---|
+| brownout | brownout | 1 | 18 | 18 |
+| crossing_reach | reach | 10 | 112 | 12 |
+| gartick | bias | 3 | 16 | 6 |
+| gartick | cal | 3 | 231 | 83 |
+| gartick | drift | 3 | 174 | 64 |
+| gartick | flow | 1 | 175 | 175 |
+| gartick | logic | 1 | 10 | 10 |
+| gartick | loop | 3 | 4 | 1 |
+| gartick | mc | 40 | 718 | 21 |
+| gartick | model | 3 | 222 | 80 |
+| gartick | noise | 3 | 7 | 2 |
+| gartick | power | 1 | 20 | 20 |
+| gartick | startup | 3 | 54 | 19 |
+| gartick | step | 3 | 546 | 198 |
+| gartick | supply | 3 | 164 | 56 |
+| gartick | top | 1 | 21 | 21 |
+| gartick | trim | 6 | 435 | 89 |
+| gartick.sim.drift | drift | 1 | 58 | 58 |
+| gartick.sim.top | top | 1 | 20 | 20 |
+| gt_bias | bias | 3 | 2 | 1 |
+| gt_coarse | units | 3 | 8 | 3 |
+| gt_core | core | 3 | 12 | 4 |
+| gt_core | latch | 90 | 79 | 3 |
+| gt_restore | restore | 25 | 240 | 12 |
+| gt_tcap | tcap | 3 | 2 | 1 |
+| all | | | 3348 | |
+
+f6fa8ff:
+
+| configuration | bench | runs | CPU s, all runs | longest run (s) |
+|---|---|---|---|---|
+| brownout | brownout | 1 | 22 | 22 |
+| crossing_reach | reach | 10 | 152 | 17 |
+| gartick | bias | 3 | 23 | 8 |
+| gartick | cal | 3 | 327 | 115 |
+| gartick | drift | 3 | 231 | 90 |
+| gartick | flow | 1 | 185 | 185 |
+| gartick | logic | 1 | 22 | 22 |
+| gartick | loop | 3 | 5 | 2 |
+| gartick | mc | 40 | 915 | 27 |
+| gartick | model | 3 | 295 | 107 |
+| gartick | noise | 3 | 9 | 3 |
+| gartick | power | 1 | 24 | 24 |
+| gartick | startup | 3 | 63 | 23 |
+| gartick | step | 3 | 652 | 240 |
+| gartick | supply | 3 | 194 | 68 |
+| gartick | top | 1 | 30 | 30 |
+| gartick | trim | 6 | 492 | 96 |
+| gartick_macro | startup | 3 | 73 | 26 |
+| gartick_macro | top | 3 | 109 | 37 |
+| gt_bias | bias | 3 | 2 | 1 |
+| gt_coarse | units | 3 | 7 | 3 |
+| gt_core | core | 3 | 13 | 6 |
+| gt_core | latch | 90 | 76 | 1 |
+| gt_fine | fine | 3 | 7 | 3 |
+| gt_restore | restore | 25 | 236 | 12 |
+| gt_tcap | tcap | 3 | 2 | 1 |
+| all | | | 4167 | |
