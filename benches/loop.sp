@@ -124,14 +124,23 @@ let tv = -v(a)/v(b)
 alter @vz[acmag] = 0
 alter @iz[acmag] = 1
 ac dec 20 1 100meg
-let ti = -i(vz)/(1 - i(vz))
+* i(vz) is the part of Iz that flows from b through Vz into a, the return side
+let ti = i(vz)/(1 - i(vz))
 let tt = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(tt)
 let tph = 180/pi*cph(tt)
 meas ac t0 find tmag at=1
 meas ac ugf when tmag=1 fall=1
 meas ac phu find tph at=$&ugf
+* the margin: the distance of the phase at |T| = 1 from -180 degrees, taken into (-180, 180] (the
+* source's return ratio is negative at DC, its phase starts at -180 or 180)
 let pm = 180 + phu
+while pm > 180
+  let pm = pm - 360
+end
+while pm <= -180
+  let pm = pm + 360
+end
 let ugfk = ugf/1000
 let t0db = 20*log10(t0)
 if op1.dmax < 5m
