@@ -3,7 +3,9 @@
 * from rtop to vss. Loop: PM2 (diode, vbp) carries the current of MN2 and R; PM1 mirrors it into nref; MN1
 * sinks it at Vgs1 = V(rtop); MN2 follows nref down to rtop. Negative loop: rtop -> MN1 -> nref -> MN2 ->
 * rtop; positive loop: rtop -> R -> MN2 -> PM2 -> PM1 -> nref -> MN2 -> rtop, weaker by gm1*R =
-* Vgs1/(n*Vt), about 10; the DC return ratio is about gm1*R - 1, so the non-zero point is stable.
+* Vgs1/(n*Vt), about 10, so the non-zero point is stable. The positive path lies on one side of any single
+* cut, so the return ratio at rtop is negative at DC (loop bench: -11.4 at tt) with one open-loop pole in
+* the right half plane; the closed loop is stable (the bench's transient settles to its .op).
 * Start-up (zero static current once running): C3 from vdd to kick; discharged, it holds kick at vdd, so
 * NM12 pulls vbp down and PM2/PM1 conduct; nref and rtop rise; NM11 (gate rtop) pulls kick to vss once
 * rtop nears Vgs1, i.e. once I_R is near its final value, and charges C3; NM12 is then off with Vgs = 0.
@@ -49,9 +51,9 @@ XPM1_11 nref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 * sets the rtop pole against MN1's gate) and its Vgs small for headroom: nref about Vgs1 + Vgs2
 XMN2 vbp nref rtop vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MC: compensation at nref, NMOS gate capacitance to vss, about 0.35 pF with nref at its operating point
-* (inverted), small while nref is low, which speeds the kick. The loop's DC return ratio is about
-* gm1*R - 1 (16 to 21 dB); MC sets the crossover near 100 kHz, below the rtop and vbp poles, for a phase
-* margin above 100 degrees at tt, slow and fast (loop bench); a larger MC only slows the start.
+* (inverted), small while nref is low, which speeds the kick. |T(0)| of the loop is 18 to 23 dB; MC sets
+* the crossover at 125 to 170 kHz, below the rtop and vbp poles, for a phase margin of 60 to 63 degrees at
+* tt, slow and fast (loop bench; row at least 45); a larger MC only slows the start.
 XMC vss nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down
 * l=1 on the pd and kick switches of vbp, nref and kick (l=0.15 in the first cut): off in operation, a

@@ -14,18 +14,23 @@ and cold at 2.0 V (ff, 0 C, R and C low); slow and hot at 2.0 V (ss, 70 C, R and
 transistors: ss devices with R and C low (2.0 V, 0 C, the fastest part) and ff devices with R and C high
 (1.6 V, 70 C, the slowest). f is read from each top run's folder by `benches/figures.py top`.
 
-| crossing | top: f at (4,79), kHz | duty % | pd_us | ramp_us | short periods | bias start_us | loop pm_deg | restore edge_ns | restore qsc_pc | restore clean |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 25.698 | 50.05 | 63.9 | 64.1 | 0 | 14.0 | 113.8 | 5.27 | 0.063 | 1 |
-| fast_hot_1v6 | 38.789 | 50.06 | 28.1 | 36.7 | 0 | 10.9 | 110.8 | 3.93 | 0.069 | 1 |
-| fast_cold_2v0 | 40.278 | 50.07 | 28.6 | 35.7 | 0 | 12.8 | 111.8 | 2.53 | 0.085 | 1 |
-| slow_hot_2v0 | 25.094 | 50.05 | 59.1 | 52.7 | 0 | 10.7 | 109.7 | 3.09 | 0.090 | 1 |
-| ss_rc_low | 42.660 | 50.06 | 33.1 | 35.6 | 0 | 11.0 | 112.4 | 3.07 | 0.084 | 1 |
-| ff_rc_high | 23.672 | 50.03 | 47.3 | 56.0 | 0 | 14.1 | 108.4 | 3.93 | 0.069 | 1 |
+| crossing | top: f at (4,79), kHz | duty % | pd_us | ramp_us | short periods | bias start_us | restore edge_ns | restore qsc_pc | restore clean |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 25.698 | 50.05 | 63.9 | 64.1 | 0 | 14.0 | 5.27 | 0.063 | 1 |
+| fast_hot_1v6 | 38.789 | 50.06 | 28.1 | 36.7 | 0 | 10.9 | 3.93 | 0.069 | 1 |
+| fast_cold_2v0 | 40.278 | 50.07 | 28.6 | 35.7 | 0 | 12.8 | 2.53 | 0.085 | 1 |
+| slow_hot_2v0 | 25.094 | 50.05 | 59.1 | 52.7 | 0 | 10.7 | 3.09 | 0.090 | 1 |
+| ss_rc_low | 42.660 | 50.06 | 33.1 | 35.6 | 0 | 11.0 | 3.07 | 0.084 | 1 |
+| ff_rc_high | 23.672 | 50.03 | 47.3 | 56.0 | 0 | 14.1 | 3.93 | 0.069 | 1 |
 
 Limits as the locked and own rows: start-up 100 us, bias start 30 us, phase margin 45 degrees, restorer
 edges 20 ns, short-circuit charge 0.2 pC an edge, clean 1. f at the default code is untrimmed here (the
 trim search brings each part to 31.25 kHz); it lies inside the reach at every crossing.
+
+The bias loop's phase margin at the same crossings: `signoff sim crossings/gartick.crossings.toml loop
+--corner C` on the sources of commit f792bd5 (every block's extraction; the loop bench's fine code 64),
+2026-12-24: 62.8 (slow_cold), 60.2 (fast_hot_1v6), 64.0 (fast_cold_2v0), 58.2 (slow_hot_2v0), 64.3
+(ss_rc_low) and 56.7 degrees (ff_rc_high), unity gain 84 to 244 kHz; the row's 45 degrees is met at each.
 
 The previous run of the same configuration (sources of commit 8024027, before the restorer's mend) missed
 the restorer's short-circuit charge at 2.0 V: 0.458 pC at ff and 0 C (a time-step artifact of the old

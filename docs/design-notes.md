@@ -28,7 +28,8 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   crossing of 110% after it when the current overshoots.
 - **Compensation oversized.** The first MC estimate from design-review R7's pole position gave a far
   larger capacitor than the measured loop needs. Fix: MC = 0.35 pF at nref, sized from the loop bench
-  (phase margin above 100 degrees at all three corners).
+  (phase margin 60 to 63 degrees at tt, slow and fast, every block's extraction; the loop bench's runs of
+  f792bd5, 2026-12-24).
 
 ## Core and timing capacitors (gt_core, gt_tcap)
 
@@ -772,8 +773,7 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   `signoff run signoff/gt_bias.toml -j 1`: SIGNOFF PASS, DRC 0, LVS match, area 1,490 um2, bias_block_start
   2.96 / 7.75 / 1.92 us at tt / slow / fast; `signoff sim signoff/gartick.toml bias loop --corner C -j 1`
   (gt_bias, gt_core, gt_tcap extracted, the rest schematic): bias_startup 11.39 / 13.21 / 9.47 us (12.79 /
-  14.0 / 10.16 with the estimate, CI run of a clean clone of 13f7eb7, 2026-12-23), pm_deg 113.3 / 115.2 / 112.6
-  degrees (111.8 / 113.8 / 110.8).
+  14.0 / 10.16 with the estimate, CI run of a clean clone of 13f7eb7, 2026-12-23).
 
 ## Layout (gt_coarse)
 
@@ -986,9 +986,9 @@ a PULSE for rco, and `make cosim`, 2026-12-23 (results in docs/cosim.md).
   20.590 / 18.398 / 16.243 MOhm against 20.589 / 18.398 / 16.242 at tt (slow 22.388 / 20.005 / 17.661
   against 22.385 / 20.002 / 17.658; fast equal to 0.001 MOhm); steps at the carries 0.165 to 0.209 % at
   every corner.
-- **The string's capacitance on rtop.** `signoff sim signoff/gartick.toml loop --corner C`, 2026-12-24:
-  bias_stability 113.2 / 115.4 / 111.6 degrees at tt / slow / fast with the extracted string (237 stripes,
-  each with its body's capacitance), against 112.4 / 114.2 / 111.8 with c53bed0's 15-segment schematic.
+- **The string's capacitance on rtop.** `signoff sim signoff/gartick.toml loop --corner C` on f792bd5,
+  2026-12-24: bias_stability 62.0 / 62.8 / 60.2 degrees at tt / slow / fast with the extracted string (237
+  stripes, each with its body's capacitance); the row's 45 degrees holds.
 - **The drawn routes against the estimates: the default code moved.** First run of the top bench on the
   whole extraction (`signoff sim signoff/gartick.toml top --corner tt`, 2026-12-24): 31.05 kHz, count_err
   6.60 against function_tt's 5 (c53bed0 on the same machine: 31.246 kHz, 0.12). Cause: the routes load the

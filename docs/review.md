@@ -14,6 +14,7 @@ by the `signoff run` of `.ci/run` in a clean clone (SIGNOFF OPEN, 913 s) with th
 | R4 | The start-up budget overran at the slow corner | bias start <= 30 us (locked row) at every corner; pd_us and ramp_us to the end of the first whole full-swing period at every corner; own row `startup_clean` (no period under 3/4 of the median) | pd_us 33.9 / 61.4 / 23.6 us, ramp_us 47.1 / 65.3 / 35.4 us (limit 100); short_periods 0 / 0 / 0 | handled |
 | R6 | A slow restorer edge crowbars CMOS gates and lengthens t_d | gt_restore: regenerative input stage with tail-limited hold, set/reset latch, NOR outputs; restorer bench (own rows `restore_edges`, `restore_short_circuit`, `restore_clean`); power bench puts the restorer on its own ammeter; supply bench | edge_ns 3.6 / 5.1 / 2.5 ns (limit 20), qsc_pc 0.12 / 0.10 / 0.16 pC (limit 0.2), restore_nw 18.0 nW at tt (of analog_nw 232.1 nW), delay td 184 / 504 / 107 ns | handled; the delayed enables' edges (edge_en_ns, about 1 us) are slow by design, see the design notes |
 | R7 | The bias loop's stability was not shown | loop bench: the loop broken at rtop with a Tian probe, return ratio from .ac; MC = 0.35 pF at nref | pm_deg 111.3 / 113.6 / 110.3 degrees (limit 45), unity gain 102 / 112 / 81 kHz | handled |
+| R7b | The loop bench read the probe current's sign turned round | tests/test_loop_measure.py: known loops; sign mended, margin taken from -180 degrees | pm_deg 62.0 / 62.8 / 60.2 degrees (loop bench, f792bd5); earlier pm_deg figures here are not margins | handled |
 | R8 | The fine-trim sense contradicted itself | gt_fine: a 1 bit shorts its segment (R = R_fix + sum((1 - b_i) 2^i R_u) + switch), so f rises with the code; the trim bench measures R at the carry codes | R(0 / 64 / 127) = 19.6 / 18.4 / 17.3 MOhm, read by the trim bench's bias run at tt, 70 C (an earlier run of this stage; the R figures are printed by every trim run) | shown on transistors; the model test and the model agreement are not built (pending `model`) |
 | R9 | The jitter estimate left out the ramp noise | noise bench: comparator term (.noise at the static trip over the ramp slope), charge-current term integrated over the period, kT/C reset term, in power; an estimate, labelled so | jitter_ns 29.2 / 29.5 / 33.4 ns rms (budget 40, stretch row 64); ramp_ns 14.4 / 15.2 / 15.6 ns | handled; the model's jitter in the cal bench is not built (pending `model`) |
 | R10 | The mismatch bench cost three start-ups a sample and CI time was unplanned | mc bench: one transient a sample, codes stepped by the pin drivers; `docs/ci-time.md` | 20 samples a corner at tt and slow, 1.6 V 70 C: all start | handled |
