@@ -119,9 +119,9 @@
 //   S = LSB_COUNTS counts per fine LSB (the count falls as the code rises); the final code is
 //       fine = round( sum(S n_i + N_i - TARGET) / (S AVG_N) ),   clamped to 0..127,
 //   put on the pins (the trial code) one reference cycle after the last period's edge. One period's count
-//   carries the period jitter (the model's estimate: 62 to 85 ns rms, 2 to 2.7 counts), so a decision on
-//   one period between two codes 1.7 counts apart is wrong about one time in four near the target;
-//   the average of 7 divides that noise by 2.6. S = 2: the count per LSB at the target is 1.6 to 2.4 over
+//   carries the period jitter (the noise bench's estimate: 23.7 to 36.7 ns rms, 0.8 to 1.2 counts), so a
+//   decision on one period between two codes 1.7 counts apart is wrong about one time in four near the
+//   target; the average of 7 divides that noise by 2.6. S = 2: the count per LSB at the target is 1.6 to 2.4 over
 //   the corners and the fine range (model/params), and the periods lie within a few LSB of the target,
 //   so an S off by 20 % moves the estimate by a fraction of an LSB. The bit-2 and bit-1 trials carry a
 //   first-period error of about 0.6 and 0.3 LSB, small against the noise that they average out.

@@ -51,9 +51,9 @@ procedure, every row with its figures, curves in `docs/datasheet/`).
 ```
 
 Ports of the macro (`spice/gartick.spice`): `vdd vss pd coarse0..3 fine0..6 clk`. pd = 1 powers down
-(clk low, no static current beyond leakage); f rises with both codes; the default code is coarse 4, fine 94
-(its one source: gt_cal's reset parameters in `rtl/gt_cal.sv`), the code nearest 31.25 kHz at tt on the whole
-macro's extraction.
+(for at least 20 us; clk low, no static current beyond leakage); f rises with both codes; the default code
+is coarse 4, fine 94 (its one source: gt_cal's reset parameters in `rtl/gt_cal.sv`), the code nearest
+31.25 kHz at tt on the whole macro's extraction.
 Pins of gt_cal (`rtl/gt_cal.sv`, synchronous to clk_ref): `clk_ref rst_n ref_ok start rco` in, `coarse[3:0]
 fine[6:0] busy done err` out. The code pins show the trial code while busy, otherwise the committed code (a
 register written only when a search converges). ref_ok is high while clk_ref runs (tie it high where the

@@ -29,7 +29,7 @@ The oscillator macro (`spice/gartick.spice`, subcircuit `gartick`):
 |---|---|---|---|
 | vdd | supply | 1.6 to 2.0 V | the macro's supply (benches: the chip's rail through 10 Ohm of grid) |
 | vss | supply | 0 V | ground |
-| pd | in | CMOS on vdd | 1: power-down: clk held low, the bias and every branch off (supply current 0.36 / 0.32 / 0.51 nA at tt / slow / fast, start-up bench of the CI run of f6fa8ff); 0: run |
+| pd | in | CMOS on vdd | 1: power-down: clk held low, the bias and every branch off (supply current 0.36 / 0.32 / 0.51 nA at tt / slow / fast, start-up bench of the CI run of f6fa8ff); 0: run. Hold pd high for at least 20 us, the start-up bench's pulse. A much shorter pulse stops the bias without fully re-arming its start-up kick, and the first period after its release then fails startup_pd (later than 100 us at the slow corner). |
 | coarse0..3 | in | CMOS on vdd | coarse trim: charge current k I_R with k = (11 + coarse) / 12; f rises with the code |
 | fine0..6 | in | CMOS on vdd | fine trim: a bit at 1 shorts its segment of the bias loop's resistor; f rises with the code |
 | clk | out | CMOS, rail to rail | the oscillator's clock (rco of gt_cal), 50 % duty (50.03 % at tt, top bench) |
@@ -89,8 +89,9 @@ half period is R C / k plus a small delay t_d of the clamped latch and the resto
 
 ## Calibration procedure and timing
 
-1. Power the macro up (pd = 0) and wait for clk: the first whole period ends within 100 us of the pd
-   release or of a 10 us supply ramp (rows startup_pd, startup_ramp; worst 81.8 us at slow).
+1. Power the macro up (pd = 0) and wait for clk: the first whole period ends within 100 us of a pd
+   release that follows at least 20 us of power-down, or of a 10 us supply ramp (rows startup_pd,
+   startup_ramp; worst 81.8 us at slow).
 2. Run clk_ref (32 MHz) and raise start. gt_cal waits for the first rising edge of rco, then every rco
    period is one iteration; the code changes 2 to 3 reference cycles (about 0.1 us) after an accepted rco
    edge, and the period that follows is counted in reference cycles (12-bit, saturating at 4095; a period
