@@ -4,7 +4,7 @@
 //   slow: model/params/slow.json (make model-params MODEL_CONFIG=signoff/gartick.toml MODEL_CORNERS=tt,slow,fast, 2026-12-24)
 //   fast: model/params/fast.json (make model-params MODEL_CONFIG=signoff/gartick.toml MODEL_CORNERS=tt,slow,fast, 2026-12-24)
 //   startup_pd and startup_ramp: the README's results table (section Results), the run `bash .ci/run`
-//     in a clean clone of commit f6fa8ff, 2026-12-24 (transistors, at the default code)
+//     in a clean clone of commit 5ecba02, 2026-12-24 (transistors, at the default code)
 //   the default code: gt_cal's reset parameters COARSE_RESET and FINE_RESET (gartick/defaults.py)
 // Included inside module gartick_osc, whose parameter CORNER picks a set; units in the names.
 

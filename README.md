@@ -97,10 +97,10 @@ The views, each made by one command (nothing generated is committed but the PNGs
 
 ## Results
 
-Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit f6fa8ff,
-2026-12-24 (24 min 45 s on 8 cores, 4,673 CPU seconds; see `docs/ci-time.md`), that run's `signoff run` of
-each configuration, tabled from its `spec/values.csv` by `tools/results_table.py` (this table is
-generated). Every bench that instantiates the macro simulates the whole drawn macro's extraction
+Every figure below comes from one run: `bash .ci/run` in a clean clone (empty HOME) of commit 5ecba02,
+2026-12-24 (32 min 6 s on 8 cores, 6,169 CPU seconds, not measured beside another commit; the comparison
+of CI's CPU is in `docs/ci-time.md`), that run's `signoff run` of each configuration, tabled from its
+`spec/values.csv` by `tools/results_table.py` (this table is generated). Every bench that instantiates the macro simulates the whole drawn macro's extraction
 (`gartick` listed with its layout: the six drawn blocks and the routes between them); the block benches
 simulate their block's extraction. The model, calibration and logic rows judge the Python model (its
 parameters from block runs on the blocks' extractions with the drawn routes' loads, `gartick_wires`) with
@@ -132,7 +132,7 @@ worst over 100 noise draws of each corner's three worst cases) with it.
 | gartick | startup_pd | us | 52.37 | 78.22 | 41.69 | - |
 | gartick | startup_ramp | us | 64.63 | 81.45 | 55.32 | - |
 | gartick | bias_startup | us | 11.03 | 13.63 | 9.322 | - |
-| gartick | bias_stability | degrees | 113.2 | 115.4 | 111.6 | - |
+| gartick | bias_stability | degrees | 62.04 | 62.83 | 60.19 | - |
 | gartick | power | nW | 271 | - | - | - |
 | gartick | supply | %/V | 2.055 | 2.513 | 1.989 | - |
 | gartick | drift | % | 1.916 | 1.828 | 1.948 | - |
