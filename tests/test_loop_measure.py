@@ -50,19 +50,29 @@ def loop_deck(gm, rx, gx, cx, ro, rl, cl):
     ])
 
 
-def run_pm(tmp_path, **loop):
+def run(tmp_path, **loop):
+    """ngspice's output for the known loop's deck."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
     deck = tmp_path / "known_loop.sp"
     deck.write_text(loop_deck(**loop) + "\n")
-    r = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    hits = re.findall(r"^pm_deg = (\S+)\s*$", r.stdout, re.M)
+    return subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=60,
+                          cwd=tmp_path).stdout
+
+
+def figure(out, name):
+    """The one printed `name = value` as a number; None where it is missing, repeated or not a number."""
+    hits = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", out, re.M)
     if len(hits) != 1:
         return None
     try:
         return float(hits[0])
     except ValueError:
         return None
+
+
+def run_pm(tmp_path, **loop):
+    return figure(run(tmp_path, **loop), "pm_deg")
 
 
 def exact_pm(gm, rx, gx, cx, ro, rl, cl):
@@ -105,8 +115,10 @@ def test_negative_dc_return_ratio_with_a_right_half_plane_pole(tmp_path):
 
 
 def test_no_unity_gain_gives_no_margin(tmp_path):
-    # T(0) = 0.5: |T| never crosses 1, and no figure may be printed
-    assert run_pm(tmp_path, **dict(KNOWN, gm=0.05e-6)) is None
+    # T(0) = 0.5: the return ratio is read (t0), |T| never crosses 1, and no margin may be printed
+    out = run(tmp_path, **dict(KNOWN, gm=0.05e-6))
+    assert figure(out, "t0") == pytest.approx(0.5, rel=1e-3)
+    assert figure(out, "pm_deg") is None
 
 
 def test_measurement_lines_must_be_found(tmp_path):

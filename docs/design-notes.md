@@ -112,6 +112,9 @@ ports, code senses or budgets are recorded here too, with their reason. Figures 
   design. They drive only enable gates in series with a boost whose gate is at a rail, and the next
   starved stage, so no crowbar path opens; they are printed apart (`edge_en_ns`), and their charge stays
   in the short-circuit bound `qsc_pc`.
+- **Loop bench read its current probe's sign turned round.** In ngspice i(Vz) of `Vz b a` is the part of
+  Iz that enters the return side; the bench negated it. Fix: Tian's ratio without the minus, the margin
+  taken from -180 degrees modulo 360; tests/test_loop_measure.py runs the bench's lines on known loops.
 
 ## Whole macro
 
