@@ -195,3 +195,22 @@ f6fa8ff:
 | gt_restore | restore | 25 | 236 | 12 |
 | gt_tcap | tcap | 3 | 2 | 1 |
 | all | | | 4167 | |
+
+## The loop bench's measurement mended (2026-12-25, one 8-core machine)
+
+Side by side with the last landed commit: `bash .ci/run` under `/usr/bin/time -v` in a clean clone, an
+empty HOME, one after the other with nothing else running (d6718e2 first, then add4cd0).
+
+| commit | exit | wall | CPU s (user + system) |
+|---|---|---|---|
+| add4cd0 (landed) | 0 | 23 min 24 s | **4,412** (4,366 + 45) |
+| d6718e2 (this change) | 0 | 25 min 13 s | **4,754** (4,704 + 49) |
+
+4,754 is 108 % of 4,412. The change adds five ngspice runs of a few milliseconds to the unit tests and no
+simulation time to a bench (the loop bench differs only in the lines that read its AC results; its three
+runs take 5 s in both). The two runs' decks and netlists are otherwise the same, and the difference is
+spread over every bench: `tools/ci_time.py` on the two clones' run folders gives 4,238 s (d6718e2) against 3,927 s
+(add4cd0) in the benches, e.g. crossing_reach 227 against 152 s and trim 533 against 467 s for the same
+decks, so it is the machine's speed between the two runs, not the change. Every figure but bias_stability
+is equal in both runs' spec/values.csv; verdicts the same (gt_core.toml OPEN on latch_offset_hot, the
+rest PASS).
